@@ -1,0 +1,35 @@
+# kaomul build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc kaomul_clksw kaomul_obuf kaomul_ring
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all netlist loop test unit
+all: loop
+
+# typical-corner closed loop on transistors
+loop: netlist
+	signoff sim signoff/kaomul.toml loop --corner tt
+
+# what CI runs
+test: netlist
+	python3 -m pytest -q tests
+	signoff run signoff/kaomul.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+unit:
+	python3 -m pytest -q tests
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 now and then when HOME has no .xschem, so each run gets its own.
+# It finds the local symbols of a leaf only when started in xschem/.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/$*/.xschem
+	cd xschem && HOME=$(XSCHEM_HOME)/$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had only the specification
+and the plan, and a second time later by the same method. Each finding below names the case
+that breaks the plan, its fix, and the test or run that covers it. Status is what the runs of
+this revision show. Rows whose test belongs to a part that is not built yet say so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 20 16
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - DR1
+     - Kit-flop detector resets in 0.3 to 0.7 ns. With 10% pump mismatch the static error is
+       63 to 85 ps at ss.
+     - high
+     - Replica branch and amplifier servo the UP current to the DN current at vctl.
+     - ``pdcp`` bench, overlap and net charge at zero skew at both window ends, every corner.
+       ``loop.phase_error_ps``.
+     - built. See the pdcp results in the README.
+   * - DR2
+     - A preset lock to 2T cancels in the XOR, so the monitor reads 0 to 16 and never flags it.
+     - high
+     - Coincidence gate p0 AND p2 sets the sticky false_2t.
+     - ``comb2t`` bench, count and flag at 1T and 2T, every corner. The logic bench's 2T case
+       and the switch case with a stopped line come with the logic.
+     - built for the combiner. Logic part not built yet.
+   * - DR3
+     - A lost reference drives vctl to the floor and the switch later re-enters a line at 1.2T
+       to 3T.
+     - high
+     - ref_lost drops lock, holds sel_fb and clears arm. vctl outside the window for 8 ring
+       cycles drops lock.
+     - Logic bench with a 2 us gap on the model.
+     - not built yet (logic and model).
+   * - DR4
+     - With the input stopped, noise at full gain toggles the receiver.
+     - high
+     - Schmitt stage with about 150 mV of hysteresis.
+     - ``rx_stop`` bench, input stopped high, low and mid with seeded noise, every corner.
+     - built. 0 edges in every case at tt, ss and ff.
+   * - DR5
+     - One missing reference edge lets the detector pump a whole period.
+     - high
+     - An unpartnered pulse ends one stage delay after it starts and sets slip.
+     - ``pdcp`` bench missing-edge part. Loop cases with a missing edge and a 50 ns pause.
+     - built in the pump. Loop cases not built yet.
+   * - DR6
+     - Band span misses ff cold at 100 MHz and ss cold at 200 MHz.
+     - high
+     - Bands cover 0.41 to 1.85 ns at tt, 1.5:1 each.
+     - ``line`` bench, every corner. ss-cold and ff-hot crossings outside CI.
+     - built. Crossings not run yet.
+   * - DR7
+     - Trip-point spread, static error and tap8's extra load push the period deviation past
+       100 ps.
+     - high
+     - Tap buffers of at least 1/0.5 and 2/0.5 um, same dummy buffer on every tap.
+     - ``comb`` bench with mismatch on the extracted line.
+     - sizes built. Bench needs the layout, not built yet.
+   * - DR8
+     - Pulses ending on tap_n edges take unlocked PMOS-starved edges.
+     - medium
+     - p_k = tap_p[2k] AND NOT tap_p[2k+1] through a matched local inverter.
+     - ``combiner`` bench now. ``comb`` bench with mismatch later.
+     - built.
+   * - DR9
+     - alpha of 0.5 exceeds the bandwidth limit, and a line-tracking pump carries band
+       capacitance into alpha.
+     - medium
+     - alpha from 0.12 to 0.3, at most 0.4, pump legs switched by band.
+     - Model bench with the fitted alpha per band and window end.
+     - pump legs built. Model not built yet.
+   * - DR10
+     - A transistor run with the logic's bring-up never arms at ss.
+     - medium
+     - The loop run starts from a preset band and vctl near lock with the controls held.
+     - ``loop`` bench and its wall time per corner.
+     - built.
+   * - DR11
+     - Falling-edge enables clip the first line pulse at ss.
+     - medium
+     - Synchronise on clk_line's rising edge into the kit's dlclkp.
+     - ``switch`` bench, both directions, request stepped across a line period.
+     - built.
+   * - DR12
+     - Asynchronous reset cuts a line pulse in flight.
+     - medium
+     - Reset forces only the request.
+     - ``switch`` bench with rst_n at ten phases and with the line stopped.
+     - built.
+   * - DR13
+     - The shortest-phase budget ignores the line's own static error and mismatch.
+     - medium
+     - 75 ps split into static error, one stage's 3 sigma and distortion.
+     - ``comb`` bench shortest phases feeding the ``switch`` bench.
+     - ``switch`` bench runs on a fixed 0.60 ns phase until the comb bench exists.

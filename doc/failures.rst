@@ -1,0 +1,159 @@
+Design failures
+===============
+
+Each entry is a failure met while building kaomul, with its cause and its fix.
+
+Behavioural loop
+----------------
+
+First reference edge pumps a whole period
+   On the behavioural loop (ideal pump, no arming flop, no time-out) started at vctl 0.80 V
+   and 200 MHz, the first reference edge found no tap8 partner and pumped UP for a whole
+   period, so vctl jumped by about 0.3 V before the first comparison and the loop started
+   616 ps away from lock instead of about 200 ps. Cause: a detector that pairs the first
+   reference edge with nothing. Fix: arm is retimed by a flop on pd_ref, so the first edge the
+   detector sees is tap8, and an unpartnered pulse times out after one stage delay.
+
+Receiver
+--------
+
+Stopped-input noise far too large
+   Stage 2 was first biased from the replica, which gave 63 dB of small-signal gain and
+   96 mV rms of noise at its output against the 147 mV Schmitt window. Cause: too much gain
+   after stage 1. Fix: stage 2 is self-biased through feedback resistors at a gain of one.
+
+Late edge after a stop
+   After the input stops high, stage 1's output creeps off the rail over about 150 ns. The
+   stage 2 coupling (0.47 pF, 25 ns, gain 2) turned this into a 170 mV undershoot that crossed
+   the Schmitt threshold 300 ns after the stop. Fix: C2 down to 9 x 9 um (about 9 ns) at gain
+   one, which leaves about 60 mV of creep.
+
+Inverted ref_p
+   An extra buffer after the Schmitt flipped the polarity. Fix: buffer removed.
+
+p/n skew of 19 ps
+   The edge aligner at L = 0.3 um was too weak. Fix: aligner at L = 0.15 um, 11 to 14 ps at tt.
+
+Duty read 25%
+   The deck searched for the second rise after a time that fell on an edge. Fix: it searches
+   for the first rise after the fall.
+
+Line and bias
+-------------
+
+MIM multiplicity
+   Early decks set only MF on the bank capacitors, but the kit model multiplies by m, so band
+   codes were wrong. Fix: tune only on the netlisted leaf, unit 2.75 um.
+
+Slow first edges through the bank
+   After a DC start a switched-off bank capacitor's bottom plate is pushed below vss and the
+   switch junction clamps it, so the first edges see the whole capacitor (889 ps against
+   568 ps settled, band 0 at 0.6 V). The line bench starts its reference high so the measured
+   edge meets settled plates. The circuit still does this after power-up or a band change, and
+   the loop bench sees the line lengthen over its first cycles.
+
+Pulse lost in band 7 at low vctl
+   Rising and falling stage delays differ, and a 4 ns high pulse shrank to nothing along the
+   line. Fix: the line bench's half period is four stage delays, as at lock.
+
+Band 0 tuned only 1.28:1
+   About 0.3 ns of fixed delay came from a 4/0.5, 2/0.5 tap buffer driving the tap load. Fix:
+   buffer 8/0.5, 4/0.5, giving 1.45:1.
+
+Band 0 and 1 gap at ss
+   Fixed delay grows at ss and tuning fell to 1.25:1, leaving a 24% gap. Fix: floor resistor
+   57 to 140 kOhm, degeneration 17 to 11 kOhm, starving devices 1.5 times wider, bank unit
+   2.95 to 2.75 um.
+
+Comparator hysteresis 28 mV
+   The cross-coupled load ratio of 1.7 gave too much. Fix: ratio 1.5, 22 mV.
+
+Detector and pump
+-----------------
+
+Floating source nodes
+   An idle leg's source node floated to vbn minus Vt and dumped its charge into vctl after each
+   pulse, +10.7 fC a cycle at zero skew, about -270 ps of static error. Fix: sources driven
+   rail to rail, band legs switched at their gates.
+
+Replica sized wrong
+   Replica devices at L = 1 against legs at L = 0.5 pinned the replica node at 0.06 V. Fix:
+   replica units equal to the leg units.
+
+Servo starved at the window's low end
+   At vctl 0.6 V the servo tail sat at 0.05 V in triode. Fix: low-Vt pair 10/0.5, tail 2 um
+   wide.
+
+15% DC mismatch
+   The drop across small main switches degenerated the legs and the replica did not copy it.
+   Fix: main switches of 8 and 16 um, replica switches at 1/15 of them. Now -1.6 to -2.0%.
+
+UP stretch overcorrected
+   A three-buffer UP stretch fixed slow PMOS legs, then overcorrected to +7 fC a cycle once
+   the switches were resized. Fix: stretch removed.
+
+Bench vectors lost after linearize
+   Vectors made in .control before linearize are not in the new plot. Fix: made after it.
+
+Combiner and prescaler
+----------------------
+
+Duty skew
+   High phase 576 to 605 ps against low 648 to 670 ps at tt, 200 MHz. Cause: a weak NOR
+   pull-down and a slow series pull-down in the XNOR. Fix: NOR NMOS 0.6 um and rebalanced
+   XNOR and XOR widths.
+
+High phases alternating 578 and 605 ps
+   The true level-1 output was XNOR(p0, NOT p1), which sees p0 and p1 edges from different
+   input states. Fix: a symmetric XOR, the dual of the XNOR. Spread now 7 ps.
+
+Flag never set in the first 2T run
+   The bench's false_clr source had its polarity inverted. Fix: corrected in both decks.
+
+Figure names read as numbers
+   ngspice read the tag 1t as 1e12. Fix: names written out in full.
+
+Stray figures
+   ngspice's meas prints name = value lines of its own. Fix: edges found with vector
+   operations in .control.
+
+Clock switch and output buffer
+------------------------------
+
+OR merge stretched the high phase
+   The or2's series PMOS pull-up made its output fall late, so the high phase grew by 0.17 ns.
+   Fix: an inverter then nand2_2, and a weaker first-stage PMOS in the output buffer.
+
+Transistor counter misread kit devices
+   The loop bench's counter took the junction formulas of xschem's FET lines, which hold
+   spaces, for the model name. Fix: quoted parameter values are removed before the name is
+   read.
+
+Bench check window too short
+   A 5 ns line check ended after the line had stopped, giving a false missing clock. Fix:
+   10 ns.
+
+Bench too slow
+   A 10 ps step took 150 s for 425 ns. A 20 ps step moved the shortest phase by 1.7 ps.
+
+Fallback ring
+-------------
+
+Ring node swing 0.2 to 1.43 V
+   A large first buffer gate loaded the ring node. Fix: the buffer starts with a starved stage
+   matching a ring stage.
+
+Duty 33 to 43%
+   Starved stages rise and fall unequally. Fix: the ring runs at 50 MHz and a kit flop divides
+   by two.
+
+Small swing and a ring four times fast
+   Switch length 0.3 um. Fix: 0.5 um.
+
+PMOS starving device cut the swing
+   A 1/4 PMOS needed 1.38 V of drive. Fix: see the next note.
+
+Late start
+   About 1.3 pF of PMOS gate coupled to vdd pulled vbp up with the supply ramp, so the ring
+   stayed off until the ramp ended. Fix: PMOS starving and diode 2/2, resistor 95 to 61 um.
+   The ring now starts near 1.26 V of supply.

@@ -1,0 +1,581 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+
+VDD = 1.8
+NS = 1e-9
+PS = 1e-12
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+# deck surgery
+
+def first_word(line):
+    words = line.split()
+    return words[0].lower() if words else ""
+
+
+def drop_cards(text, drop):
+    """Remove each card whose first word satisfies drop, with its + lines."""
+    out, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                out.append(line)
+            continue
+        dropping = drop(first_word(line))
+        if not dropping:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def drop_subckts(text, names):
+    out, skip = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and words[1] in names:
+            skip = True
+        if not skip:
+            out.append(line)
+        if skip and words[:1] == [".ends"]:
+            skip = False
+    return "\n".join(out) + "\n"
+
+
+def models_and_cells(word):
+    return word in (".lib", ".include")
+
+
+def control(text):
+    return text[text.index(".control"):text.index(".endc")]
+
+
+def known_deck(name, drop, sources, subckts=()):
+    """The committed deck with its device under test and stimulus replaced by known sources."""
+    text = (BENCH / name).read_text()
+    body = drop_cards(drop_subckts(text, subckts), drop)
+    title, rest = body.split("\n", 1)
+    deck = f"{title}\n.param vdd={VDD}\n{sources.strip()}\n{rest}"
+    # measurement and print code untouched
+    assert control(text) in deck
+    return deck
+
+
+def run(tmp_path, deck):
+    """Run ngspice in batch, return the name = value lines in order and the whole log."""
+    path = tmp_path / "deck.spice"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    (tmp_path / "deck.log").write_text(log)
+    figures = []
+    for line in done.stdout.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            figures.append((m.group(1), m.group(2).strip()))
+    return figures, log
+
+
+def values(figures):
+    """Figures as floats, each name once."""
+    out = {}
+    for name, raw in figures:
+        assert name not in out, f"{name} printed twice"
+        assert NUMBER.match(raw), f"{name} = {raw} is not a number"
+        out[name] = float(raw)
+    return out
+
+
+def number(x):
+    return x if isinstance(x, str) else f"{x:.9g}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{number(t)} {number(v)}" for t, v in points) + ")"
+
+
+# ring.spice
+
+RING_R = 1800.0
+RING_RSUP = 2.0
+
+
+def ring_vdd(t):
+    """Supply node on the 1 us ramp through rsup, loaded by RING_R."""
+    return VDD * min(t / 1e-6, 1.0) * RING_R / (RING_R + RING_RSUP)
+
+
+def ring_deck(clock, load=f"rld vdd 0 {RING_R:g}"):
+    drop = lambda w: models_and_cells(w) or w.startswith("x")
+    return known_deck("ring.spice", drop, f"{clock}\n{load}")
+
+
+def ring_pulse(period, duty, delay):
+    # 100 ps edges, high time measured at the half level
+    return f"pulse(0 {VDD} {delay} 100p 100p {duty * period - 100e-12} {period})"
+
+
+def test_ring_known_clock(tmp_path):
+    figs, log = run(tmp_path, ring_deck(f"vclk clk_ring 0 {ring_pulse(40 * NS, 0.4, 1.21e-6)}"))
+    f = values(figs)
+    assert set(f) == {"f_ring_mhz", "duty_pct", "start_ns", "power_uw"}, log
+    assert f["f_ring_mhz"] == pytest.approx(25.0, abs=0.01)
+    assert f["duty_pct"] == pytest.approx(40.0, abs=0.05)
+    # first rise crosses 90% of the settled supply
+    start = 1.21e-6 + 100 * PS * 0.9 * ring_vdd(2e-6) / VDD
+    assert f["start_ns"] == pytest.approx(start / NS, abs=0.002)
+    vnode = ring_vdd(2e-6)
+    assert f["power_uw"] == pytest.approx(vnode ** 2 / RING_R * 1e6, rel=1e-3)
+
+
+def test_ring_start_after_early_high(tmp_path):
+    # High while vdd passes 0.5 V, low at 600 ns, one full-swing rise at 800 ns during
+    # the ramp, then 30 MHz at 65% from 1.21 us. Start is the 800 ns rise.
+    early = pwl([(0, VDD), (600e-9, VDD), (600.1e-9, 0), (800e-9, 0), (800.1e-9, VDD),
+                 (900e-9, VDD), (900.1e-9, 0)])
+    clock = (f"vclk clk_ring m {ring_pulse(1 / 30e6, 0.65, 1.21e-6)}\n"
+             f"vearly m 0 {early}")
+    f = values(run(tmp_path, ring_deck(clock))[0])
+    assert f["f_ring_mhz"] == pytest.approx(30.0, abs=0.01)
+    assert f["duty_pct"] == pytest.approx(65.0, abs=0.05)
+    start = 800e-9 + 100 * PS * 0.9 * ring_vdd(800e-9) / VDD
+    assert f["start_ns"] == pytest.approx(start / NS, abs=0.002)
+
+
+def test_ring_stopped_clock_fails(tmp_path):
+    figs, log = run(tmp_path, ring_deck("vclk clk_ring 0 0"))
+    assert figs == []
+    assert "a measurement failed" in log
+
+
+def test_ring_clock_stops_in_window_fails(tmp_path):
+    # ten cycles from 2 us, then held low
+    clock = ring_pulse(40 * NS, 0.4, 1.21e-6)
+    stop = pwl([(0, 0), (2.4e-6, 0), (2.4001e-6, -VDD)])
+    figs, log = run(tmp_path, ring_deck(f"vclk clk_ring m {clock}\nvstop m 0 {stop}"))
+    assert figs == []
+    assert "a measurement failed" in log
+
+
+def test_ring_supply_sinking_fails(tmp_path):
+    # the load returns current into the supply, so input power is negative
+    load = f"rld vdd hi 100\nvhi hi 0 3"
+    clock = f"vclk clk_ring 0 {ring_pulse(40 * NS, 0.4, 1.21e-6)}"
+    figs, log = run(tmp_path, ring_deck(clock, load))
+    assert figs == []
+    assert "a measurement failed" in log
+
+
+# rx.spice
+
+RX_CONDITIONS = [(0.4, 200e6), (0.2, 200e6), (0.4, 100e6)]
+RX_NAMES = ["delay_ns", "duty_pct", "skew_ps", "power_uw"]
+RX_R = 3600.0
+
+
+def rx_deck(ref_p, ref_n, ref_in=None, load=f"rld vdd 0 {RX_R:g}"):
+    """ref_in, ref_p, ref_n as pulse sources in terms of the deck's fin and amp."""
+    if ref_in is None:
+        ref_in = f"pulse(0 {{vsup}} {{0.1/fin}} 50p 50p {{0.5/fin-50p}} {{1/fin}})"
+    drop = lambda w: (models_and_cells(w) or w.startswith("x")
+                      or w in ("vsrc", "rsrc", "cpad", "cldp", "cldn"))
+    sources = f"vin ref_in 0 {ref_in}\nvp ref_p 0 {ref_p}\nvn ref_n 0 {ref_n}\n{load}"
+    return known_deck("rx.spice", drop, sources)
+
+
+def rx_pair(delay, duty, s_rise, s_fall):
+    """ref_p delayed from ref_in, ref_n falling s_rise after ref_p rises
+    and rising s_fall after ref_p falls."""
+    p = f"pulse(0 {{vsup}} {{0.1/fin+{delay}}} 50p 50p {{{duty}/fin-50p}} {{1/fin}})"
+    n = (f"pulse({{vsup}} 0 {{0.1/fin+{delay}+{s_rise}}} 50p 50p "
+         f"{{{duty}/fin-50p+{s_fall}-{s_rise}}} {{1/fin}})")
+    return p, n
+
+
+def rx_figures(figs):
+    """One dict per condition, in the deck's order."""
+    names = [n for n, _ in figs]
+    assert names == RX_NAMES * (len(names) // 4), names
+    return [values(figs[i:i + 4]) for i in range(0, len(figs), 4)]
+
+
+# delay 300 ps at 0.4 V amplitude, 500 ps at 0.2 V
+RX_DELAY = "(0.3n+(0.4-amp)*1n)"
+
+
+@pytest.mark.parametrize("s_rise,s_fall,skew", [(20e-12, 50e-12, 50.0), (-70e-12, 30e-12, 70.0)],
+                         ids=["fall_side_worst", "rise_side_worst"])
+def test_rx_known_pair(tmp_path, s_rise, s_fall, skew):
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, s_rise, s_fall)))
+    got = rx_figures(figs)
+    assert len(got) == 3, log
+    for (amp, fin), f in zip(RX_CONDITIONS, got):
+        assert f["delay_ns"] == pytest.approx(0.3 + (0.4 - amp), abs=1e-4)
+        assert f["duty_pct"] == pytest.approx(55.0, abs=0.01)
+        assert f["skew_ps"] == pytest.approx(skew, abs=0.1)
+        assert f["power_uw"] == pytest.approx(VDD ** 2 / RX_R * 1e6, rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="t_pf and t_nr are searched from the fall of ref_in, "
+                   "so a ref_p that falls first is taken a period late and the condition errors")
+def test_rx_short_delay_low_duty(tmp_path):
+    # 40% duty and 100 ps delay, ref_p falls before ref_in does
+    figs, log = run(tmp_path, rx_deck(*rx_pair("100p", 0.4, 10e-12, 10e-12)))
+    got = rx_figures(figs)
+    assert len(got) == 3, log
+    for f in got:
+        assert f["delay_ns"] == pytest.approx(0.1, abs=1e-4)
+        assert f["duty_pct"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_rx_half_rate_fails(tmp_path):
+    p = f"pulse(0 {{vsup}} {{0.1/fin+300p}} 50p 50p {{1/fin-50p}} {{2/fin}})"
+    n = f"pulse({{vsup}} 0 {{0.1/fin+300p}} 50p 50p {{1/fin-50p}} {{2/fin}})"
+    figs, log = run(tmp_path, rx_deck(p, n))
+    assert figs == []
+    assert log.count("error measure failed") == 3
+
+
+def test_rx_stopped_output_fails(tmp_path):
+    figs, log = run(tmp_path, rx_deck("0", "{vsup}"))
+    assert figs == []
+    assert log.count("error measure failed") == 3
+
+
+def test_rx_stopped_input_fails(tmp_path):
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0), ref_in="0"))
+    assert figs == []
+    assert log.count("error measure failed") == 3
+
+
+def test_rx_supply_sinking_fails(tmp_path):
+    load = "rld vdd hi 3600\nvhi hi 0 3"
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0), load=load))
+    assert figs == []
+    assert log.count("error measure failed") == 3
+
+
+# rx_stop.spice
+
+RX_STOP = 51.08e-9
+RX_CHECK = RX_STOP + 300e-9
+RX_END = RX_CHECK + 200e-9
+
+
+def stop_deck(points):
+    """ref_p as a PWL of (time, level) with 80 ps edges, level may be a deck expression."""
+    drop = lambda w: (models_and_cells(w) or w.startswith("x")
+                      or w in ("vsig", "vnz", "rsrc", "cpad", "cldp", "cldn"))
+    corners, level = [(0, points[0][1])], points[0][1]
+    for t, v in points[1:]:
+        corners += [(t - 40e-12, level), (t + 40e-12, v)]
+        level = v
+    return known_deck("rx_stop.spice", drop, f"vp ref_p 0 {pwl(corners)}\nvn ref_n 0 0")
+
+
+def running(first, last, period=5e-9):
+    """200 MHz square, rising at first, last edge before last."""
+    out, t, high = [], first, True
+    while t < last:
+        out.append((t, VDD if high else 0))
+        t += period / 2
+        high = not high
+    return out
+
+
+def burst(start, pulses, level):
+    out = []
+    for k in range(pulses):
+        out += [(start + 4e-9 * k, level), (start + 4e-9 * k + 2e-9, 0)]
+    return out
+
+
+def test_rx_stop_counts_edges_per_case(tmp_path):
+    # after the check time, one pulse in case 1 and three in case 2, none in case 0
+    # an edge 2 ns before the check time is not counted
+    one = "{case==1 ? 1.8 : 0}"
+    two = "{case==2 ? 1.8 : 0}"
+    pts = ([(0, 0)] + running(2e-9, RX_STOP)
+           + [(RX_CHECK - 4e-9, VDD), (RX_CHECK - 2e-9, 0)]
+           + burst(RX_CHECK + 20e-9, 1, one) + burst(RX_CHECK + 60e-9, 3, two))
+    figs, log = run(tmp_path, stop_deck(pts))
+    assert values(figs) == {"edges_high": 0, "edges_low": 2, "edges_mid": 6}, log
+
+
+def test_rx_stop_counts_in_other_order(tmp_path):
+    zero = "{case==0 ? 1.8 : 0}"
+    one = "{case==1 ? 1.8 : 0}"
+    pts = ([(0, 0)] + running(2e-9, RX_STOP)
+           + burst(RX_CHECK + 10e-9, 2, zero) + burst(RX_END - 30e-9, 1, one))
+    figs, log = run(tmp_path, stop_deck(pts))
+    assert values(figs) == {"edges_high": 4, "edges_low": 2, "edges_mid": 0}, log
+
+
+def test_rx_stop_not_running_fails(tmp_path):
+    figs, log = run(tmp_path, stop_deck([(0, 0)]))
+    assert figs == []
+    assert log.count("did not run before the stop 0 edges") == 3
+
+
+def test_rx_stop_short_run_fails(tmp_path):
+    # two cycles between 20 ns and the stop, four edges
+    figs, log = run(tmp_path, stop_deck([(0, 0)] + running(32e-9, 42e-9)))
+    assert figs == []
+    assert log.count("did not run before the stop 4 edges") == 3
+
+
+# combiner.spice
+
+COMB_R = 1800.0
+PRESC_R = 3600.0
+
+
+def line_clock(highs, phase=0.1, cycles=14, rate=4):
+    """clk_line rising every tref/rate from 2 ns + phase, high for highs[k] of a period in turn.
+
+    Times are deck expressions in tref, so the 100 MHz run is the same pattern twice as slow."""
+    pts, edge = [(0, 0)], 0.01
+    for k in range(cycles * rate):
+        rise = (k + phase) / rate
+        fall = rise + highs[k % len(highs)] / rate
+        for t, v in ((rise - edge / 2 / rate, 0), (rise + edge / 2 / rate, VDD),
+                     (fall - edge / 2 / rate, VDD), (fall + edge / 2 / rate, 0)):
+            pts.append((f"{{2n+{t:.6f}*tref}}", v))
+    return pwl(pts)
+
+
+def div8(period="{2*tref}"):
+    return f"pulse(0 {VDD} {{2n+0.3*tref}} 20p 20p {{tref-20p}} {period})"
+
+
+def comb_deck(clk, div):
+    drop = lambda w: models_and_cells(w) or w.startswith("x")
+    sources = (f"vclk clk_line 0 {clk}\nvdiv clk_div8 0 {div}\n"
+               f"rdut vdd 0 {COMB_R:g}\nrpre vddp 0 {PRESC_R:g}")
+    return known_deck("combiner.spice", drop, sources)
+
+
+def comb_expect(tag, hmin, hmax):
+    scale = {200: 1250.0, 100: 2500.0}[tag]
+    return {f"clk_high_min_ps_{tag}": hmin * scale, f"clk_high_max_ps_{tag}": hmax * scale,
+            f"clk_low_min_ps_{tag}": (1 - hmax) * scale,
+            f"clk_low_max_ps_{tag}": (1 - hmin) * scale,
+            f"clk_period_ps_{tag}": scale, f"div8_period_ps_{tag}": 8 * scale,
+            f"comb_power_mw_{tag}": VDD ** 2 / COMB_R * 1e3,
+            f"presc_power_mw_{tag}": VDD ** 2 / PRESC_R * 1e3}
+
+
+# high times in line periods, shortest before and after the longest
+COMB_ORDERS = {"short_first": [0.50, 0.40, 0.62, 0.52], "long_first": [0.52, 0.62, 0.40, 0.50]}
+
+
+@pytest.mark.parametrize("order,phase", [("short_first", 0.1), ("long_first", 0.8)],
+                         ids=["short_first_opens_low", "long_first_opens_high"])
+def test_combiner_known_clock(tmp_path, order, phase):
+    figs, log = run(tmp_path, comb_deck(line_clock(COMB_ORDERS[order], phase), div8()))
+    got = values(figs)
+    want = {**comb_expect(200, 0.40, 0.62), **comb_expect(100, 0.40, 0.62)}
+    assert set(got) == set(want), log
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, abs=0.05, rel=1e-4), name
+
+
+def test_combiner_half_rate_fails(tmp_path):
+    # line at twice the reference, twenty rises in the window
+    figs, log = run(tmp_path, comb_deck(line_clock([0.5], rate=2), div8()))
+    assert figs == []
+    assert "edges missing at 200 MHz" in log and "edges missing at 100 MHz" in log
+
+
+def test_combiner_stopped_prescaler_fails(tmp_path):
+    figs, log = run(tmp_path, comb_deck(line_clock([0.5]), "0"))
+    assert figs == []
+    assert "edges missing at 200 MHz" in log and "edges missing at 100 MHz" in log
+
+
+# comb2t.spice
+
+def comb2t_deck(div, flag):
+    drop = lambda w: models_and_cells(w) or w.startswith("x")
+    return known_deck("comb2t.spice", drop, f"vdiv clk_div8 0 {div}\nvflag false_2t 0 {flag}")
+
+
+def flag_in(run_tsk):
+    """false_2t rising at 100 ns in the run with stage delay run_tsk."""
+    return pwl([(0, 0), (100e-9, 0), (100.02e-9, f"{{abs(tsk-{run_tsk})<1p ? 1.8 : 0}}")])
+
+
+def test_comb2t_counts_and_flags(tmp_path):
+    # prescaled period 16 stage delays, 10 ns at 1T and 20 ns at 2T
+    div = f"pulse(0 {VDD} 2.5n 20p 20p {{8*tsk-20p}} {{16*tsk}})"
+    figs, log = run(tmp_path, comb2t_deck(div, flag_in("1.25n")))
+    assert values(figs) == {"count_1t": 16, "false_1t": 0, "count_2t": 8, "false_2t": 1}, log
+
+
+def test_comb2t_counts_and_flags_swapped(tmp_path):
+    div = f"pulse(0 {VDD} 2.5n 20p 20p {{8*(1.875n-tsk)-20p}} {{16*(1.875n-tsk)}})"
+    figs, log = run(tmp_path, comb2t_deck(div, flag_in("0.625n")))
+    assert values(figs) == {"count_1t": 8, "false_1t": 1, "count_2t": 16, "false_2t": 0}, log
+
+
+def test_comb2t_window_ends(tmp_path):
+    # rises at 21.9 and 182.1 ns fall outside the window, 22.1 and 181.9 ns inside
+    pts = [(0, 0)]
+    for t in (21.9e-9, 22.1e-9, 181.9e-9, 182.1e-9):
+        pts += [(t - 10e-12, 0), (t + 10e-12, VDD), (t + 40e-12, VDD), (t + 60e-12, 0)]
+    figs, log = run(tmp_path, comb2t_deck(pwl(pts), "0"))
+    assert values(figs) == {"count_1t": 2, "false_1t": 0, "count_2t": 2, "false_2t": 0}, log
+
+
+@pytest.mark.xfail(strict=True, reason="a stopped clk_div8 prints count_1t = 0 and "
+                   "count_2t = 0 as figures")
+def test_comb2t_stopped_prescaler_fails(tmp_path):
+    figs, log = run(tmp_path, comb2t_deck("0", "0"))
+    assert not [n for n, _ in figs if n.startswith("count")], log
+
+
+# pdcp.spice
+
+# Pump pulses are tens of volts through 10 Mohm so the vctl drift leaks back too little to see.
+PD_R = 10e6
+PD_REST = {1: VDD / 3, 2: VDD / 3, 3: VDD / 3, 4: 2 * VDD / 3, 5: 2 * VDD / 3, 6: 2 * VDD / 3,
+           7: VDD / 2}
+PD_CYCLES = [2e-9 + 5e-9 * k for k in range(8)]
+
+
+def grid(t):
+    return round(t / 5e-12) * 5e-12
+
+
+def high_pulses(pulses):
+    """Logic pulses as (start, width) on the 5 ps grid, with 5 ps edges, as a PWL."""
+    pts = [(0, 0)]
+    for start, width in pulses:
+        a, b = grid(start), grid(start + width)
+        pts += [(a, 0), (a + 5e-12, VDD), (b, VDD), (b + 5e-12, 0)]
+    return pwl(pts)
+
+
+def charge_pulses(pulses):
+    """Pump charge as (start, coulombs), each a 200 ps current pulse through PD_R."""
+    pts = [(0, 0)]
+    for start, q in pulses:
+        a, v = grid(start), q / 200e-12 * PD_R
+        pts += [(a, 0), (a + 20e-12, v), (a + 200e-12, v), (a + 220e-12, 0)]
+    return pwl(pts)
+
+
+def pd_cell(i, up=(), dn=(), dn_sw=(), charge=(), slip=()):
+    return f"""
+.subckt known{i} vctl vss
+xdut vctl vss known{i}dut
+vslip slip vss {high_pulses(slip)}
+.ends
+.subckt known{i}dut vctl vss
+vup up vss {high_pulses(up)}
+vdn dn vss {high_pulses(dn)}
+vdnsw dn_sw vss {high_pulses(dn_sw)}
+vrest rest vss {PD_REST[i]:.9g}
+vq q rest {charge_pulses(charge)}
+rq q vctl {PD_R:g}
+.ends
+x{i} a{i} 0 known{i}
+"""
+
+
+def every_cycle(width, special=None):
+    """One pulse a cycle at the cycle start, with another width in the 27 ns cycle."""
+    return [(t, special if special is not None and abs(t - 27e-9) < 1e-12 else width)
+            for t in PD_CYCLES]
+
+
+def pump(q_window, q_early):
+    """A pulse 1 ns into each cycle, q_window from 22 ns and q_early before."""
+    return [(t + 1e-9, q_window if t > 21e-9 else q_early) for t in PD_CYCLES]
+
+
+def pd_deck(cells):
+    drop = lambda w: models_and_cells(w) or w in [f"x{i}" for i in range(1, 8)]
+    subckts = ("drvclk", "drvgate", "drvlvl", "skewcell", "slipcell")
+    text = "".join(pd_cell(i, **kw) for i, kw in cells.items())
+    return known_deck("pdcp.spice", drop, text, subckts)
+
+
+FC = 1e-15
+
+
+def pd_cells(q, slip7=((33e-9, 6e-9),), slip1=(), slip4=()):
+    """Cells 1 to 6 pump q[i] a cycle, UP and DN of cells 1 and 4 and DN_SW of cell 7 known."""
+    cells = {i: {"charge": pump(q[i], 3 * q[i])} for i in range(1, 7)}
+    cells[1].update(up=every_cycle(100e-12, 150e-12), dn=every_cycle(100e-12, 120e-12), slip=slip1)
+    cells[4].update(up=every_cycle(100e-12, 90e-12), dn=every_cycle(100e-12, 210e-12), slip=slip4)
+    cells[7] = {"dn_sw": every_cycle(60e-12, 400e-12), "slip": slip7,
+                "charge": [(22e-9, 5 * FC), (27e-9, -4 * FC), (32e-9, 3 * FC), (37e-9, -6 * FC)]}
+    return cells
+
+
+PD_Q = {1: 2.0 * FC, 2: 4.0 * FC, 3: 0.4 * FC, 4: -1.5 * FC, 5: 0.9 * FC, 6: -3.3 * FC}
+
+
+def test_pdcp_known_pump(tmp_path):
+    figs, log = run(tmp_path, pd_deck(pd_cells(PD_Q)))
+    f = values(figs)
+    want = {
+        "overlap_up_ps_lo": 150, "overlap_dn_ps_lo": 120,
+        "overlap_up_ps_hi": 90, "overlap_dn_ps_hi": 210,
+        "qnet_fc_lo": 2.0, "qnet_fc_hi": -1.5,
+        # (q2 - q1) and (q1 - q3) over 200 ps
+        "icp_up_ua_lo": 10.0, "icp_dn_ua_lo": 8.0,
+        "icp_up_ua_hi": 12.0, "icp_dn_ua_hi": 9.0,
+        # -q over the mean pump current
+        "static_error_ps_lo": -2e-15 / 9e-6 / PS, "static_error_ps_hi": 1.5e-15 / 10.5e-6 / PS,
+        "slip_before": 0, "slip_set": 1, "slip_after_clear": 0, "slip_zero_skew": 0,
+        "capped_dn_ps": 400, "capped_q_fc": -4.0, "partner_q_fc": 3.0,
+    }
+    assert set(f) == set(want), log
+    for name, value in want.items():
+        assert f[name] == pytest.approx(value, rel=2e-3, abs=1e-3), name
+
+
+@pytest.mark.parametrize("slip1,slip4,slip7,flags", [
+    ([(30e-9, 1e-9)], [], [(25e-9, 2e-9), (41e-9, 1e-9)], (1, 0, 1, 1)),
+    ([(10e-9, 9.9e-9)], [(30e-9, 1e-9)], [(37e-9, 1e-9)], (0, 1, 0, 1)),
+    ([(10e-9, 9.9e-9)], [], [], (0, 0, 0, 0)),
+], ids=["low_end_slips", "high_end_slips", "slip_before_window"])
+def test_pdcp_slip_flags(tmp_path, slip1, slip4, slip7, flags):
+    figs, log = run(tmp_path, pd_deck(pd_cells(PD_Q, slip7, slip1, slip4)))
+    f = values(figs)
+    names = ("slip_before", "slip_set", "slip_after_clear", "slip_zero_skew")
+    assert tuple(f[n] for n in names) == flags, log
+
+
+def test_pdcp_reversed_pump_sign(tmp_path):
+    # more charge for the early feedback edge, the pump's sign is wrong
+    q = {1: 2.0 * FC, 2: 0.0, 3: 3.6 * FC, 4: -1.5 * FC, 5: -3.9 * FC, 6: 0.3 * FC}
+    f = values(run(tmp_path, pd_deck(pd_cells(q)))[0])
+    assert f["icp_up_ua_lo"] == pytest.approx(-10.0, rel=2e-3)
+    assert f["icp_dn_ua_lo"] == pytest.approx(-8.0, rel=2e-3)
+    assert f["icp_up_ua_hi"] == pytest.approx(-12.0, rel=2e-3)
+    assert f["icp_dn_ua_hi"] == pytest.approx(-9.0, rel=2e-3)
+    assert f["static_error_ps_lo"] == pytest.approx(2e-15 / 9e-6 / PS, rel=2e-3)
+    assert f["static_error_ps_hi"] == pytest.approx(-1.5e-15 / 10.5e-6 / PS, rel=2e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="static error divides by the measured pump current with no "
+                   "floor, so a dead pump prints static_error_ps near 1e8 as a figure")
+def test_pdcp_dead_pump_fails(tmp_path):
+    # 1 fC a cycle at every skew, 5 pA of pump response
+    zc = 1e-21
+    q = {1: FC, 2: FC + zc, 3: FC - zc, 4: FC, 5: FC + zc, 6: FC - zc}
+    figs, log = run(tmp_path, pd_deck(pd_cells(q)))
+    printed = dict(figs)
+    for name in ("static_error_ps_lo", "static_error_ps_hi"):
+        assert not NUMBER.match(printed.get(name, "")), f"{name} = {printed.get(name)}"

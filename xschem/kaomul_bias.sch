@@ -1,0 +1,163 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Line bias, pump reference and control window} -400 -560 0 0 0.4 0.4 {}
+T {4/0.5 lvt follower, conducts across the whole
+window so the delay slope has no dead zone} -400 -200 0 0 0.2 0.2 {}
+T {RD 2 um of 0.35 um xhigh po (about 11 kohm)
+sets the vctl gain of the reference} -400 140 0 0 0.2 0.2 {}
+T {RF 24 um (about 140 kohm) from the diode to vss is
+the floor current and the start-up path. It bounds
+the delay at low vctl and leaves no zero-current state.} 0 140 0 0 0.2 0.2 {}
+T {diodes 2/0.3 p and 1/0.3 n, about a tenth of the
+line's starving devices, twice min L as the line} 0 -440 0 0 0.2 0.2 {}
+T {pump mirrors 0.84/0.3 and 0.42/0.3, about
+0.42 of the reference, 10 uA mid window} 600 -440 0 0 0.2 0.2 {}
+T {divider 3 x 20 um xhigh po (about 340 kohm),
+taps at 2 vdd/3 and vdd/3, 5 uA} 1000 -200 0 0 0.2 0.2 {}
+T {wire est.} 700 140 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -520 0 0 {name=p1 lab=vctl}
+C {opin.sym} -250 -520 0 0 {name=p2 lab=vbn}
+C {opin.sym} -250 -500 0 0 {name=p3 lab=vbp}
+C {opin.sym} -250 -480 0 0 {name=p4 lab=icp_n}
+C {opin.sym} -250 -460 0 0 {name=p5 lab=icp_p}
+C {opin.sym} -250 -440 0 0 {name=p6 lab=win_hi}
+C {opin.sym} -250 -420 0 0 {name=p7 lab=win_lo}
+C {iopin.sym} -400 -500 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -480 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -100 0 0 {name=M1
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -180 -130 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} -220 -100 0 0 {name=l2 lab=vctl}
+C {lab_pin.sym} -180 -70 0 0 {name=l3 lab=sd}
+C {lab_pin.sym} -180 -100 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -180 60 0 0 {name=RD
+L=2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -180 30 0 0 {name=l5 lab=sd}
+C {lab_pin.sym} -180 90 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -200 60 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 60 0 0 {name=RF
+L=24
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 30 0 0 {name=l8 lab=vbp}
+C {lab_pin.sym} 100 90 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 80 60 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1
+W=2
+L=0.3
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l12 lab=vbp}
+C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=vbp}
+C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP2
+W=2
+L=0.3
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 180 -300 0 0 {name=l16 lab=vbp}
+C {lab_pin.sym} 220 -270 0 0 {name=l17 lab=vbn}
+C {lab_pin.sym} 220 -300 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN2
+W=1
+L=0.3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -130 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 180 -100 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 220 -70 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 220 -100 0 1 {name=l22 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP3
+W=0.84
+L=0.3
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -330 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 580 -300 0 0 {name=l24 lab=vbp}
+C {lab_pin.sym} 620 -270 0 0 {name=l25 lab=icp_n}
+C {lab_pin.sym} 620 -300 0 1 {name=l26 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MN3
+W=0.42
+L=0.3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=icp_p}
+C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=vbn}
+C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 820 -100 0 1 {name=l30 lab=vss}
+C {capa.sym} 700 60 0 0 {name=CWN m=1 value=10f}
+C {lab_pin.sym} 700 30 0 0 {name=l31 lab=icp_n}
+C {lab_pin.sym} 700 90 0 0 {name=l32 lab=vss}
+C {capa.sym} 800 60 0 0 {name=CWP m=1 value=10f}
+C {lab_pin.sym} 800 30 0 0 {name=l33 lab=icp_p}
+C {lab_pin.sym} 800 90 0 0 {name=l34 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -300 0 0 {name=RT
+L=20
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1100 -270 0 0 {name=l36 lab=th}
+C {lab_pin.sym} 1080 -300 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -200 0 0 {name=RM
+L=20
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -230 0 0 {name=l38 lab=th}
+C {lab_pin.sym} 1100 -170 0 0 {name=l39 lab=tl}
+C {lab_pin.sym} 1080 -200 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -100 0 0 {name=RB
+L=20
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -130 0 0 {name=l41 lab=tl}
+C {lab_pin.sym} 1100 -70 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1080 -100 0 0 {name=l43 lab=vss}
+C {kaomul_bias_cmp.sym} 1400 -300 0 0 {name=xhi}
+C {lab_pin.sym} 1300 -340 0 0 {name=l44 lab=vctl}
+C {lab_pin.sym} 1300 -320 0 0 {name=l45 lab=th}
+C {lab_pin.sym} 1500 -340 0 1 {name=l46 lab=win_hi}
+C {lab_pin.sym} 1300 -300 0 0 {name=l47 lab=vbn}
+C {lab_pin.sym} 1300 -280 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1500 -280 0 1 {name=l49 lab=vss}
+C {kaomul_bias_cmp.sym} 1400 -100 0 0 {name=xlo}
+C {lab_pin.sym} 1300 -140 0 0 {name=l50 lab=tl}
+C {lab_pin.sym} 1300 -120 0 0 {name=l51 lab=vctl}
+C {lab_pin.sym} 1500 -140 0 1 {name=l52 lab=win_lo}
+C {lab_pin.sym} 1300 -100 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 1300 -80 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1500 -80 0 1 {name=l55 lab=vss}
