@@ -104,3 +104,68 @@ First review
      - 75 ps split into static error, one stage's 3 sigma and distortion.
      - ``comb`` bench shortest phases feeding the ``switch`` bench.
      - ``switch`` bench runs on a fixed 0.60 ns phase until the comb bench exists.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 20 16
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - SR1
+     - After preset the first DN pulse times out. If the time-out reset the detector, the
+       reference edge would start an UP pulse that cancels it every cycle, and vctl would stay
+       near vdd.
+     - high
+     - A time-out blanks both pump legs and leaves the detector set until the partner edge
+       resets it, so the partner edge pumps nothing.
+     - ``pdcp`` bench missing-edge part (partner cycle charge about 0 fC). ``acquire`` bench,
+       the whole deck from preset at vdd to lock.
+     - fixed in the pump. See the acquire figures in the README.
+   * - SR2
+     - Normal acquisition sets slip, and nothing clears it before lock is declared, so the
+       logic would drop lock and search forever.
+     - high
+     - slip is sticky with a ``slip_clr`` input on the pump. The logic pulses it once vctl
+       has settled and requires slip low before declaring lock.
+     - ``pdcp`` bench sets and clears slip. The loop bench holds slip_clr high until vctl has
+       settled, as the logic will. Logic bench later.
+     - fixed in the pump. Logic not built yet.
+   * - SR3
+     - Reset or a band write while locked shortens the line under the output, and the switch
+       passes pulses of 0.5 ns before it leaves.
+     - high
+     - band is latched at the line and preset gated at the pump, both open only while the
+       switch reports on_fb.
+     - A switch case with the real line and combiner, reset while locked.
+     - latches and gate built. The case is not built yet.
+   * - SR4
+     - One missing reference edge lengthens the line by alpha T/8, and the next three low
+       phases are 461 to 545 ps before slip can request the fallback clock.
+     - high
+     - slip closes the line-side gate of the switch directly and requests the fallback clock.
+       clk_line rests low for most of a period after slip rises, so the gate closes cleanly.
+     - ``switch`` bench slip run (tt). Loop case with one edge removed.
+     - built in the switch. Loop case not built yet.
+   * - SR5
+     - A reference lost during the band search leaves vctl near vdd at band 0, which reads as a
+       calibration failure that only a host can clear.
+     - medium
+     - ref_lost aborts the search in every state without setting cal_fail. The search restarts
+       from band 0 once the reference requalifies.
+     - Logic bench case with the reference lost during the search.
+     - rule in the logic's description. Logic not built yet.
+   * - SR6
+     - A band accepted with vctl just inside the window drops lock on the first small drift of
+       supply or temperature.
+     - medium
+     - A narrower window accepts a band, and the full window holds lock. The margin covers the
+       vctl drift over supply and temperature.
+     - Logic bench case with vctl drifting after lock. Needs a second comparator pair.
+     - rule in the logic's description. Comparators and logic not built yet.

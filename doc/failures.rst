@@ -14,8 +14,30 @@ First reference edge pumps a whole period
    reference edge with nothing. Fix: arm is retimed by a flop on pd_ref, so the first edge the
    detector sees is tap8, and an unpartnered pulse times out after one stage delay.
 
-Receiver
---------
+Closed loop on transistors
+--------------------------
+
+The behavioural loop locked at 200 MHz, so the transistor leaves went into the top together
+rather than one at a time. The transistor loop locked at tt on its first run once the two
+bench faults below were mended.
+
+Loop run over its time limit
+   The first typical-corner run, with a 10 ps step limit, had reached about 400 ns when the
+   bench's 40 minute limit ended it (about 3 s of CPU per simulated ns for 1246 transistors).
+   Cause: the step limit, not the edges, set the step count. Fix: 25 ps, which is 50 steps a
+   cycle of the 800 MHz output as the tool notes advise. The run now takes 20 to 30 minutes on
+   a loaded machine.
+
+Slip set during acquisition
+   At tt the error after the start grew to +457 ps while the band capacitors' bottom plates
+   settled, and the UP time-out fired although DN arrived 90 ps before the delayed pd_first,
+   because the time-out flop samples the gated "UP alone" level before the DN edge has
+   propagated through the and3b. slip then closed the switch's line gate. Cause: the bench
+   released slip_clr at 30 ns, before vctl had settled. Fix: the bench holds slip_clr and
+   false_clr until 100 ns, as the logic will (it clears slip once vctl has settled). The
+   time-out's margin is about 0.2 ns short of a stage delay, which only matters for errors
+   near one stage.
+
 
 Stopped-input noise far too large
    Stage 2 was first biased from the replica, which gave 63 dB of small-signal gain and

@@ -24,8 +24,8 @@ C {devices/iopin.sym} -1200 520 0 0 {name=p14 lab=icp_p}
 C {devices/opin.sym} -1200 560 0 0 {name=p15 lab=slip}
 C {devices/iopin.sym} -1200 600 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} -1200 640 0 0 {name=p17 lab=vss}
-C {devices/code_shown.sym} -1200 700 0 0 {name=PUMP only_toplevel=false value=".param kcp=1.5"}
-T {kcp scales every pump leg. 1.5 gives about 60 uA of pulsed current at band 0, alpha near 0.18 with a 3 ns/V line and 1 pF.} -1200 780 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} -1200 700 0 0 {name=PUMP only_toplevel=false value=".param kcp=1"}
+T {kcp scales every pump leg. At 1 the line locks at 200 MHz in band 1 with about 30 uA pulsed, alpha near 0.25 at tt and 0.37 at ff on 8 and 11 ns/V. 1.5 rang at ff.} -1200 780 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=xfarm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=pd_ref}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 lab=arm}

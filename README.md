@@ -1,0 +1,70 @@
+# kaomul
+
+kaomul is a delay-locked 4x clock multiplier for the transmit side of a 0.8 to 1.6 Gb/s
+chip-to-chip serial link on SKY130. A 100 to 200 MHz crystal reference enters an AC-coupled
+receiver and drives an eight-stage current-starved delay line. A phase detector and charge pump
+lock the line's delay to one reference period, so the eight taps sit T/8 apart. An edge combiner
+joins four pulses, each from an even tap's rising edge to the next tap's, into a 400 to 800 MHz
+clock whose duty cycle does not depend on the reference's. A glitch-free switch hands that
+clock, or a 25 MHz fallback clock from an always-on ring, to the output buffer. It runs from
+1.8 V over -40 to 125 C.
+
+```
+ref_in -> RX -> ref_p/n -> D0 -tap0- S1 -tap1- ... - S8 -tap8- D9      line, band[2:0]
+                            | buffered taps           |
+                            +-------> PD/CP <---------+    arm, preset, slip
+                                        | vctl (1 pF)
+                           BIAS + WIN <-+-> vbn, vbp, icp      win_hi, win_lo -> logic
+taps 0..7 -> COMB -> clk_line -> CLKSW -> OBUF -> clk_out
+              +- false_2t    +-> PRESC /8 -> logic monitor
+RING 25 MHz -> logic clock and CLKSW fallback
+```
+
+The analog blocks are xschem leaf schematics in `xschem/`, joined by hand in
+`spice/kaomul_top.spice`. The bring-up logic, the loop model and the line's layout are not
+built yet (see `signoff/pending`). `doc/logic.rst` holds the rules the logic must follow.
+
+## Blocks
+
+| cell | ports | design |
+|---|---|---|
+| kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled inverter biased by a replica, second AC-coupled self-biased inverter, Schmitt stage of about 150 mV, splitter and edge aligner |
+| kaomul_vcdl | in_p in_n tap_p[0:8] tap_n[0:8] pd_ref pd_first pd_fb pd_end band[0:2] band_en vbn vbp vdd vss | D0, S1 to S8, D9. Starved pseudodifferential stages with weak keepers, a 1C/2C/4C MIM bank per starved node, band latches open while band_en is high, the same tap buffer on every stage |
+| kaomul_pdcp | pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band[0:2] vctl icp_n icp_p slip vdd vss | Kit-flop detector with delayed reset and arming flop, time-out that blanks both legs and sets a sticky slip, source-switched pump with a replica servo, band-switched legs, 1 pF loop capacitor, preset gated by on_fb |
+| kaomul_bias | vctl vbn vbp icp_n icp_p win_hi win_lo vdd vss | Degenerated follower with a floor resistor, mirrors for the line and the pump, two comparators against a poly divider of vdd |
+| kaomul_comb | tap_p[0:7] false_clr clk_line false_2t vdd vss | Four pulse gates from rising tap_p edges, symmetric XOR tree, p0 AND p2 coincidence flag |
+| kaomul_presc | clk_in clk_div8 vdd vss | Three TSPC divide-by-2 stages |
+| kaomul_clksw | clk_line clk_fb sel_fb lost slip rst_n clk_sw on_fb vdd vss | Rising-edge synchroniser into the kit's dlclkp on the line side, falling-edge synchroniser on the fallback side, static-line release, slip closes the line gate directly |
+| kaomul_obuf | in out vdd vss | Two inverters into 100 fF of serializer load |
+| kaomul_ring | clk_ring vdd vss | Five-stage starved ring with a poly-resistor bias, divided by two in a kit flop |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT` and `signoff`, the
+sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
+
+Two commands set up and run everything on a fresh machine:
+
+```
+bash .ci/run          # installs the Python packages, then runs make test
+make                  # netlists the leaves and runs the closed loop at the typical corner
+```
+
+`make test` runs the short tests of the project's measurement code, then `signoff run
+signoff/kaomul.toml` whole, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| xschem/ | leaf schematics and their local symbols |
+| spice/ | the hand-written top |
+| bench/ | ngspice decks, the bench scripts and the measurement module. `bench/behavioural/` is a design aid kept out of the signed-off decks |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | design review, failure notes, the logic's rules |
+| tests/ | short tests, cases/ and fixtures/ |
