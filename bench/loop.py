@@ -1,7 +1,6 @@
 """loop bench: the whole transistor deck at 200 MHz, started near lock."""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy
 
+import corner as corner_check
 import measure
 import netlist_count
 
@@ -39,28 +39,6 @@ LEAST_TRANSISTORS = 400
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def corner_from_env():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not corner or not header:
-        fail("SIGNOFF_CORNER and SIGNOFF_HEADER must be set")
-    if corner not in START:
-        fail(f"no start point for corner {corner}")
-    text = Path(header).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    process = os.environ["SIGNOFF_PROCESS"]
-    temp_line = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
-    vdd_line = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
-    if not temp_line or float(temp_line.group(1)) != temp:
-        fail(f"header temperature does not match corner {corner}")
-    if not vdd_line or float(vdd_line.group(1)) != vdd:
-        fail(f"header supply does not match corner {corner}")
-    if f"parameters_fet_{process}.spice" not in text:
-        fail(f"header does not load the {process} device parameters")
-    return corner, vdd
 
 
 def transistor_count(netlist):
@@ -187,7 +165,12 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "lock"
     if mode not in ("lock", "acquire"):
         fail(f"unknown mode {mode}")
-    corner, vdd = corner_from_env()
+    try:
+        corner, vdd = corner_check.corner_from_env()
+    except ValueError as error:
+        fail(str(error))
+    if corner not in START:
+        fail(f"no start point for corner {corner}")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -1,7 +1,6 @@
 """switch bench: kaomul_clksw and kaomul_obuf through every switchover."""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy
 
+import corner as corner_check
 import measure
 import netlist_count
 
@@ -284,26 +284,6 @@ def input_phase(t, wave, vdd):
     return min(high.min(), low.min())
 
 
-def corner_from_env():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not corner or not header:
-        fail("SIGNOFF_CORNER and SIGNOFF_HEADER must be set")
-    text = Path(header).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    process = os.environ["SIGNOFF_PROCESS"]
-    temp_line = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
-    vdd_line = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
-    if not temp_line or float(temp_line.group(1)) != temp:
-        fail(f"header temperature does not match corner {corner}")
-    if not vdd_line or float(vdd_line.group(1)) != vdd:
-        fail(f"header supply does not match corner {corner}")
-    if f"parameters_fet_{process}.spice" not in text and f" {process}" not in text:
-        fail(f"header does not load the {process} devices")
-    return vdd
-
-
 def check_netlist(netlist):
     subckts = netlist_count.read_subckts([Path(netlist).read_text()])
     for leaf in ("kaomul_clksw", "kaomul_obuf"):
@@ -342,7 +322,10 @@ def run_case(case, vdd, header, netlist, work):
 
 def main():
     started = time.monotonic()
-    vdd = corner_from_env()
+    try:
+        _, vdd = corner_check.corner_from_env()
+    except ValueError as error:
+        fail(str(error))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -180,9 +180,3 @@ def test_check_netlist_rejects_missing_leaf(tmp_path):
     with pytest.raises(SystemExit):
         switch.check_netlist(path)
 
-
-def test_corner_needs_environment(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(SystemExit):
-        switch.corner_from_env()
