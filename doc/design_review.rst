@@ -127,7 +127,8 @@ Second review
        resets it, so the partner edge pumps nothing.
      - ``pdcp`` bench missing-edge part (partner cycle charge about 0 fC). ``acquire`` bench,
        the whole deck from preset at vdd to lock.
-     - fixed in the pump. See the acquire figures in the README.
+     - fixed in the pump. The acquire run locks at tt. At ss and ff it is still settling
+       when the run ends (pending).
    * - SR2
      - Normal acquisition sets slip, and nothing clears it before lock is declared, so the
        logic would drop lock and search forever.

@@ -40,7 +40,38 @@ built yet (see `signoff/pending`). `doc/logic.rst` holds the rules the logic mus
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn yet), from one `signoff run
+signoff/kaomul.toml` of this revision in a fresh clone. The loop and acquire runs are the whole
+transistor deck (1246 transistors) at 200 MHz, 650 ns with trap integration. Random jitter,
+period deviation, the monitor count and the model rows are not measured yet. In that run the
+loop bench took 25, 25 and 34 minutes at tt, ss and ff, with the benches running side by side
+on 8 cores, and the whole sign-off took 40 minutes.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| range_low, line bench | at most 400 MHz | 256.4 | 236.0 | 301.9 | met |
+| range_high, line bench | at least 800 MHz | 1320.5 | 1033.6 | 1689.1 | met |
+| band_overlap, line bench | at least 10% | 56.7 | 17.8 | 71.6 | met |
+| lock_typical and lock_corners, loop bench | locked | 1 | 1 | 1 | met |
+| static_phase_error, loop bench | at most 50 ps | 1.3 | 32.4 | 7.8 | met |
+| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 2.53 | 2.14 | 2.78 | met (held at tt) |
+| switchover_pulse, switch bench | at least 0.55 ns | 0.609 | 0.591 | 0.611 | met |
+| acquire_from_preset, acquire bench | locked | 1 | 0 | 0 | pending at ss and ff |
+| pump_slip_on_missing_edge, pdcp bench | slip set | 1 | 1 | 1 | met |
+| pump_slip_clears and pump_quiet_at_zero_skew, pdcp bench | slip 0 | 0 | 0 | 0 | met |
+| rx_stopped_high, _low, _mid, rx_stop bench | no edge | 0 | 0 | 0 | met |
+| two_period_flagged and one_period_clear, comb2t bench | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| one_period_count, comb2t bench | 15 to 17 | 16 | 16 | 16 | met |
+| ring_frequency_low and _high, ring bench | 17 to 35 MHz | 25.2 | 22.6 | 29.4 | met |
+
+From preset (acquire bench) the loop settles within 50 ps 69 cycles after arming at tt and
+76 at ff, but at ff vctl still moves 6.2 mV over the last 16 cycles, and at ss the error is
+still 66 ps when the run ends. The detector bench gives a zero-skew static error of -2.1 to -0.4 ps at tt and -20 to
+-19 ps at ss across the window, with a reset overlap of 380 ps (tt) and 525 ps (ss).
+
+The loop is underdamped. The bias generator's outputs lag vctl by a few reference cycles, so
+a large error overshoots and rings for about 20 cycles a swing before it settles. This is
+the main open item of the loop, with the slow acquisition at ss.
 
 ## Running it
 
