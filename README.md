@@ -87,7 +87,11 @@ make                  # netlists the leaves and runs the closed loop at the typi
 ```
 
 `make test` runs the short tests of the project's measurement code, then `signoff run
-signoff/kaomul.toml` whole, and prints `signoff/pending`.
+signoff/kaomul.toml` whole, and prints `signoff/pending`. Three test cases are listed misses,
+marked as expected failures in `tests/test_deck_measures.py`. The rx deck finds no duty or
+skew when ref_p falls before ref_in does (it fails safe, printing nothing). The comb2t deck
+prints a count of 0 for a stopped prescaler instead of an error. The pdcp deck's static error
+divides by the pump current with no floor, so a dead pump prints a huge or empty figure.
 
 ## Layout of the repository
 
