@@ -133,11 +133,17 @@ C {devices/lab_pin.sym} 340 900 0 0 {name=l69 lab=both_d}
 T {reset delay, overlap 0.38 ns at tt} -40 930 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 600 900 0 0 {name=xdfirst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 900 0 0 {name=l70 lab=pd_first}
-C {devices/lab_pin.sym} 640 900 0 0 {name=l71 lab=first_d}
+C {devices/lab_pin.sym} 640 900 0 0 {name=l71 lab=first_m}
 C {sky130_stdcells/dlygate4sd1_1.sym} 900 900 0 0 {name=xdend VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 900 0 0 {name=l72 lab=pd_end}
-C {devices/lab_pin.sym} 940 900 0 0 {name=l73 lab=end_d}
-T {Time-out clocks wait one flop delay, so a pulse is timed from its own start.} 560 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 940 900 0 0 {name=l73 lab=end_m}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1200 900 0 0 {name=xdfirst2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 900 0 0 {name=l256 lab=first_m}
+C {devices/lab_pin.sym} 1240 900 0 0 {name=l257 lab=first_d}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1500 900 0 0 {name=xdend2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1460 900 0 0 {name=l258 lab=end_m}
+C {devices/lab_pin.sym} 1540 900 0 0 {name=l259 lab=end_d}
+T {Two delay gates on each time-out clock, because the UP alone or DN alone level that the time-out flop samples ends a clock to Q, an and3b and a setup time after the partner edge. The time-out then needs 300 ps or more of skew at every corner at 200 MHz.} 560 930 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2100 900 0 0 {name=xupi VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 900 0 0 {name=l80 lab=up_b}
 C {devices/lab_pin.sym} 2140 900 0 0 {name=l81 lab=up_p}
@@ -288,12 +294,12 @@ C {devices/lab_pin.sym} 3580 1600 0 0 {name=l175 lab=up_sw_b}
 C {devices/lab_pin.sym} 3620 1630 0 0 {name=l176 lab=vss}
 C {devices/lab_pin.sym} 3620 1600 0 0 {name=l177 lab=vss}
 T {UP source to vss when idle, cuts the legs off at once} 3640 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MPD L=0.5 W=1.8 mult=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MPD L=0.5 W=1.45 mult=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l178 lab=icp_p}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l179 lab=icp_p}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l180 lab=vdd}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l181 lab=vdd}
-T {UP diode, 10 uA plus half the servo tail, W 1.8 centres the servo} 40 1940 0 0 0.2 0.2 {}
+T {UP diode, 10 uA plus half the servo tail. W 1.45 centres the servo, vrep within 15 mV of vctl at the lock points.} 40 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=MPCS0 L=0.5 W=2.14 mult=\{7*kcp\} nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1930 0 0 {name=l182 lab=vctl}
 C {devices/lab_pin.sym} 380 1900 0 0 {name=l183 lab=icp_p}
@@ -377,11 +383,11 @@ T {1.3 pF holds DN bias against source kicks} 430 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2300 0 0 {name=CBP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2270 0 0 {name=l234 lab=icp_p}
 C {devices/lab_pin.sym} 800 2330 0 0 {name=l235 lab=vdd}
-T {1.3 pF holds UP bias, and the servo second pole low} 830 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2300 0 0 {name=CREP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {1.3 pF holds UP bias against source kicks and is the servo dominant pole, settling in 10 to 20 ns} 830 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2300 0 0 {name=CW10 m=1 value=3f footprint=1206 device="wire est."}
 C {devices/lab_pin.sym} 1200 2270 0 0 {name=l236 lab=vrep}
 C {devices/lab_pin.sym} 1200 2330 0 0 {name=l237 lab=vss}
-T {servo dominant pole, 0.46 pF} 1230 2340 0 0 0.2 0.2 {}
+T {wire est. vrep. No capacitor on vrep. The replica would have to slew one whenever vctl moves, and the servo takes that current from every UP leg.} 1230 2340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 2300 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire est."}
 C {devices/lab_pin.sym} 1600 2270 0 0 {name=l238 lab=vctl}
 C {devices/lab_pin.sym} 1600 2330 0 0 {name=l239 lab=vss}
