@@ -19,8 +19,10 @@ xf3 clk_ring q3 vddl 0 0 vddl vddl q3 sky130_fd_sc_hd__dfrtp_1
 xf4 clk_ring q4 vddl 0 0 vddl vddl q4 sky130_fd_sc_hd__dfrtp_1
 cwire clk_ring 0 15f
 
-.option method=trap
-.tran 0.1n 3.6u 0 0.2n
+* The ring core runs at twice clk_ring, 45 to 60 MHz over corners, so a 0.25 ns step
+* limit gives at least 65 steps a core cycle. At 0.4 ns the divider flop glitched.
+.option method=trap klu
+.tran 0.1n 2u 0 0.25n
 
 .control
 set num_threads=1
@@ -30,18 +32,18 @@ let ok = 1
 
 * supply after the ramp
 let vfin = -1
-meas tran vfin avg v(vdd) from=1.5u to=2u > /dev/null
+meas tran vfin avg v(vdd) from=1.1u to=1.2u > /dev/null
 if vfin < 0
   let ok = 0
 end
 let vh = vfin/2
 
-* twenty cycles from 2 us
-let t0 = 2u
+* ten cycles from 1.2 us, where the period has settled to 0.1%
+let t0 = 1.2u
 let tfirst = -1
 let hsum = 0
 let k = 0
-repeat 20
+repeat 10
   let tr = -1
   let tf = -1
   meas tran tr when v(clk_ring)=$&vh rise=1 td=$&t0 > /dev/null
@@ -98,7 +100,7 @@ if pw < 0
 end
 
 if ok > 0
-  let f_ring_mhz = 20/(tlast - tfirst)/1e6
+  let f_ring_mhz = 10/(tlast - tfirst)/1e6
   let duty_pct = 100*hsum/(tlast - tfirst)
   let start_ns = ts*1e9
   let power_uw = pw*1e6

@@ -18,9 +18,11 @@ vsig src nz pwl(0 {vmid} 1n {vmid} 1.04n {hi}
 + 43.5n {hi} 43.58n {lo} 46n {lo} 46.08n {hi} 48.5n {hi} 48.58n {lo} 51n {lo} 51.08n {vstop})
 
 * Input noise. .noise of the first stage at tt gives 7 to 9 nV/rtHz input referred
-* from 30 to 200 MHz. Gaussian steps of 100 ps at 3 mV rms give about 42 nV/rtHz
-* below 1 GHz, five times that density.
-vnz nz 0 dc 0 trrandom(2 100p 0 3m 0)
+* from 30 to 200 MHz. Gaussian steps of 300 ps at 1.73 mV rms give about 42 nV/rtHz,
+* five times that density, and 36 nV/rtHz at 1 GHz. Each step is a breakpoint. Steps
+* of 100 ps at 3 mV, the same density, gave the same noise at the second stage's
+* output within 4% for 2.5 times the time points.
+vnz nz 0 dc 0 trrandom(2 300p 0 1.73m 0)
 
 rsrc src ref_in 50
 cpad ref_in 0 1p
@@ -35,7 +37,7 @@ xln ref_n 0 0 vdl vdl ln sky130_fd_sc_hd__inv_1
 cldp lp 0 5f
 cldn ln 0 5f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 * R1 C1 is about 50 ns at tt and 60 ns at ss, so edges are counted
@@ -47,7 +49,7 @@ let k = 0
 while k < 3
   alterparam case = $&k
   reset
-  tran 50p $&tend 0 50p
+  tran 50p $&tend 0 200p
   let vh = v(vdd)[0]/2
   let d = v(ref_p) gt vh
   let n = length(d)

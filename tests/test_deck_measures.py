@@ -157,9 +157,9 @@ def test_ring_stopped_clock_fails(tmp_path):
 
 
 def test_ring_clock_stops_in_window_fails(tmp_path):
-    # ten cycles from 2 us, then held low
+    # six cycles from 1.21 us, then held low, inside the ten measured
     clock = ring_pulse(40 * NS, 0.4, 1.21e-6)
-    stop = pwl([(0, 0), (2.4e-6, 0), (2.4001e-6, -VDD)])
+    stop = pwl([(0, 0), (1.43e-6, 0), (1.4301e-6, -VDD)])
     figs, log = run(tmp_path, ring_deck(f"vclk clk_ring m {clock}\nvstop m 0 {stop}"))
     assert figs == []
     assert "a measurement failed" in log
