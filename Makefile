@@ -6,7 +6,7 @@ LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist loop sweep test checks unit
+.PHONY: all netlist loop sweep nominal sanity test checks unit
 all: loop
 
 # typical-corner closed loop on transistors
@@ -17,6 +17,16 @@ loop: netlist
 sweep: netlist
 	KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner tt
 	KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner ss
+
+# typical parameter set of the loop model, for the logic bench
+nominal: netlist
+	KAOMUL_PARAMS_OUT=$(CURDIR)/model/nominal_tt.json signoff sim signoff/kaomul.toml model --corner tt
+
+# directed bench of the logic alone, outside CI
+sanity:
+	@mkdir -p build
+	iverilog -g2012 -s tb_sanity -o build/tb_sanity.vvp tb/sanity/tb_sanity.sv rtl/*.sv
+	vvp -n build/tb_sanity.vvp
 
 # what CI runs, with the CPU time of all of it printed last
 test: netlist

@@ -24,6 +24,10 @@ import corner as corner_check
 import measure
 import netlist_count
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit as model_fit  # noqa: E402
+from model.compare import step_error_pct, step_response  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["kaomul_rx", "kaomul_vcdl", "kaomul_pdcp", "kaomul_bias", "kaomul_comb",
           "kaomul_presc", "kaomul_clksw", "kaomul_obuf", "kaomul_ring"]
@@ -87,6 +91,18 @@ TRAN_STEP_PS = 5
 TRAN_MAX_STEP_PS = 25
 TOLERANCE_PS = 50.0
 LEAST_TRANSISTORS = 400
+
+# Monitor RTL in d_cosim, compiled by Verilator. Its reset falls after the start, because a
+# reset that is low from time zero gives the RTL's flops no edge and leaves them unknown, and
+# rises before the first reference edges.
+MONITOR_SOURCES = ["tb/loop_monitor.sv", "rtl/kaomul_monitor.sv", "rtl/kaomul_sync.sv",
+                   "rtl/kaomul_rst_sync.sv"]
+MONITOR_ASSERT_NS = 0.5
+MONITOR_RELEASE_NS = 2.0
+MONITOR_HELD = [f"mon_h{bit}_d" for bit in range(8)]
+MONITOR_RING = [f"mon_c{bit}_d" for bit in range(8)]
+# count[7:0], count_toggle, held[7:0], held_toggle
+MONITOR_NODES = MONITOR_RING[::-1] + ["mon_ct_d"] + MONITOR_HELD[::-1] + ["mon_ht_d"]
 
 VECTORS = ["v(xtop.tap_p0)", "v(xtop.tap_p8)", "v(vctl)", "v(clk_out)", "v(on_fb)",
            "v(slip)", "v(false_2t)", "i(vdd)"]
@@ -186,7 +202,51 @@ def reference_sources(f_mhz, step_ns, step_ps):
             f"vstep ref_src ref_a sin(0 {amp:.9g} {f_mhz}meg {td * 1e9:.6f}n 0 0)")
 
 
-def deck(name, f_mhz, start, corner, vdd, header, netlist, out):
+def compile_monitor(work):
+    """The monitor's RTL for d_cosim, a shared library built by ngspice's vlnggen script."""
+    build = work / "monitor"
+    build.mkdir(exist_ok=True)
+    for old in build.iterdir():
+        if old.is_file():
+            old.unlink()
+    sources = [str(ROOT / source) for source in MONITOR_SOURCES]
+    log = build / "vlnggen.log"
+    with open(log, "w") as stream:
+        run = subprocess.run(["ngspice", "vlnggen", *sources], cwd=build,
+                             stdout=stream, stderr=subprocess.STDOUT)
+    built = [path for path in build.iterdir() if path.is_file() and path.name.endswith(".so")]
+    if run.returncode != 0 or len(built) != 1:
+        raise RuntimeError(f"vlnggen did not build the monitor, see {log}")
+    return built[0]
+
+
+def monitor(vdd, library):
+    """Monitor RTL sensing the clocks at the flops that load them.
+
+    d_cosim lists a vector's bits from the most significant down.
+    """
+    outputs = " ".join(MONITOR_NODES)
+    return f"""vmon_rst mon_rst 0 pwl(0 {vdd} {MONITOR_ASSERT_NS}n {vdd} {MONITOR_ASSERT_NS + LOGIC_EDGE_NS}n 0 {MONITOR_RELEASE_NS}n 0 {MONITOR_RELEASE_NS + LOGIC_EDGE_NS}n {vdd})
+amon_in [clk_ring mon_rst ref_clk clk_div8] [mon_ring_d mon_rst_d mon_ref_d mon_presc_d] mon_adc
+.model mon_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12
+amon [mon_ring_d mon_rst_d mon_ref_d mon_presc_d] [{outputs}] mon_rtl
+.model mon_rtl d_cosim simulation="{library}\""""
+
+
+def monitor_figures(path):
+    """The first count the monitor publishes, and the ring domain's copy if it arrived."""
+    times, nodes = measure.read_eprint(path, MONITOR_NODES)
+    figures = {}
+    _, held = measure.published_events(times, nodes["mon_ht_d"], [nodes[n] for n in MONITOR_HELD])
+    _, ring = measure.published_events(times, nodes["mon_ct_d"], [nodes[n] for n in MONITOR_RING])
+    if held.size:
+        figures["monitor_count"] = int(held[0])
+    if ring.size:
+        figures["monitor_count_ring"] = int(ring[0])
+    return figures
+
+
+def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library):
     vctl0 = vdd if start.vctl == PRESET else float(start.vctl)
     return f"""* kaomul closed loop {name}, {f_mhz} MHz at {corner}
 .include {header}
@@ -214,6 +274,9 @@ xwd ref_clk vdd vdd 0 0 vdd vdd wd_q sky130_fd_sc_hd__dfrtp_1
 xlc clk_ring vdd vdd 0 0 vdd vdd lc_q sky130_fd_sc_hd__dfrtp_1
 xmon clk_div8 vdd vdd 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfrtp_1
 
+* frequency monitor RTL in Icarus
+{monitor(vdd, library)}
+
 .ic v(vctl)={vctl0:.4f}
 .options method=trap klu
 .control
@@ -224,6 +287,7 @@ tran {TRAN_STEP_PS}p {STOP_NS[f_mhz]}n 0 {TRAN_MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
 wrdata {out} {" ".join(VECTORS)}
+eprint {" ".join(MONITOR_NODES)} > {Path(out).with_suffix(".events")}
 quit 0
 .endc
 .end
@@ -340,7 +404,8 @@ FORMATS = {"locked": "d", "taps_locked": "d", "slip_after_clear": "d",
            "fallback_in_window": "d", "clk_out_rises": "d", "acquired": "d",
            "acquire_cycles": "d", "phase_error_ps": ".2f", "phase_error_signed_ps": ".2f",
            "vctl_span_mv": ".2f", "clk_out_min_high_ns": ".4f", "clk_out_min_low_ns": ".4f",
-           "power_mw": ".3f"}
+           "power_mw": ".3f", "monitor_count": "d", "monitor_count_ring": "d",
+           "step_error_pct": ".1f"}
 
 
 def write_record(path, record, name, corner, f_mhz, start, step_at):
@@ -362,7 +427,21 @@ def run_ngspice(deck_path, work, log):
     return run.returncode, cpu
 
 
-def run_one(f_mhz, corner, vdd, header, netlist, work):
+def model_step(record, params, f_mhz, band):
+    """The fitted model from the transistors' error on the cycle before the step.
+
+    Returns (step_error_pct, rows of cycle, transistor error, model error in ps).
+    """
+    after = numpy.flatnonzero(record[:, 4] > 0)
+    if after.size < 4 or after[0] < 1 or numpy.any(numpy.diff(after) != 1):
+        raise ValueError("the record has no cycle before the step or too few after it")
+    transistor = record[after, 2]
+    model = step_response(params, f_mhz, band, record[after[0] - 1, 2], STEP_PS, len(after))
+    rows = numpy.column_stack([record[after, 0], transistor, model])
+    return step_error_pct(list(model), list(transistor), STEP_PS), rows
+
+
+def run_one(f_mhz, corner, vdd, header, netlist, work, params=None):
     """One whole-deck run: (figures, ngspice CPU seconds, cycles)."""
     name = "loop" if f_mhz == 200 else f"loop{f_mhz}"
     start = START[f_mhz].get(corner)
@@ -372,7 +451,8 @@ def run_one(f_mhz, corner, vdd, header, netlist, work):
     out = work / f"{name}.txt"
     deck_path = work / f"{name}.spice"
     log = work / f"{name}.ngspice.log"
-    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out))
+    library = compile_monitor(work)
+    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, library))
     code, cpu = run_ngspice(deck_path, work, log)
     errors_seen = [line for line in log.read_text().splitlines()
                    if line.lower().startswith("error")]
@@ -382,8 +462,13 @@ def run_one(f_mhz, corner, vdd, header, netlist, work):
     if t[-1] < STOP_NS[f_mhz] * 1e-9 * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns")
     figures, record = analyse(t, wave, vdd, f_mhz, start)
+    figures.update(monitor_figures(out.with_suffix(".events")))
     write_record(work / f"{name}_cycles.csv", record, name, corner, f_mhz, start,
                  step_peak(f_mhz, start.step_ns))
+    if params is not None:
+        figures["step_error_pct"], rows = model_step(record, params, f_mhz, start.band)
+        numpy.savetxt(work / f"{name}_step.csv", rows, delimiter=",", fmt=["%d", "%.2f", "%.2f"],
+                      header=f"{name} at {corner}, model fitted at {corner}\ncycle,transistor_ps,model_ps")
     return figures, cpu, len(record)
 
 
@@ -403,6 +488,8 @@ def print_figures(figures, suffix=""):
     if "power_mw" not in figures and not suffix:
         print("power not measured: the output was on the fallback clock in the last "
               f"{POWER_WINDOW_NS} ns")
+    if "monitor_count" not in figures and not suffix:
+        print("the monitor published no count")
     if "acquire_cycles" not in figures:
         print(f"acquisition{suffix} did not settle within 50 ps before the step")
 
@@ -434,10 +521,23 @@ def main():
     if transistors < LEAST_TRANSISTORS:
         fail(f"only {transistors} transistors in the deck")
 
-    cpu_total = 0.0
-    for f_mhz in runs_for(corner):
+    # the model fitted at this corner in the 200 MHz run's band, for the step comparison
+    runs = runs_for(corner)
+    params, fit_cpu = None, 0.0
+    if 200 in runs:
+        (work / "fit").mkdir(exist_ok=True)
         try:
-            figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work)
+            params = model_fit.fit_band(header, netlist, work / "fit", corner, vdd,
+                                        START[200][corner].band)
+            fit_cpu = model_fit.read_cpu(work / "fit")
+        except (model_fit.FitError, ValueError, KeyError) as error:
+            fail(f"fit: {error}")
+
+    cpu_total = fit_cpu
+    for f_mhz in runs:
+        try:
+            figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work,
+                                           params if f_mhz == 200 else None)
         except (ValueError, RuntimeError) as error:
             fail(f"{f_mhz} MHz: {error}")
         suffix = "" if f_mhz == 200 else f"_{f_mhz}mhz"
@@ -445,6 +545,7 @@ def main():
         print(f"cycles{suffix} = {cycles}")
         print(f"cpu_s{suffix} = {cpu:.0f}")
         cpu_total += cpu
+    print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"transistors = {transistors}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     print(f"cpu_total_s = {cpu_total:.0f}")

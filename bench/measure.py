@@ -241,3 +241,70 @@ def min_phases(t, v, level, t0, t1):
     if len(high) == 0 or len(low) == 0:
         raise ValueError(f"{len(high)} whole high and {len(low)} whole low phases in the window")
     return float(np.min(high)), float(np.min(low))
+
+
+def read_eprint(path, names):
+    """Read ngspice's eprint table of the digital nodes `names`, in that order.
+
+    Returns (times, {name: array of 0 and 1}). The header must list exactly the names, and
+    every value must be a strong or resistive 0 or 1. An unknown or high-impedance value, a
+    short row or an unparsed line raises.
+    """
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise ValueError(f"node names must be unique and non-empty: {names}")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path) as f:
+        lines = [line.strip() for line in f if line.strip()]
+    try:
+        start = lines.index("Time or Step")
+    except ValueError:
+        raise ValueError(f"{path}: no eprint table") from None
+    header = lines[start + 1:start + 1 + len(names)]
+    if header != names:
+        raise ValueError(f"{path}: nodes {header}, expected {names}")
+    rows = lines[start + 1 + len(names):]
+    # ngspice follows the table with its messages and statistics
+    ends = [k for k, line in enumerate(rows) if line.startswith("****")]
+    if ends:
+        if rows[ends[0]] != "**** Messages ****":
+            raise ValueError(f"{path}: unexpected section {rows[ends[0]]!r}")
+        rows = rows[:ends[0]]
+    if not rows:
+        raise ValueError(f"{path}: no events")
+    times, values = [], []
+    for line in rows:
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        try:
+            times.append(float(fields[0]))
+        except ValueError:
+            raise ValueError(f"{path}: unparsed line {line!r}") from None
+        row = []
+        for field in fields[1:]:
+            if len(field) != 2 or field[0] not in "01" or field[1] not in "sr":
+                raise ValueError(f"{path}: value {field!r} at {fields[0]} is not 0 or 1")
+            row.append(int(field[0]))
+        values.append(row)
+    times = np.array(times)
+    if np.any(np.diff(times) < 0):
+        raise ValueError(f"{path}: times go backwards")
+    table = np.array(values, dtype=int)
+    return times, {name: table[:, k] for k, name in enumerate(names)}
+
+
+def published_events(times, toggle, bits):
+    """Values of a bus at each change of its toggle, from event tables, as (times, values).
+
+    bits holds the bus's bits from the least significant up. The bus is read on the row where
+    the toggle changes, because both change on the same clock edge.
+    """
+    toggle = np.asarray(toggle)
+    if toggle.size != np.size(times) or not bits or any(np.size(b) != toggle.size for b in bits):
+        raise ValueError("toggle and bits differ in length from the times")
+    changes = np.flatnonzero(np.diff(toggle) != 0) + 1
+    values = np.array([sum(int(bit[k]) << weight for weight, bit in enumerate(bits))
+                       for k in changes], dtype=int)
+    return np.asarray(times)[changes], values

@@ -33,15 +33,15 @@ First review
      - Coincidence gate p0 AND p2 sets the sticky false_2t.
      - ``comb2t`` bench, count and flag at 1T and 2T, every corner. The logic bench's 2T case
        and the switch case with a stopped line come with the logic.
-     - built for the combiner. Logic part not built yet.
+     - built. The logic bench's two-period case reads STATUS.false_lock and relocks at 1T.
    * - DR3
      - A lost reference drives vctl to the floor and the switch later re-enters a line at 1.2T
        to 3T.
      - high
      - ref_lost drops lock, holds sel_fb and clears arm. vctl outside the window for 8 ring
        cycles drops lock.
-     - Logic bench with a 2 us gap on the model.
-     - not built yet (logic and model).
+     - Logic bench with the reference lost while locked, on the fitted typical model.
+     - built. ref_lost within 0.26 us, lock dropped and regained (logic bench).
    * - DR4
      - With the input stopped, noise at full gain toggles the receiver.
      - high
@@ -78,8 +78,8 @@ First review
        capacitance into alpha.
      - medium
      - alpha from 0.12 to 0.3, at most 0.4, pump legs switched by band.
-     - Model bench with the fitted alpha per band and window end.
-     - pump legs now fall as the band rises (LR1). Model not built yet.
+     - Model bench with the fitted alpha per band and window end, row ``loop_bandwidth``.
+     - built. Fitted alpha 0.04 to 0.29 at tt, largest bandwidth 5.6% of the reference.
    * - DR10
      - A transistor run with the logic's bring-up never arms at ss.
      - medium
@@ -137,7 +137,7 @@ Second review
        has settled and requires slip low before declaring lock.
      - ``pdcp`` bench sets and clears slip. The loop bench holds slip_clr high until vctl has
        settled, as the logic will. Logic bench later.
-     - fixed in the pump. Logic not built yet.
+     - built. The logic pulses slip_clr after acceptance and needs slip low for lock.
    * - SR3
      - Reset or a band write while locked shortens the line under the output, and the switch
        passes pulses of 0.5 ns before it leaves.
@@ -161,7 +161,8 @@ Second review
      - ref_lost aborts the search in every state without setting cal_fail. The search restarts
        from band 0 once the reference requalifies.
      - Logic bench case with the reference lost during the search.
-     - rule in the logic's description. Logic not built yet.
+     - built. The logic bench's case with 3 us of lost reference during the search
+       restarts without cal_fail.
    * - SR6
      - A band accepted with vctl just inside the window drops lock on the first small drift of
        supply or temperature.
@@ -169,7 +170,7 @@ Second review
      - A narrower window accepts a band, and the full window holds lock. The margin covers the
        vctl drift over supply and temperature.
      - Logic bench case with vctl drifting after lock, on the second comparator pair.
-     - comparator pair built in the bias at 0.40 and 0.58 vdd. Logic not built yet.
+     - built. The logic bench's drift case holds lock after 20 mV of drift.
 
 Review of the first transistor loop
 -----------------------------------
@@ -195,9 +196,9 @@ run. The table gives each finding with the repair and the run that now covers it
      - Pump units fall as the band rises (21 at band 0 to 7 at band 7), loop capacitor
        3.3 pF, acceptance window 0.40 to 0.58 vdd from a second comparator pair.
      - ``loop`` bench at ff also runs 100 MHz in band 7 (row ``lock_100mhz``). ``make sweep``
-       for tt and ss. Fitted alpha per band comes with the model.
-     - repaired. See the loop results in the README. A hand sweep of the line gives alpha
-       0.08 to 0.35 at the accepted lock points. The model's fitted alpha is not built yet.
+       for tt and ss. ``model`` bench prints the fitted alpha per band and acceptance-window
+       end (row ``loop_bandwidth``).
+     - repaired. See the loop and model results in the README.
    * - LR2
      - vbn and vbp follow vctl with about 10 ns, a pole inside the loop bandwidth, so the loop
        rang for 20 cycles a swing.

@@ -250,10 +250,29 @@ Slow settling at ss
    source-switched UP legs turning on late at ss and 125 C, and the next attempt is
    gate-switched or faster-switched UP legs. lock_corners stays pending at ss.
 
+Slow settling at ss, third attempt
+   Run alone with the bias, vctl held and the kit cells extracted, the pump's UP and DN
+   charge per ps agree within 20% near zero skew at band 0 and band 3 at every corner's lock
+   point, so the UP gain was never a quarter of the DN gain. A probed loop run showed the
+   cause. The servo's replica drain vrep sat on a 0.46 pF capacitor and followed vctl only
+   through the replica's imbalance current, taking 80 ns or more to settle at ss. While vctl
+   moved, the servo bent the UP bias to slew that capacitor, and every UP leg gained or lost
+   the same share over the 0.8 ns reset overlap. With vctl ramped 2 mV a cycle the zero-skew
+   charge moved by up to 2.9 fC at ss, and the offset outlasted the ramp by tens of cycles.
+   Fix: no capacitor on vrep, so the 1.3 pF on the UP bias is the servo's dominant pole,
+   settling in 10 to 20 ns, and the UP diode narrowed from 1.8 to 1.45 um to centre the
+   servo. The ramp now moves the charge by 0.11 fC at ss. The loop bench at ss locks at
+   28.8 ps (signoff sim, schematic). At ff and 100 MHz the static error rose from 12.7 to
+   14.9 ps, because the centring adds about 0.13 fC of UP charge at band 7.
+
 Time-out at 200 ps skew at ss
-   The pump bench's pair at 200 ps skew sets slip at ss, either way round, although the
-   time-out ends a pulse only one stage (625 ps) after it starts. tt and ff stay clear. The
-   cause is not traced yet, and the case is listed as open (timeout_margin_ss).
+   The pump bench's pair at 200 ps skew set slip at ss, either way round, although the
+   time-out ends a pulse only one stage after it starts. The time-out flop samples the
+   UP-alone or DN-alone level from an and3b, which ends a clock to Q and an and3b delay after
+   the partner edge, and the flop needs a setup time. At ss these exceeded the one delay
+   gate on its clock. Fix: a second dlygate4sd1 on each time-out clock. The time-out now
+   needs 300 to 350 ps of skew at ss and 400 to 450 ps at tt and ff, slip_at_200ps_skew is
+   0 at every corner, and a capped pulse lasts 865 ps instead of 710 ps at ss.
 
 Benches on the budget
 ---------------------
@@ -299,3 +318,63 @@ tap8 short by 20 ps
    Fix: a dummy splitter and pulse gate on tap_p8, as on every other tap. S8 now equals S4,
    and the output periods spread 33 ps instead of 60 ps with no mismatch. The remaining
    pattern repeats every four stages.
+
+Logic and model
+---------------
+
+First monitor count read 15
+   The reference domain opened its first window one cycle after reset release, while the
+   prescaler domain was still in reset, so the first edge was missed. Fix: the first window
+   opens 8 reference cycles after release.
+
+Reset test saw every output unknown
+   The reset test started rst_n at 0 by an initialiser, so no negedge fired and no flop was
+   reset. Fix: rst_n starts unknown and is driven low at 1 ns.
+
+Two-period lock counted edges in the model
+   A model line a few ps off two periods gave clk_line slivers of 1 to 5 ps each cycle, which
+   the model's prescaler counted. The gates would swallow them. Fix: clk_line pulses under
+   40 ps are dropped, as the pulse gates and XOR tree do.
+
+Doubled first correction in the model
+   Starting the model in a steady lock paired the present edge twice, so the first error
+   ratio read 0.54 instead of 0.76. Fix: the start counts the comparison that closes at the
+   present edge as already made.
+
+Lock missed at a 17 MHz ring
+   The cocotb wait returned between locked rising and the trace's next sample, so no lock
+   time was read. Fix: the wait lets the trace catch up for one reference period.
+
+Loop's static error moved with the step limit
+   At a 50 ps step limit the tt loop read 4.3 ps of static error against 13.3 ps at 25 ps.
+   With a charge tolerance of 1 fC both step limits read 11.8 and 12.6 ps, at twice the CPU
+   time. The pump's few fC per cycle pass through switch transients of tens of fC, so the
+   default charge tolerance hides them unless the step is short. The loop keeps its 25 ps
+   limit and the default charge tolerance, which read within 1 ps of the 1 fC runs.
+
+Icarus in d_cosim slowed the loop by two thirds
+   With the monitor's RTL in Icarus through d_cosim the tt loop took 1192 s of CPU against
+   724 s without it, and the first 80 ns alone 300 s against 214 s. The deck with d_cosim
+   takes 25% more time points even with the monitor's clocks held static, and Icarus adds
+   its own cost on top. Fix: the same RTL compiled by Verilator (ngspice's vlnggen) into
+   d_cosim, 257 s for the 80 ns, and its outputs read with eprint rather than dac bridges.
+
+Monitor stuck unknown in d_cosim
+   The monitor's count never appeared. Its reset was low from time zero, so the flops saw no
+   edge of rst_n, and the ring domain's first clock came after the release. Fix: the deck's
+   reset starts high, falls at 0.5 ns and rises at 2 ns.
+
+Calibration failure cases
+   With the hand-set typical parameters, references at 0.85 times band 7's reach at the
+   window bottom and 1.15 times band 0's reach at its top ended in cal_fail. With the
+   fitted typical set both end with the search back at band 0 and vctl near win_lo, and no
+   cal_fail. The cause is not traced. The fitted comparators have 7 mV of hysteresis where
+   the hand-set ones had 20 mV, and vctl settles close to win_lo. At 90 and 215 MHz the
+   typical line locks (bands 5 and 0), because the bands reach about 45 to 360 MHz, so those
+   two cases cannot end in cal_fail without a frequency reference the logic does not have.
+
+Ring and receiver benches over budget
+   The ring bench ran 3.6 us at a 0.2 ns step, 79 to 103 CPU s a corner, and rx_stop's
+   100 ps noise steps gave 28,000 time points a case. Fix: ten ring periods from 1.2 us in a
+   2 us run at a 0.25 ns step with KLU (0.4 ns made the divider glitch), and 300 ps noise
+   steps at the same density. Now 33 to 45 s and about 17 s a corner, figures within 0.1%.

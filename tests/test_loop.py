@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 
 import loop
 import measure
@@ -179,11 +180,13 @@ def test_logic_level_out_of_order_fails():
 
 
 def test_deck_starts_from_preset_or_table():
-    deck = loop.deck("loop", 200, PRESET_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
+    deck = loop.deck("loop", 200, PRESET_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
+                     "m.so")
     assert ".ic v(vctl)=1.8000" in deck
     assert "set num_threads=1" in deck
     assert ".include h.spice" in deck and ".include n.spice" in deck
-    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
+    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
+                     "m.so")
     assert ".ic v(vctl)=0.7500" in deck
 
 
@@ -578,14 +581,64 @@ def test_second_run_keeps_lock_names_and_drops_power(capsys):
 
 
 def test_first_run_prints_plain_names(capsys):
-    figures = {"locked": 1, "phase_error_ps": 12.0, "power_mw": 2.5, "acquire_cycles": 9}
+    figures = {"locked": 1, "phase_error_ps": 12.0, "power_mw": 2.5, "acquire_cycles": 9,
+               "monitor_count": 16}
     loop.print_figures(figures)
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["locked = 1", "phase_error_ps = 12.00", "power_mw = 2.500",
-                     "acquire_cycles = 9"]
+                     "acquire_cycles = 9", "monitor_count = 16"]
+
+
+def test_first_run_says_when_no_count(capsys):
+    loop.print_figures({"locked": 1, "phase_error_ps": 12.0, "acquire_cycles": 9})
+    assert "the monitor published no count" in capsys.readouterr().out
 
 
 def test_every_start_fits_its_run():
     for f_mhz, starts in loop.START.items():
         for start in starts.values():
             loop.check_start(start, f_mhz)
+
+
+
+def test_monitor_figures_from_events():
+    figures = loop.monitor_figures(ROOT / "tests" / "cases" / "monitor_eprint.txt")
+    assert figures == {"monitor_count": 16, "monitor_count_ring": 16}
+
+def test_monitor_in_deck_msb_first():
+    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
+                     "/x/m.so")
+    assert 'd_cosim simulation="/x/m.so"' in deck
+    assert "[mon_c7_d mon_c6_d mon_c5_d mon_c4_d mon_c3_d mon_c2_d mon_c1_d mon_c0_d mon_ct_d" in deck
+    assert "eprint mon_c7_d" in deck and "> o.events" in deck
+
+
+# model comparison on the step
+
+def step_record(errors_ps, first_after):
+    n = len(errors_ps)
+    return numpy.column_stack([numpy.arange(n), 5.0 * numpy.arange(n), errors_ps,
+                               numpy.full(n, 0.9), (numpy.arange(n) >= first_after).astype(int)])
+
+
+def test_model_step_matches_its_own_response():
+    from model.compare import step_response
+    from model.params import Params
+    params = Params.load(ROOT / "tests" / "cases" / "params_tt.json")
+    response = step_response(params, 200, 1, 10.0, loop.STEP_PS, 12)
+    record = step_record([10.0] * 8 + response, 8)
+    pct, rows = loop.model_step(record, params, 200, 1)
+    assert pct == pytest.approx(0.0, abs=0.01)
+    assert rows.shape == (12, 3)
+    record[12, 2] += 0.2 * loop.STEP_PS
+    pct, _ = loop.model_step(record, params, 200, 1)
+    assert pct == pytest.approx(20.0, abs=0.01)
+
+
+def test_model_step_needs_cycles_around_the_step():
+    from model.params import Params
+    params = Params.load(ROOT / "tests" / "cases" / "params_tt.json")
+    with pytest.raises(ValueError):
+        loop.model_step(step_record([0.0] * 10, 0), params, 200, 1)
+    with pytest.raises(ValueError):
+        loop.model_step(step_record([0.0] * 10, 8), params, 200, 1)

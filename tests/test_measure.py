@@ -527,3 +527,76 @@ def test_min_phases_garbled():
         measure.min_phases(t, np.r_[v[:-1], np.nan], 0.9, 0.0, 6.5)
     with pytest.raises(ValueError):
         measure.min_phases(t, v, 0.9, 0.0, 7.0)
+
+
+
+# eprint tables of the monitor's d_cosim outputs
+
+EPRINT = CASES / "monitor_eprint.txt"
+NODES = ([f"mon_c{b}_d" for b in range(7, -1, -1)] + ["mon_ct_d"]
+         + [f"mon_h{b}_d" for b in range(7, -1, -1)] + ["mon_ht_d"])
+
+
+def test_eprint_known_table():
+    times, nodes = measure.read_eprint(EPRINT, NODES)
+    assert times[0] == 0.0 and times[1] == pytest.approx(233.026e-9, abs=1e-12)
+    assert list(nodes["mon_ht_d"][:4]) == [0, 1, 1, 0]
+    assert nodes["mon_h4_d"][1] == 1 and nodes["mon_h3_d"][1] == 0
+
+
+def test_eprint_published_counts_both_domains():
+    times, nodes = measure.read_eprint(EPRINT, NODES)
+    held_bits = [nodes[f"mon_h{b}_d"] for b in range(8)]
+    at, values = measure.published_events(times, nodes["mon_ht_d"], held_bits)
+    assert list(values[:2]) == [16, 16]
+    assert at[0] == pytest.approx(233.026e-9, abs=1e-12)
+    # bits in the wrong order read 16 as 8
+    _, swapped = measure.published_events(times, nodes["mon_ht_d"], held_bits[::-1])
+    assert swapped[0] == 8
+    ring_bits = [nodes[f"mon_c{b}_d"] for b in range(8)]
+    at_ring, ring = measure.published_events(times, nodes["mon_ct_d"], ring_bits)
+    assert ring[0] == 16 and at_ring[0] > at[0]
+
+
+def test_published_events_no_change():
+    times = np.array([0.0, 1e-9])
+    at, values = measure.published_events(times, [0, 0], [[1, 1]])
+    assert at.size == 0 and values.size == 0
+
+
+def test_published_events_garbled():
+    with pytest.raises(ValueError):
+        measure.published_events(np.array([0.0, 1e-9]), [0, 1], [])
+    with pytest.raises(ValueError):
+        measure.published_events(np.array([0.0, 1e-9]), [0, 1, 1], [[0, 1, 1]])
+
+
+def test_eprint_wrong_nodes_and_missing(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_eprint(EPRINT, NODES[::-1])
+    with pytest.raises(ValueError):
+        measure.read_eprint(tmp_path / "none.txt", NODES)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("    1s", "    xs", 1),
+    lambda text: text.replace("    1s", "    1z", 1),
+    lambda text: text.replace("2.330260000e-07", "2.33O260000e-07", 1),
+    lambda text: text.replace("Time or Step", "Time", 1),
+    lambda text: text.replace("**** Messages ****", "**** Other ****", 1),
+])
+def test_eprint_garbled(tmp_path, edit):
+    path = tmp_path / "garbled.txt"
+    path.write_text(edit(EPRINT.read_text()))
+    with pytest.raises(ValueError):
+        measure.read_eprint(path, NODES)
+
+
+def test_eprint_short_row(tmp_path):
+    lines = EPRINT.read_text().splitlines()
+    row = next(k for k, line in enumerate(lines) if line.startswith("2.33"))
+    lines[row] = lines[row].rsplit(maxsplit=1)[0]
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        measure.read_eprint(path, NODES)

@@ -1,0 +1,69 @@
+"""logic bench: the reset test in Icarus, then the logic's cases closed around the loop model."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+
+import reset_test
+import runner
+from model.params import Params
+
+NOMINAL = ROOT / "model" / "nominal_tt.json"
+CAL_FAIL_CASES = ("cal_fail_90mhz", "cal_fail_215mhz", "cal_fail_below_range", "cal_fail_above_range")
+
+# References outside the line's whole range, where no band can lock. At 90 and 215 MHz the
+# typical line still locks, so those two cases only count as failures.
+OUT_OF_RANGE = ("cal_fail_below_range", "cal_fail_above_range")
+
+
+def describe(name, result):
+    figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
+    if result["failed"]:
+        return f"{name}: miss, {len(result['failed'])} failed ({'; '.join(result['failed'])}), {figures}"
+    return f"{name}: pass, {figures}"
+
+
+def summary(results):
+    failures = sum(len(result["failed"]) for result in results.values())
+    false_lock = int(results["two_period_lock"]["figures"].get("false_lock") == 1)
+    cal_fail = int(all(results[name]["figures"].get("cal_fail") == 1 for name in OUT_OF_RANGE))
+    return failures, false_lock, cal_fail
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    source = NOMINAL
+    try:
+        params = Params.load(source)
+    except (OSError, ValueError, TypeError) as error:
+        print(f"logic: parameter set {source}: {error}", file=sys.stderr)
+        return 1
+    print(f"parameter set: {source.relative_to(ROOT)}, corner {params.corner}, {params.source}")
+
+    try:
+        unknown = reset_test.run(workdir / "reset")
+        results = runner.logic_cases(params, workdir / "cases")
+    except (reset_test.ResetTestError, runner.SimulationError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    for name in runner.CASES:
+        print(describe(name, results[name]))
+    failures, false_lock, cal_fail = summary(results)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    print(f"failures = {failures}")
+    print(f"false_lock_flagged = {false_lock}")
+    print(f"cal_fail_flagged = {cal_fail}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

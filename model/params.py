@@ -1,0 +1,64 @@
+"""Parameters of the loop model, fitted afresh at each corner."""
+
+import json
+from dataclasses import asdict, dataclass, fields
+
+
+@dataclass
+class Params:
+    corner: str
+    vdd: float
+
+    # tables on one vctl grid, ascending, in volts
+    vctl: list
+    delay_ns: list          # line delay tap0 to tap8, [band][vctl]
+    up_v_per_ns: list       # vctl rise per ns of UP pulse, [band][vctl]
+    dn_v_per_ns: list       # vctl fall per ns of DN pulse, [band][vctl]
+    offset_ps: list         # error at which the pump's net charge is zero, [band]
+
+    # window comparators, trip points with vctl rising, and their hysteresis
+    win_hi: float
+    win_lo: float
+    acc_hi: float
+    acc_lo: float
+    hysteresis: float
+
+    bias_tau_ns: float      # vctl to the line's starving bias
+    f_ring_mhz: float       # fallback and logic clock
+    source: str = ""        # the runs that made the fit
+
+    def check(self):
+        bands = len(self.delay_ns)
+        if bands != 8:
+            raise ValueError(f"{bands} bands in the delay table, not 8")
+        points = len(self.vctl)
+        if points < 2 or any(b <= a for a, b in zip(self.vctl, self.vctl[1:])):
+            raise ValueError("the vctl grid is not ascending")
+        for name in ("delay_ns", "up_v_per_ns", "dn_v_per_ns"):
+            table = getattr(self, name)
+            if len(table) != bands or any(len(row) != points for row in table):
+                raise ValueError(f"{name} is not {bands} by {points}")
+            if any(not value > 0 for row in table for value in row):
+                raise ValueError(f"{name} has a value that is not positive")
+        if len(self.offset_ps) != bands:
+            raise ValueError("offset_ps needs one value a band")
+        if not 0 < self.win_lo < self.acc_lo < self.acc_hi < self.win_hi < self.vdd:
+            raise ValueError("window thresholds out of order")
+        if not self.f_ring_mhz > 0 or not self.bias_tau_ns >= 0 or not self.hysteresis >= 0:
+            raise ValueError("ring frequency, bias pole or hysteresis out of range")
+        return self
+
+    def save(self, path):
+        with open(path, "w") as out:
+            json.dump(asdict(self), out, indent=1)
+            out.write("\n")
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as source:
+            data = json.load(source)
+        names = {field.name for field in fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError("unknown model parameters: " + " ".join(sorted(unknown)))
+        return cls(**data).check()

@@ -22,9 +22,13 @@ RING 25 MHz -> logic clock and CLKSW fallback
 
 The analog blocks are xschem leaf schematics in `xschem/`, joined by hand in
 `spice/kaomul_top.spice`. Kit standard cells inside the leaves are simulated from the kit's
-extracted layout wherever a bench lists them. The bring-up logic, the loop model and the
-line's layout are not built yet (see `signoff/pending`). `doc/logic.rst` holds the rules the
-logic must follow.
+extracted layout wherever a bench lists them. The bring-up logic is synthesisable
+SystemVerilog in `rtl/`, clocked by the ring, and `doc/logic.rst` describes it with its ports,
+registers and clock-domain crossings. A sampled loop model in `model/` steps once a reference
+cycle and is fitted afresh at each corner from short block runs. The logic bench closes the
+RTL around that model in cocotb and Icarus, and the loop bench runs the monitor's RTL inside
+the transistor deck through d_cosim. The line's layout is not built yet (see
+`signoff/pending`).
 
 The loop is first order. Each reference cycle the pump moves vctl by the phase error times
 I_cp / C_loop, so the error shrinks by a factor of 1 - alpha with alpha = K_DL I_cp / C_loop.
@@ -96,8 +100,9 @@ last 16 cycles still began above 50 ps.
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT` and `signoff`, the
-sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run` is
+The project needs ngspice, xschem, Icarus Verilog, Verilator with a C++ compiler, the
+sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. cocotb
+and numpy come from `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
@@ -111,7 +116,8 @@ make                  # netlists the leaves and runs the closed loop at the typi
 signoff/kaomul.toml` whole, prints `signoff/pending`, and last the CPU time of all of it. That
 CPU time is held under 100 core-minutes, so that CI also passes on a 2-core machine. `make
 sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves out. Its results are given
-under Results.
+under Results. `make nominal` fits the model at tt and writes the parameter set the logic
+bench uses.
 
 ## Layout of the repository
 
@@ -121,6 +127,9 @@ under Results.
 | spice/ | the hand-written top |
 | bench/ | ngspice decks, the bench scripts and the measurement module. `bench/behavioural/` is a design aid kept out of the signed-off decks |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | design review, failure notes, the logic's rules |
+| rtl/ | the bring-up and supervision logic, one module a file |
+| tb/ | the logic's reset test, its cocotb cases and runner, the monitor's wrapper for d_cosim |
+| model/ | the loop model, its parameters, the fit and the step comparison. `nominal_tt.json` is written by `make nominal` |
+| doc/ | design review, failure notes, the logic's description |
 | tools/ | the CPU-time wrapper that `make test` runs under |
 | tests/ | short tests, cases/ and fixtures/ |
