@@ -97,6 +97,7 @@ LEAST_TRANSISTORS = 400
 # rises before the first reference edges.
 MONITOR_SOURCES = ["tb/loop_monitor.sv", "rtl/kaomul_monitor.sv", "rtl/kaomul_sync.sv",
                    "rtl/kaomul_rst_sync.sv"]
+MONITOR_MHZ = 200
 MONITOR_ASSERT_NS = 0.5
 MONITOR_RELEASE_NS = 2.0
 MONITOR_HELD = [f"mon_h{bit}_d" for bit in range(8)]
@@ -246,8 +247,13 @@ def monitor_figures(path):
     return figures
 
 
-def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library):
+def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library=None):
+    """The whole deck, with the monitor's RTL where a library for it is given."""
     vctl0 = vdd if start.vctl == PRESET else float(start.vctl)
+    monitor_section = eprint = ""
+    if library is not None:
+        monitor_section = "* frequency monitor RTL\n" + monitor(vdd, library)
+        eprint = f'eprint {" ".join(MONITOR_NODES)} > {Path(out).with_suffix(".events")}\n'
     return f"""* kaomul closed loop {name}, {f_mhz} MHz at {corner}
 .include {header}
 .include {netlist}
@@ -274,8 +280,7 @@ xwd ref_clk vdd vdd 0 0 vdd vdd wd_q sky130_fd_sc_hd__dfrtp_1
 xlc clk_ring vdd vdd 0 0 vdd vdd lc_q sky130_fd_sc_hd__dfrtp_1
 xmon clk_div8 vdd vdd 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfrtp_1
 
-* frequency monitor RTL in Icarus
-{monitor(vdd, library)}
+{monitor_section}
 
 .ic v(vctl)={vctl0:.4f}
 .options method=trap klu
@@ -287,8 +292,7 @@ tran {TRAN_STEP_PS}p {STOP_NS[f_mhz]}n 0 {TRAN_MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
 wrdata {out} {" ".join(VECTORS)}
-eprint {" ".join(MONITOR_NODES)} > {Path(out).with_suffix(".events")}
-quit 0
+{eprint}quit 0
 .endc
 .end
 """
@@ -451,7 +455,9 @@ def run_one(f_mhz, corner, vdd, header, netlist, work, params=None):
     out = work / f"{name}.txt"
     deck_path = work / f"{name}.spice"
     log = work / f"{name}.ngspice.log"
-    library = compile_monitor(work)
+    # The monitor's first window closes after 40 reference cycles and a few prescaled ones,
+    # past the end of the 100 MHz run, so only the 200 MHz run carries it.
+    library = compile_monitor(work) if f_mhz == MONITOR_MHZ else None
     deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, library))
     code, cpu = run_ngspice(deck_path, work, log)
     errors_seen = [line for line in log.read_text().splitlines()
@@ -462,7 +468,8 @@ def run_one(f_mhz, corner, vdd, header, netlist, work, params=None):
     if t[-1] < STOP_NS[f_mhz] * 1e-9 * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns")
     figures, record = analyse(t, wave, vdd, f_mhz, start)
-    figures.update(monitor_figures(out.with_suffix(".events")))
+    if library is not None:
+        figures.update(monitor_figures(out.with_suffix(".events")))
     write_record(work / f"{name}_cycles.csv", record, name, corner, f_mhz, start,
                  step_peak(f_mhz, start.step_ns))
     if params is not None:

@@ -642,3 +642,8 @@ def test_model_step_needs_cycles_around_the_step():
         loop.model_step(step_record([0.0] * 10, 0), params, 200, 1)
     with pytest.raises(ValueError):
         loop.model_step(step_record([0.0] * 10, 8), params, 200, 1)
+
+
+def test_deck_without_monitor():
+    deck = loop.deck("loop100", 100, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
+    assert "d_cosim" not in deck and "eprint" not in deck and "adc_bridge" not in deck
