@@ -24,10 +24,13 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-for path in (str(ROOT / "bench"), str(ROOT)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+
+# The package model/ must come before this script, which has its name, wherever else the
+# project's root or bench/ already stand on the path.
+sys.path[:] = ([str(ROOT)] + [p for p in sys.path if Path(p or ".").resolve() not in (HERE, ROOT)]
+               + [str(HERE)])
 
 import numpy  # noqa: E402
 

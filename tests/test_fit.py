@@ -646,3 +646,17 @@ def test_check_netlist(tmp_path):
     empty.write_text(cells.replace("xm a b b b sky130_fd_pr__nfet_01v8 L=0.15 W=1", "c1 a b 1f", 1))
     with pytest.raises(ValueError):
         model_bench.check_netlist(empty)
+
+
+@pytest.mark.parametrize("extra", ["", "root", "bench"])
+def test_model_bench_imports_the_package_whatever_the_path(extra):
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    root = Path(__file__).resolve().parent.parent
+    if extra:
+        env["PYTHONPATH"] = str(root if extra == "root" else root / "bench")
+    run = subprocess.run([sys.executable, str(root / "bench" / "model.py")], cwd=root,
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "ImportError" not in run.stderr and "model:" in run.stderr
