@@ -34,10 +34,10 @@ The loop is first order. Each reference cycle the pump moves vctl by the phase e
 I_cp / C_loop, so the error shrinks by a factor of 1 - alpha with alpha = K_DL I_cp / C_loop.
 The pump units fall as the band rises (21 at band 0 to 7 at band 7) because the line's delay
 slope grows with the band capacitance, and the logic accepts a band only with vctl inside an
-acceptance window of 0.40 to 0.58 vdd, away from the steep bottom of the control window. A
-line sweep by hand puts alpha between 0.08 and 0.35 at every accepted lock point from 100 to
-200 MHz at every corner, a bandwidth of at most 0.07 of the reference. The bias poles lie at
-60 MHz or more, over five times that bandwidth.
+acceptance window of 0.40 to 0.58 vdd, away from the steep bottom of the control window. The
+model bench's fit puts alpha between 0.025 and 0.37 across the acceptance window of every band
+at every corner, a bandwidth of at most 7.5% of the reference. The fitted bias pole is 7.4 or
+more times faster than that bandwidth.
 
 ## Blocks
 
@@ -56,47 +56,84 @@ line sweep by hand puts alpha between 0.08 and 0.35 at every accepted lock point
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet), from the fresh-clone
-`.ci/run` of the commit "One 300 ns loop run per corner with 100 MHz at ff, faster block
-benches, CPU time printed, loop repair notes". The loop bench runs the whole transistor deck
-(1288 transistors, kit cells from their extracted layout) for 300 ns at 200 MHz from about
-230 ps off lock, through a 120 ps reference step, with trap integration, KLU and a 25 ps step
-limit. At ff it also runs 400 ns at 100 MHz in band 7. That CI run took 34.5 minutes on 8
-cores and 91.6 core-minutes of CPU. The loop runs took 763 s of CPU at tt, 707 s at ss, and
-912 s plus 1062 s (100 MHz) at ff.
+`.ci/run` of the commit "Monitor RTL only in the 200 MHz loop run, whose window closes inside
+it", unless a row names another run. That run failed only its fault check, because the model
+bench imported itself in signoff's copy of the project (see the note below the tables). Model figures come from the loop model fitted at each
+corner by the model bench. The loop bench runs the whole transistor deck (1304 transistors,
+kit cells from their extracted layout) for 300 ns at 200 MHz from about 230 ps off lock,
+through a 120 ps reference step, with trap integration, KLU and a 25 ps step limit. The
+monitor's RTL counts in the deck through d_cosim, and the model, fitted at the same corner in
+the run's band, is compared with the transistors after the step. At ff the bench also runs
+400 ns at 100 MHz in band 7. That CI run took 41.1 minutes on 8 cores and 98.3
+core-minutes of CPU, within the budget of 100.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| range_low, line bench | at most 400 MHz | 207.5 | 186.3 | 261.7 | met |
-| range_high, line bench | at least 800 MHz | 1281.1 | 1001.8 | 1633.3 | met |
-| band_overlap, line bench | at least 10% | 72.1 | 52.5 | 79.9 | met |
-| lock_typical (tt) and lock_corners, loop bench | locked | 1 | 0 | 1, and 1 at 100 MHz | pending at ss |
-| static_phase_error, loop bench | at most 50 ps | 13.3 | 48.0 | 27.0, and 12.7 at 100 MHz | met |
-| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.01 | 2.49 | 3.52 | met (held at tt) |
-| lock_100mhz, loop bench | locked | | | 1 | met |
-| acquire_from_preset | locked from preset | | | | pending, left to the model |
-| switchover_pulse, switch bench | at least 0.55 ns | 0.594 | 0.561 | 0.602 | met |
-| bias_pole_vbp, bias bench | at most 2.3 ns | 1.65 | 1.98 | 1.35 | met |
-| bias_pole_vbn, bias bench | at most 2.3 ns | 0.72 | 0.90 | 0.57 | met |
-| pump_slip_on_missing_edge, pdcp bench | slip set | 1 | 1 | 1 | met |
-| pump_slip_clears and pump_quiet_at_zero_skew, pdcp bench | slip 0 | 0 | 0 | 0 | met |
-| rx_stopped_high, _low, _mid, rx_stop bench | no edge | 0 | 0 | 0 | met |
-| two_period_flagged and one_period_clear, comb2t bench | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| one_period_count, comb2t bench | 15 to 17 | 16 | 16 | 16 | met |
-| ring_frequency_low and _high, ring bench | 17 to 35 MHz | 25.2 | 22.6 | 29.4 | met |
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| range_low, line bench | at most 400 MHz | 207.5 | 186.3 | 261.7 | schematic | met |
+| range_high, line bench | at least 800 MHz | 1281.1 | 1001.8 | 1633.3 | schematic | met |
+| band_overlap, line bench | at least 10% | 72.1 | 52.5 | 79.9 | schematic | met |
+| lock_typical (tt) and lock_corners, loop bench | locked | 1 | 1 | 1 | schematic | met |
+| static_phase_error, loop bench | at most 50 ps | 10.7 | 28.8 | 21.3, and 15.3 at 100 MHz | schematic | met |
+| monitor_count, loop bench | 15 to 17 | 16 | 16 | 16 | schematic with the monitor's RTL | met |
+| model_agreement, loop bench | at most 20% | 7.6 | 8.7 | 10.1 | model against schematic | met |
+| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.03 | 2.50 | 3.53 | schematic | met (held at tt) |
+| lock_100mhz, loop bench | locked | | | 1 | schematic | met |
+| acquire_from_preset | locked from preset | | | | | pending, from preset only in the model |
+| lock_time, model bench, 100 and 200 MHz | at most 20 us | 6.44, 2.85 | 5.79, 2.19 | 8.34, 3.15 | model | met |
+| ref_loss_flag, model bench, 100 and 200 MHz | at most 1 us | 0.236, 0.257 | 0.268, 0.278 | 0.199, 0.218 | model | met |
+| loop_bandwidth, model bench | at most 10% of f_ref | 5.62 | 4.34 | 7.46 | model | met |
+| logic_failures, logic bench | 0 | 6 | | | RTL around the tt model | pending |
+| logic_false_lock, logic bench | flagged | 1 | | | RTL around the tt model | met |
+| logic_cal_fail, logic bench | flagged | 0 | | | RTL around the tt model | pending |
+| logic_reset, reset test | no unknown output | 0 | | | RTL in Icarus | met |
+| switchover_pulse, switch bench | at least 0.55 ns | 0.594 | 0.561 | 0.602 | schematic | met |
+| bias_pole_vbp, bias bench | at most 2.3 ns | 1.65 | 1.97 | 1.35 | schematic | met |
+| bias_pole_vbn, bias bench | at most 2.3 ns | 0.72 | 0.90 | 0.57 | schematic | met |
+| pump_slip_on_missing_edge, pdcp bench | slip set | 1 | 1 | 1 | schematic | met |
+| pump_slip_clears and pump_quiet_at_zero_skew, pdcp bench | slip 0 | 0 | 0 | 0 | schematic | met |
+| rx_stopped_high, _low, _mid, rx_stop bench | no edge | 0 | 0 | 0 | schematic | met |
+| two_period_flagged and one_period_clear, comb2t bench | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | schematic | met |
+| one_period_count, comb2t bench | 15 to 17 | 16 | 16 | 16 | schematic | met |
+| ring_frequency_low and _high, ring bench | 17 to 35 MHz | 25.2 | 22.6 | 29.3 | schematic | met |
 
 The lock figures also require slip low after the clear, the output on the line clock and 64
-output rises over the last 16 cycles. The shortest clk_out phases there are 0.621 and
-0.602 ns at tt, 0.619 and 0.566 ns at ss, 0.621 and 0.593 ns at ff. At ss the error crosses
-zero, overshoots to +55 ps and falls back about 1 ps a cycle, because near lock the pump's UP
-gain is a quarter of its DN gain there (doc/failures.rst, Slow settling at ss). The pump
-bench on this revision gives a zero-skew static error at band 0 mid window of 20 ps at tt,
-10 ps at ss and 40 ps at ff.
+output rises over the last 16 cycles. The shortest clk_out phases there are 0.623 and
+0.605 ns at tt, 0.618 and 0.592 ns at ss, 0.618 and 0.599 ns at ff. The pump bench gives a
+zero-skew static error at band 0 mid window of 19 ps at tt, 8 ps at ss and 39 ps at ff.
 
-`make sweep` on this revision (signoff sim, schematic) locks at 100 MHz at tt in band 5 with
--14.4 ps and at ss in band 3 with +35.9 ps. The shortest clk_out phases are 1.244 and 1.227 ns
-at tt and 1.242 and 1.185 ns at ss, and each run took about 15 CPU minutes. Run once before the
-UP legs were made 7% wider, the same sweep locked at tt (2.6 ps) and missed at ss, where the
-last 16 cycles still began above 50 ps.
+| loop bench | tt | ss | ff 200 MHz | ff 100 MHz |
+|---|---|---|---|---|
+| band | 1 | 0 | 2 | 7 |
+| CPU s of the transistor run | 1000 | 767 | 1339 | 940 |
+| CPU s of the fit in the run's band | 41 | 48 | 58 | |
+| wall s of the bench | 1078 | 854 | 2378 for both runs | |
+
+The fitted loop gain alpha (model bench) runs from 0.037 at the top of the acceptance window
+to 0.295 at its bottom at tt, 0.025 to 0.237 at ss and 0.048 to 0.369 at ff, so the largest
+bandwidth is 7.5% of the reference, at ff. Its time constant there, 10.7 ns at 200 MHz, is 7.4
+times the fitted bias pole of 1.43 ns (8.3 times at tt, 8.8 at ss).
+
+The logic bench counts 6 failed checks around the fitted typical model. At 90 and 215 MHz
+the typical line locks, in bands 5 and 0, because its bands reach references from about 45
+to 360 MHz, so those cases cannot end in cal_fail. The two cases outside the line's whole
+range end with the search back at band 0 and no cal_fail, a fault not yet traced (see
+doc/failures.rst, Calibration failure cases). Every other case passes: lock at 100, 150 and
+200 MHz, a two-period start flagged and left, the reference lost during the search and while
+locked, slip while locked, drift near the acceptance edge, and reset with a band write while
+locked.
+
+`make sweep` was not run on this revision. On the previous revision (signoff sim, schematic)
+it locked at 100 MHz at tt in band 5 with -14.4 ps and at ss in band 3 with +35.9 ps.
+
+The fault check of that run failed on the ring fault: in signoff's copy of the project the
+model bench imported itself rather than the `model` package, because the project's root
+already stood on the Python path behind `bench/`. The fix puts the root first, and a test
+runs the bench with either folder on the path. A fresh clone of the fixed commit passed the
+short tests (406). `signoff run --only faults` was started there but not run to its end,
+because it first reruns every bench on a clean copy. In its place the fixed model bench ran by
+hand in a copy with the ring fault, with the project's root on the Python path and the fault
+run's own header and netlist at tt, and printed ref_loss_flag_us = 2.442 (limit 1) and
+lock_time_us = 21.705 (limit 20). The whole `.ci/run` was not repeated on the fixed commit.
 
 ## Running it
 
