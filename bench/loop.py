@@ -117,12 +117,7 @@ def fail(message):
 def transistor_count(netlist):
     texts = [Path(netlist).read_text(), (ROOT / "spice/kaomul_top.spice").read_text()]
     subckts = netlist_count.read_subckts(texts)
-    for leaf in LEAVES:
-        if netlist_count.count_transistors(subckts, leaf) == 0:
-            raise ValueError(f"{leaf} has no transistors")
-    ideal = netlist_count.ideal_elements(subckts)
-    if ideal:
-        raise ValueError("ideal elements in the IP: " + " ".join(ideal))
+    netlist_count.check_ip(subckts, LEAVES)
     return netlist_count.count_transistors(subckts, "kaomul_top")
 
 

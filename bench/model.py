@@ -105,13 +105,7 @@ def loop_figures(params):
 
 def check_netlist(path):
     """Every leaf the fit runs holds transistors, and the netlist no ideal element."""
-    subckts = netlist_count.read_subckts([Path(path).read_text()])
-    for leaf in LEAVES:
-        if netlist_count.count_transistors(subckts, leaf) == 0:
-            raise ValueError(f"{leaf} has no transistors")
-    ideal = netlist_count.ideal_elements(subckts)
-    if ideal:
-        raise ValueError("ideal elements in the IP: " + " ".join(ideal))
+    netlist_count.check_ip(netlist_count.read_subckts([Path(path).read_text()]), LEAVES)
 
 
 def main():

@@ -90,3 +90,13 @@ def ideal_elements(subckts, prefix="kaomul_"):
             if words[0][0].lower() in IDEAL_PREFIXES:
                 found.append(f"{name}.{words[0]}")
     return found
+
+
+def check_ip(subckts, leaves):
+    """Raise ValueError when a leaf holds no transistor or the IP holds an ideal element."""
+    for leaf in leaves:
+        if count_transistors(subckts, leaf) == 0:
+            raise ValueError(f"{leaf} has no transistors")
+    ideal = ideal_elements(subckts)
+    if ideal:
+        raise ValueError("ideal elements in the IP: " + " ".join(ideal))

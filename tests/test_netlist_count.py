@@ -62,3 +62,15 @@ def test_missing_subckt_fails():
 def test_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         netlist_count.read_subckts([text])
+
+
+def test_check_ip_leaf_without_transistors_and_ideal_element():
+    good = netlist_count.read_subckts([".subckt kaomul_a a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"])
+    netlist_count.check_ip(good, ["kaomul_a"])
+    empty = netlist_count.read_subckts([".subckt kaomul_a a b\nr1 a b 1k\n.ends\n"])
+    with pytest.raises(ValueError, match="no transistors"):
+        netlist_count.check_ip(empty, ["kaomul_a"])
+    ideal = netlist_count.read_subckts([".subckt kaomul_a a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                                        "b1 a 0 v=1\n.ends\n"])
+    with pytest.raises(ValueError, match="ideal"):
+        netlist_count.check_ip(ideal, ["kaomul_a"])
