@@ -365,13 +365,21 @@ Monitor stuck unknown in d_cosim
    reset starts high, falls at 0.5 ns and rises at 2 ns.
 
 Calibration failure cases
-   With the hand-set typical parameters, references at 0.85 times band 7's reach at the
-   window bottom and 1.15 times band 0's reach at its top ended in cal_fail. With the
-   fitted typical set both end with the search back at band 0 and vctl near win_lo, and no
-   cal_fail. The cause is not traced. The fitted comparators have 7 mV of hysteresis where
-   the hand-set ones had 20 mV, and vctl settles close to win_lo. At 90 and 215 MHz the
-   typical line locks (bands 5 and 0), because the bands reach about 45 to 360 MHz, so those
-   two cases cannot end in cal_fail without a frequency reference the logic does not have.
+   First attempt. With the hand-set typical parameters, references at 0.85 times band 7's
+   reach at the window bottom and 1.15 times band 0's reach at its top ended in cal_fail.
+   With the fitted typical set both ended with the search back at band 0 and no cal_fail.
+   Second attempt, traced in the logic bench. Below the range vctl fell from preset through
+   the acceptance window in more than 16 ring cycles, so band 0 was accepted in passing,
+   verification then failed on slip and the search restarted from band 0, forever. Above
+   the range band 0's shortest delay is longer than the period, the detector drove the line
+   towards two periods and false_2t rose, then the search climbed to band 1, verified,
+   failed on false_2t and restarted from band 0, forever. Fix in the sequencer. A
+   verification that fails with vctl below acc_lo goes on one band up, and at band 7 is
+   cal_fail. false_2t during the search at band 0 is cal_fail. Both cases now end in cal_fail
+   (band 7 and band 0) and the other cases still pass. At 90 and 215 MHz the typical line
+   locks correctly (bands 5 and 0), because its bands reach about 45 to 360 MHz and the
+   logic has no clock that tells 90 from 100 MHz. Those two cases stay in the bench as listed
+   misses that the failure count leaves out.
 
 Ring and receiver benches over budget
    The ring bench ran 3.6 us at a 0.2 ns step, 79 to 103 CPU s a corner, and rx_stop's

@@ -169,8 +169,14 @@ Special cases
    * - ``S_VERIFY`` at band 7 with vctl below win_lo for 8 cycles, or at band 0 with vctl
        above win_hi for 8 cycles
      - cal_fail, as the end band cannot reach the window
-   * - ``S_VERIFY`` with slip, false_2t, vctl outside the full window for 8 cycles, no count
-       for 32 cycles, or no lock 128 cycles after the clear
+   * - band 0, false_2t while searching
+     - cal_fail, as the line's shortest delay at band 0 is longer than the period and the
+       detector drives it towards two periods
+   * - ``S_VERIFY`` with slip, vctl outside the full window for 8 cycles, no count for 32
+       cycles, or no lock 128 cycles after the clear, with vctl below acc_lo
+     - the band was accepted while vctl passed through the acceptance window, so the search
+       goes on one band up with a new preset, and at band 7 this is cal_fail
+   * - ``S_VERIFY`` with false_2t, or with the failures above and vctl at or above acc_lo
      - search restarts from band 0
    * - reference lost in any state but ``S_FAIL``
      - arm falls on the same edge as ref_lost, lock drops, the search restarts from band 0

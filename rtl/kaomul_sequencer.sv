@@ -139,7 +139,11 @@ module kaomul_sequencer #(
           end
         end
         S_SEARCH: begin
-          if (acc_n == RW'(ACC_CYC)) begin
+          // A line at two periods in the first band means its shortest
+          // delay is longer than the period.
+          if (false_2t && is_bottom) begin
+            state_n = S_FAIL;
+          end else if (acc_n == RW'(ACC_CYC)) begin
             state_n = S_CLEAR;
           end else if (low_n == RW'(LOW_CYC)) begin
             if (!is_top) begin
@@ -177,10 +181,20 @@ module kaomul_sequencer #(
           ev_slip_n  = slip;
           if (low_n == RW'(OUT_CYC) && ((is_top && win_lo) || (is_bottom && win_hi)))
             state_n = S_FAIL;          // end band cannot reach the window
-          else if (false_2t || slip || low_n == RW'(OUT_CYC)
-                   || age_n == RW'(AGE_CYC) || timer_n == TW'(VERIFY_CYC))
+          else if (false_2t)
             state_n = S_WAIT;
-          else if (good_n == GW'(GOOD_CNT))
+          else if (slip || low_n == RW'(OUT_CYC)
+                   || age_n == RW'(AGE_CYC) || timer_n == TW'(VERIFY_CYC)) begin
+            // vctl below the acceptance window: the band was accepted while
+            // vctl passed through it, so the search goes on one band up.
+            if (!acc_lo)     state_n = S_WAIT;
+            else if (is_top) state_n = S_FAIL;
+            else begin
+              state_n = S_PRESET;
+              band_n  = band + 1'b1;
+              timer_n = '0;
+            end
+          end else if (good_n == GW'(GOOD_CNT))
             state_n = S_LOCKED;
         end
         S_LOCKED: begin

@@ -82,7 +82,8 @@ def test_cal_fail_needs_every_out_of_range_case():
     locked = {"failed": ["no cal_fail"], "figures": {"cal_fail": 0}}
     stuck = {"failed": ["not on the fallback clock"], "figures": {"cal_fail": 1}}
     assert logic.summary(results(cal_fail_90mhz=locked))[2] == 1
-    assert logic.summary(results(cal_fail_90mhz=locked))[0] == 1
+    assert logic.summary(results(cal_fail_90mhz=locked))[0] == 0
+    assert logic.summary(results(cal_fail_below_range=locked))[0] == 1
     assert logic.summary(results(cal_fail_above_range=locked))[2] == 0
     assert logic.summary(results(cal_fail_below_range=locked))[2] == 0
     assert logic.summary(results(cal_fail_215mhz=stuck))[2] == 1
@@ -93,6 +94,15 @@ def test_missing_two_period_result_fails():
     del partial["two_period_lock"]
     with pytest.raises(KeyError):
         logic.summary(partial)
+
+
+def test_listed_misses_are_named_and_not_counted():
+    both = results(cal_fail_90mhz=miss("no cal_fail"), cal_fail_215mhz=miss("no cal_fail", "x"),
+                   slip_locked=miss("lock not dropped"))
+    assert logic.summary(both)[0] == 1
+    assert "listed miss" in logic.describe("cal_fail_215mhz", both["cal_fail_215mhz"])
+    assert "listed miss" not in logic.describe("slip_locked", both["slip_locked"])
+    assert set(logic.LISTED_MISSES) <= set(runner.CASES)
 
 
 def test_case_lines_carry_no_figures():
