@@ -6,17 +6,27 @@ LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist loop sweep nominal sanity test checks unit
+.PHONY: all netlist loop sweep acquire nominal sanity test checks unit
 all: loop
 
 # typical-corner closed loop on transistors
 loop: netlist
 	signoff sim signoff/kaomul.toml loop --corner tt
 
-# 100 MHz loop at the corners CI leaves out, results recorded in the README
+# 100 MHz loop at the corners CI leaves out, results recorded in the README. signoff sim
+# exits 1 for the 200 MHz rows this run leaves unmeasured, so the sweep judges its own row.
 sweep: netlist
-	KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner tt
-	KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner ss
+	@mkdir -p build; status=0; for c in tt ss; do \
+	  KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/sweep_$$c.log; \
+	  grep -q '^row lock_100mhz, met' build/sweep_$$c.log || { echo "sweep: no lock at 100 MHz at $$c"; status=1; }; \
+	done; exit $$status
+
+# 200 MHz loop from preset at tt and ss, outside CI, results recorded in the README
+acquire: netlist
+	@mkdir -p build; status=0; for c in tt ss; do \
+	  KAOMUL_LOOP_ACQUIRE=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/acquire_$$c.log; \
+	  grep -q '^row acquire_from_preset, met' build/acquire_$$c.log || { echo "acquire: not acquired at $$c"; status=1; }; \
+	done; exit $$status
 
 # typical parameter set of the loop model, for the logic bench
 nominal: netlist

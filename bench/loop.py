@@ -5,7 +5,8 @@ highest. The detector is armed after three clean reference cycles and the loop s
 about 200 ps off lock. Once vctl has settled the logic clears slip and false_2t and drops
 sel_fb, so the output moves to the line clock. The reference then steps in phase, and lock is
 judged on the last 16 reference cycles and at the output. With KAOMUL_LOOP_SWEEP=1 the bench
-runs 100 MHz alone, at any corner, for make sweep.
+runs 100 MHz alone, at any corner, for make sweep. With KAOMUL_LOOP_ACQUIRE=1 it runs 200 MHz
+from preset, for make acquire.
 """
 
 import os
@@ -47,8 +48,8 @@ class Start:
 
 # Start per reference (MHz) and corner. PRESET starts as the sequencer leaves the line,
 # preset held and vctl at vdd until arming. A number in volts starts vctl there with preset
-# off. Every start below is near lock, about 150 to 250 ps off, because the tail of the
-# acquisition from preset takes 60 cycles or more and does not fit the run (DR10). The
+# off. Every start below is near lock, about 150 to 250 ps off, because acquisition from
+# preset settles only after 25 to 33 cycles and needs a run 2.5 times as costly (DR10). The
 # bands are those the band search accepts, with the lock point inside the acceptance window.
 #   arm    detector armed, after three clean reference cycles
 #   clear  slip_clr and false_clr pulsed, once vctl has settled
@@ -73,6 +74,17 @@ CORNERS_100MHZ = ("ff",)
 SWEEP_VARIABLE = "KAOMUL_LOOP_SWEEP"
 
 STOP_NS = {200: 300, 100: 400}
+
+# Acquisition from preset at 200 MHz, outside CI (make acquire). It costs about 2.5 times
+# the near-lock run, 31 to 41 CPU minutes a corner. The clear at 400 ns comes well after
+# settling and still before the logic's own, 16 ring cycles inside the acceptance window.
+ACQUIRE_VARIABLE = "KAOMUL_LOOP_ACQUIRE"
+ACQUIRE = {
+    "tt": Start(1, PRESET, 15, 400, 425, 470),
+    "ss": Start(0, PRESET, 15, 400, 425, 470),
+    "ff": Start(2, PRESET, 15, 400, 425, 470),
+}
+ACQUIRE_STOP_NS = 620
 SHARED = ("locked", "phase_error_ps")
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
@@ -242,8 +254,9 @@ def monitor_figures(path):
     return figures
 
 
-def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library=None):
+def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library=None, stop_ns=None):
     """The whole deck, with the monitor's RTL where a library for it is given."""
+    stop_ns = STOP_NS[f_mhz] if stop_ns is None else stop_ns
     vctl0 = vdd if start.vctl == PRESET else float(start.vctl)
     monitor_section = eprint = ""
     if library is not None:
@@ -283,7 +296,7 @@ xmon clk_div8 vdd vdd 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 set norefvalue
 save {" ".join(VECTORS)}
-tran {TRAN_STEP_PS}p {STOP_NS[f_mhz]}n 0 {TRAN_MAX_STEP_PS}p
+tran {TRAN_STEP_PS}p {stop_ns}n 0 {TRAN_MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
 wrdata {out} {" ".join(VECTORS)}
@@ -440,27 +453,30 @@ def model_step(record, params, f_mhz, band):
     return step_error_pct(list(model), list(transistor), STEP_PS), rows
 
 
-def run_one(f_mhz, corner, vdd, header, netlist, work, params=None):
-    """One whole-deck run: (figures, ngspice CPU seconds, cycles)."""
+def run_one(f_mhz, corner, vdd, header, netlist, work, params=None, start=None, stop_ns=None):
+    """One whole-deck run: (figures, ngspice CPU seconds, cycles). The start and stop are
+    those of START and STOP_NS unless given."""
     name = "loop" if f_mhz == 200 else f"loop{f_mhz}"
-    start = START[f_mhz].get(corner)
+    start = START[f_mhz].get(corner) if start is None else start
     if start is None:
         raise ValueError(f"no start for corner {corner} at {f_mhz} MHz")
-    check_start(start, f_mhz)
+    stop_ns = STOP_NS[f_mhz] if stop_ns is None else stop_ns
+    check_start(start, f_mhz, stop_ns)
     out = work / f"{name}.txt"
     deck_path = work / f"{name}.spice"
     log = work / f"{name}.ngspice.log"
     # The monitor's first window closes after 40 reference cycles and a few prescaled ones,
     # past the end of the 100 MHz run, so only the 200 MHz run carries it.
     library = compile_monitor(work) if f_mhz == MONITOR_MHZ else None
-    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, library))
+    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, library,
+                              stop_ns))
     code, cpu = run_ngspice(deck_path, work, log)
     errors_seen = [line for line in log.read_text().splitlines()
                    if line.lower().startswith("error")]
     if code != 0 or errors_seen or not out.exists():
         raise RuntimeError(f"ngspice failed, see {log}")
     t, wave = measure.read_wrdata(out, VECTORS)
-    if t[-1] < STOP_NS[f_mhz] * 1e-9 * (1 - 1e-6):
+    if t[-1] < stop_ns * 1e-9 * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns")
     figures, record = analyse(t, wave, vdd, f_mhz, start)
     if library is not None:
@@ -500,9 +516,16 @@ def runs_for(corner, environ=os.environ):
     """Reference frequencies run at a corner: 200 MHz always, 100 MHz where alpha peaks."""
     if environ.get(SWEEP_VARIABLE) == "1":
         return (100,)
-    if corner in CORNERS_100MHZ:
-        return (200, 100)
-    return (200,)
+    if environ.get(ACQUIRE_VARIABLE) == "1" or corner not in CORNERS_100MHZ:
+        return (200,)
+    return (200, 100)
+
+
+def plan_for(corner, environ=os.environ):
+    """The 200 MHz start and stop: near lock in CI, from preset for make acquire."""
+    if environ.get(ACQUIRE_VARIABLE) == "1":
+        return ACQUIRE[corner], ACQUIRE_STOP_NS
+    return START[200][corner], STOP_NS[200]
 
 
 def main():
@@ -525,12 +548,16 @@ def main():
 
     # the model fitted at this corner in the 200 MHz run's band, for the step comparison
     runs = runs_for(corner)
+    try:
+        start_200, stop_200 = plan_for(corner)
+    except KeyError:
+        fail(f"no start for corner {corner} at 200 MHz")
     params, fit_cpu = None, 0.0
     if 200 in runs:
         (work / "fit").mkdir(exist_ok=True)
         try:
             params = model_fit.fit_band(header, netlist, work / "fit", corner, vdd,
-                                        START[200][corner].band)
+                                        start_200.band)
             fit_cpu = model_fit.read_cpu(work / "fit")
         except (model_fit.FitError, ValueError, KeyError) as error:
             fail(f"fit: {error}")
@@ -538,8 +565,11 @@ def main():
     cpu_total = fit_cpu
     for f_mhz in runs:
         try:
-            figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work,
-                                           params if f_mhz == 200 else None)
+            if f_mhz == 200:
+                figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work,
+                                               params, start_200, stop_200)
+            else:
+                figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work)
         except (ValueError, RuntimeError) as error:
             fail(f"{f_mhz} MHz: {error}")
         suffix = "" if f_mhz == 200 else f"_{f_mhz}mhz"

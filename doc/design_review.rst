@@ -85,7 +85,7 @@ First review
      - medium
      - The loop run starts from a preset band and vctl near lock with the controls held.
      - ``loop`` bench and its wall and CPU time per corner.
-     - built. Acquisition from preset does not fit the run and is left to the model.
+     - built. Acquisition from preset does not fit CI and runs as make acquire.
    * - DR11
      - Falling-edge enables clip the first line pulse at ss.
      - medium
@@ -127,8 +127,8 @@ Second review
        resets it, so the partner edge pumps nothing.
      - ``pdcp`` bench missing-edge part (partner cycle charge about 0 fC). The model's cold
        start, since a whole-deck run from preset does not fit CI.
-     - fixed in the pump. Whole-deck runs by hand from preset settle after about 60 cycles
-       at tt (pending with the model).
+     - fixed in the pump. Whole-deck runs by hand from preset settle within 50 ps 25 cycles
+       after arming at tt and 33 at ss (make acquire, outside CI, pending in CI).
    * - SR2
      - Normal acquisition sets slip, and nothing clears it before lock is declared, so the
        logic would drop lock and search forever.

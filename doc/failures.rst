@@ -227,6 +227,21 @@ Acquisition from preset slower than the run
    window to a few cycles, but the tail inside the window remains. The loop bench therefore
    starts near lock (the design review's DR10), and acquisition from preset stays with the
    model.
+   Second attempt, after the pump's repairs (replica pole removed, pump units falling with
+   the band). A whole-deck run by hand from preset at 200 MHz settled within 50 ps 25 cycles
+   after arming at tt (band 1) and 33 at ss (band 0), and held lock through the step with 10.7 and
+   30.1 ps of phase error. DN pulses are cut at the time-out for 8 to 10 cycles but vctl stays above
+   the window for only 3 to 4 of them. The run needs 620 ns and 31 to 41 CPU minutes a
+   corner, 2.5 times the near-lock run, so it stays outside CI as make acquire.
+
+Preset short of vdd
+   With preset and on_fb high, vctl sank from vdd to 1.50 V at tt and 1.38 V at ss within
+   10 ns (whole-deck runs by hand). Cause: with UP off, the clamp holds the UP source node at
+   ground, and the UP current sources then conduct backwards from vctl, whose potential is
+   above their gate by more than a threshold. A preset device 10 times wider only raised ss
+   to 1.55 V. The level stays above the window top at tt and ss (ff not run), where the
+   line's delay is flat, so the line still starts shorter than one period. Left as it is,
+   and listed.
 
 Detector armed on a runt at 100 MHz
    A whole-deck run by hand at ff, 100 MHz, armed at the first reference cycle while the

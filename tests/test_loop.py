@@ -567,6 +567,28 @@ def test_sweep_runs_100mhz_alone_everywhere():
     assert loop.runs_for("ss", {loop.SWEEP_VARIABLE: "0"}) == (200,)
 
 
+def test_acquire_runs_200mhz_from_preset_at_every_corner():
+    env = {loop.ACQUIRE_VARIABLE: "1"}
+    for corner in ("tt", "ss", "ff"):
+        assert loop.runs_for(corner, env) == (200,)
+        start, stop = loop.plan_for(corner, env)
+        assert start.vctl == loop.PRESET and stop > loop.STOP_NS[200]
+        assert start.band == loop.START[200][corner].band
+        loop.check_start(start, 200, stop)
+    assert loop.plan_for("tt", {}) == (loop.START[200]["tt"], loop.STOP_NS[200])
+    with pytest.raises(ValueError):
+        loop.check_start(loop.ACQUIRE["tt"], 200)
+
+
+def test_deck_runs_to_the_planned_stop(tmp_path):
+    text = loop.deck("loop", 200, loop.ACQUIRE["tt"], "tt", VDD, "h.spice", "n.spice",
+                     tmp_path / "out.txt", stop_ns=loop.ACQUIRE_STOP_NS)
+    assert f" {loop.ACQUIRE_STOP_NS}n " in text and ".ic v(vctl)=1.8000" in text
+    near = loop.deck("loop", 200, loop.START[200]["tt"], "tt", VDD, "h.spice", "n.spice",
+                     tmp_path / "out.txt")
+    assert f" {loop.STOP_NS[200]}n " in near and ".ic v(vctl)=0.8500" in near
+
+
 def test_second_run_keeps_lock_names_and_drops_power(capsys):
     figures = {"locked": 0, "phase_error_ps": 61.5, "vctl_span_mv": 1.25, "power_mw": 2.5}
     loop.print_figures(figures, "_100mhz")

@@ -78,7 +78,7 @@ core-minutes of CPU, within the budget of 100.
 | model_agreement, loop bench | at most 20% | 7.6 | 8.7 | 10.1 | model against schematic | met |
 | power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.03 | 2.50 | 3.53 | schematic | met (held at tt) |
 | lock_100mhz, loop bench | locked | | | 1 | schematic | met |
-| acquire_from_preset | locked from preset | | | | | pending, from preset only in the model |
+| acquire_from_preset, loop bench from preset | acquired | 1, by hand | 1, by hand | not run | schematic, outside CI | pending, too costly for CI |
 | lock_time, model bench, 100 and 200 MHz | at most 20 us | 6.44, 2.85 | 5.79, 2.19 | 8.34, 3.15 | model | met |
 | ref_loss_flag, model bench, 100 and 200 MHz | at most 1 us | 0.236, 0.257 | 0.268, 0.278 | 0.199, 0.218 | model | met |
 | loop_bandwidth, model bench | at most 10% of f_ref | 5.62 | 4.34 | 7.46 | model | met |
@@ -122,8 +122,28 @@ cal_fail at 90 and 215 MHz, but the typical line locks there correctly in bands 
 because its bands reach about 45 to 360 MHz and the logic has no clock that tells 90 from
 100 MHz (doc/failures.rst, Calibration failure cases).
 
-`make sweep` was not run on this revision. On the previous revision (signoff sim, schematic)
-it locked at 100 MHz at tt in band 5 with -14.4 ps and at ss in band 3 with +35.9 ps.
+Acquisition from preset runs outside CI, because a whole-deck run from preset needs 620 ns
+and 31 to 41 CPU minutes a corner. `make acquire` runs it at tt and ss. It was added after
+the runs quoted here and was not itself run. Those runs were made by hand on a copy of the
+commit "One check of the leaves and ideal elements..." with the same starts (preset at 15 ns,
+clear at 400 ns, step at 470 ns, stop at 620 ns).
+
+| loop bench from preset, 200 MHz, schematic | tt, band 1 | ss, band 0 |
+|---|---|---|
+| acquired | 1 | 1 |
+| cycles from arming to within 50 ps | 25 | 33 |
+| phase_error_ps after the step | 10.7 | 30.1 |
+| step_error_pct | 8.3 | 7.9 |
+| CPU s (transistors + fit) | 2355 + 44 | 1779 + 53 |
+
+With preset held vctl sits at 1.50 V at tt and 1.38 V at ss rather than at vdd, because the
+UP current sources conduct backwards into the UP clamp. That is above the window top, where
+the delay is flat, so the line still starts shorter than one period (listed in
+signoff/pending as preset_level).
+
+`make sweep` (signoff sim, schematic, commit "Calibration ends in cal_fail outside the line's
+range...") locked at 100 MHz at tt in band 5 with a phase error of -17.5 ps and at ss in band 3
+with +28.2 ps, 919 and 908 CPU s.
 
 The fault check of that run failed on the ring fault: in signoff's copy of the project the
 model bench imported itself rather than the `model` package, because the project's root
