@@ -220,14 +220,14 @@ Band legs weaker than the base leg
    7 fC at ff's window top, 28 to 45 ps of static error at band 0 mid window.
 
 Acquisition from preset slower than the run
-   Near lock alpha is bounded, and far from lock each DN pulse is cut at one stage by the
-   time-out, so vctl falls 10 to 30 mV a cycle from preset. A whole-deck run by hand took
-   about 60 cycles to settle at tt and was still 110 ps off after 80 cycles at ss. A slew
-   boost (three more mirror units on icp_n while win_hi is high) cut the dead zone above the
-   window to a few cycles, but the tail inside the window remains. The loop bench therefore
-   starts near lock (the design review's DR10), and acquisition from preset stays with the
-   model.
-   Second attempt, after the pump's repairs (replica pole removed, pump units falling with
+   First attempt. Near lock alpha is bounded, and far from lock each DN pulse is cut at one
+   stage by the time-out, so vctl falls 10 to 30 mV a cycle from preset. A whole-deck run by
+   hand took about 60 cycles to settle at tt and was still 110 ps off after 80 cycles at ss.
+   Second attempt. A slew boost (three more mirror units on icp_n while win_hi is high) cut
+   the dead zone above the window to a few cycles, but the tail inside the window remained.
+   The loop bench therefore starts near lock (the design review's DR10), and acquisition
+   from preset stayed with the model.
+   Third attempt, after the pump's repairs (replica pole removed, pump units falling with
    the band). A whole-deck run by hand from preset at 200 MHz settled within 50 ps 25 cycles
    after arming at tt (band 1) and 33 at ss (band 0), and held lock through the step with 10.7 and
    30.1 ps of phase error. DN pulses are cut at the time-out for 8 to 10 cycles but vctl stays above
