@@ -58,9 +58,9 @@ class Start:
 START = {
     200: {
         # band, start vctl, then arm, clear, sel and step in ns
-        "tt": Start(1, 0.85, 15, 80, 105, 150),
-        "ss": Start(0, 0.74, 15, 80, 105, 150),
-        "ff": Start(2, 0.86, 15, 80, 105, 150),
+        "tt": Start(1, 0.85, 15, 60, 85, 130),
+        "ss": Start(0, 0.74, 15, 60, 85, 130),
+        "ff": Start(2, 0.86, 15, 60, 85, 130),
     },
     100: {
         "tt": Start(5, 0.79, 30, 110, 130, 180),
@@ -73,7 +73,7 @@ START = {
 CORNERS_100MHZ = ("ff",)
 SWEEP_VARIABLE = "KAOMUL_LOOP_SWEEP"
 
-STOP_NS = {200: 300, 100: 400}
+STOP_NS = {200: 265, 100: 390}
 
 # Acquisition from preset at 200 MHz, outside CI (make acquire). It costs about 2.5 times
 # the near-lock run, 31 to 41 CPU minutes a corner. The clear at 400 ns comes well after
@@ -88,7 +88,7 @@ ACQUIRE_STOP_NS = 620
 SHARED = ("locked", "phase_error_ps")
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
-POWER_WINDOW_NS = 100
+POWER_WINDOW_NS = 60
 SWITCH_NS = 90
 
 # reference sine, 0.8 Vpp at 0.9 V through 50 ohm and the pad

@@ -367,6 +367,19 @@ Loop's static error moved with the step limit
    default charge tolerance hides them unless the step is short. The loop keeps its 25 ps
    limit and the default charge tolerance, which read within 1 ps of the 1 fC runs.
 
+CI over its CPU budget
+   The fresh-clone run of the commit "Attempts on acquisition from preset numbered" printed
+   114.4 core-minutes against 98.3 for the run before. The same loop decks took 11 to 13%
+   more CPU on a busier machine, and the ring fault ran to its end at every corner where it
+   had stopped early before. In runs of 120 ns at tt the monitor's bridges alone cost about a
+   third (366 and 389 s with them, with and without d_cosim, against 271 s without them),
+   because every clock crossing they sense restarts the time step. A 50 ps step limit saves
+   18% but moves the static error (see Loop's static error moved with the step limit), so it
+   was not taken. Fix: the 200 MHz run clears at 60 ns, moves to the line clock at 85 ns, steps
+   at 130 ns and stops at 265 ns instead of 300, with a 60 ns power window, and the 100 MHz
+   run stops at 390 ns instead of 400. The monitor publishes at 239 ns and the output reaches
+   the line clock at 151 ns at tt and 144 ns at ss, before the lock window opens at 180 ns.
+
 Icarus in d_cosim slowed the loop by two thirds
    With the monitor's RTL in Icarus through d_cosim the tt loop took 1192 s of CPU against
    724 s without it, and the first 80 ns alone 300 s against 214 s. The deck with d_cosim

@@ -370,12 +370,16 @@ def test_analyse_fallback_pulse_in_window_unlocks():
     assert "power_mw" not in figures
 
 
-def test_analyse_late_switch_misses_power_only():
-    # on the line from 310 ns: inside the power window, before the lock window
-    t, wave = run_waves(on_fb_until_ns=310.0)
+def test_analyse_late_switch_misses_power():
+    # on the line from 350 ns: inside the 60 ns power window, which lies in the lock window
+    assert loop.POWER_WINDOW_NS < 16 * 5
+    t, wave = run_waves(on_fb_until_ns=350.0)
     figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
-    assert figures["fallback_in_window"] == 0 and figures["locked"] == 1
+    assert figures["fallback_in_window"] == 1 and figures["locked"] == 0
     assert "power_mw" not in figures
+    t, wave = run_waves(on_fb_until_ns=335.0)
+    figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
+    assert "power_mw" in figures and figures["locked"] == 0
 
 
 @pytest.mark.parametrize("divide", [2, 8])
