@@ -73,7 +73,7 @@ START = {
 CORNERS_100MHZ = ("ff",)
 SWEEP_VARIABLE = "KAOMUL_LOOP_SWEEP"
 
-STOP_NS = {200: 265, 100: 390}
+STOP_NS = {200: 250, 100: 390}
 
 # Acquisition from preset at 200 MHz, outside CI (make acquire). It costs about 2.5 times
 # the near-lock run, 31 to 41 CPU minutes a corner. The clear at 400 ns comes well after

@@ -245,7 +245,7 @@ run. The table gives each finding with the repair and the run that now covers it
      - The loop and acquire benches ran 650 ns twice per corner, and CI passed 80 minutes on
        8 cores.
      - high
-     - One run of 265 ns per corner near lock with KLU, 100 MHz only at ff, block benches of
+     - One run of 250 ns per corner near lock with KLU, 100 MHz only at ff, block benches of
        1 to 3 CPU minutes. ``make test`` prints its CPU time last.
      - CI's printed CPU time, and ``cpu_s`` of each loop run.
      - repaired. See the README for the CPU time of the last run.

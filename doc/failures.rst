@@ -375,10 +375,14 @@ CI over its CPU budget
    third (366 and 389 s with them, with and without d_cosim, against 271 s without them),
    because every clock crossing they sense restarts the time step. A 50 ps step limit saves
    18% but moves the static error (see Loop's static error moved with the step limit), so it
-   was not taken. Fix: the 200 MHz run clears at 60 ns, moves to the line clock at 85 ns, steps
-   at 130 ns and stops at 265 ns instead of 300, with a 60 ns power window, and the 100 MHz
-   run stops at 390 ns instead of 400. The monitor publishes at 239 ns and the output reaches
-   the line clock at 151 ns at tt and 144 ns at ss, before the lock window opens at 180 ns.
+   was not taken. First fix: the 200 MHz run clears at 60 ns, moves to the line clock at 85 ns,
+   steps at 130 ns and stops at 265 ns instead of 300, with a 60 ns power window, and the 100
+   MHz run stops at 390 ns instead of 400. CI then printed 104.5 core-minutes, still over.
+   Second fix: the 200 MHz run stops at 250 ns. The waveforms of that CI run cut at 250 ns
+   read the same lock, slip, switch and power figures, with phase errors 0.3 to 0.9 ps
+   larger. The monitor publishes at 237 to 239 ns and the output reaches the line clock at
+   144 to 151 ns, before the lock window opens at 165 ns. The monitor's bridges, a third of
+   each 200 MHz run, remain the largest single cost.
 
 Icarus in d_cosim slowed the loop by two thirds
    With the monitor's RTL in Icarus through d_cosim the tt loop took 1192 s of CPU against

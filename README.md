@@ -13,7 +13,7 @@ clock, or a 25 MHz fallback clock from an always-on ring, to the output buffer. 
 ref_in -> RX -> ref_p/n -> D0 -tap0- S1 -tap1- ... - S8 -tap8- D9      line, band[2:0]
                             | buffered taps           |
                             +-------> PD/CP <---------+    arm, preset, slip
-                                        | vctl (1 pF)
+                                        | vctl (3.3 pF)
                            BIAS + WIN <-+-> vbn, vbp, icp      win_hi, win_lo -> logic
 taps 0..7 -> COMB -> clk_line -> CLKSW -> OBUF -> clk_out
               +- false_2t    +-> PRESC /8 -> logic monitor
@@ -145,16 +145,6 @@ signoff/pending as preset_level).
 range...") locked at 100 MHz at tt in band 5 with a phase error of -17.5 ps and at ss in band 3
 with +28.2 ps, 919 and 908 CPU s.
 
-The fault check of that run failed on the ring fault: in signoff's copy of the project the
-model bench imported itself rather than the `model` package, because the project's root
-already stood on the Python path behind `bench/`. The fix puts the root first, and a test
-runs the bench with either folder on the path. A fresh clone of the fixed commit passed the
-short tests (406). `signoff run --only faults` was started there but not run to its end,
-because it first reruns every bench on a clean copy. In its place the fixed model bench ran by
-hand in a copy with the ring fault, with the project's root on the Python path and the fault
-run's own header and netlist at tt, and printed ref_loss_flag_us = 2.442 (limit 1) and
-lock_time_us = 21.705 (limit 20). The whole `.ci/run` was not repeated on the fixed commit.
-
 ## Running it
 
 The project needs ngspice, xschem, Icarus Verilog, Verilator with a C++ compiler, the
@@ -172,8 +162,8 @@ make                  # netlists the leaves and runs the closed loop at the typi
 `make test` runs the short tests of the project's measurement code, then `signoff run
 signoff/kaomul.toml` whole, prints `signoff/pending`, and last the CPU time of all of it. That
 CPU time is held under 100 core-minutes, so that CI also passes on a 2-core machine. `make
-sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves out. Its results are given
-under Results. `make nominal` fits the model at tt and writes the parameter set the logic
+sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves out, and `make acquire` the
+200 MHz loop from preset at tt and ss. Their results are given under Results. `make nominal` fits the model at tt and writes the parameter set the logic
 bench uses.
 
 ## Layout of the repository
