@@ -56,16 +56,17 @@ more times faster than that bandwidth.
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet), from the fresh-clone
-`.ci/run` of the commit "Monitor RTL only in the 200 MHz loop run, whose window closes inside
-it", unless a row names another run. That run failed only its fault check, because the model
-bench imported itself in signoff's copy of the project (see the note below the tables). Model figures come from the loop model fitted at each
-corner by the model bench. The loop bench runs the whole transistor deck (1304 transistors,
-kit cells from their extracted layout) for 300 ns at 200 MHz from about 230 ps off lock,
-through a 120 ps reference step, with trap integration, KLU and a 25 ps step limit. The
-monitor's RTL counts in the deck through d_cosim, and the model, fitted at the same corner in
-the run's band, is compared with the transistors after the step. At ff the bench also runs
-400 ns at 100 MHz in band 7. That CI run took 41.1 minutes on 8 cores and 98.3
-core-minutes of CPU, within the budget of 100.
+`.ci/run` of the commit "200 MHz loop run stops at 250 ns, README loop capacitor and make
+targets", unless a row names another run. It ended in `SIGNOFF OPEN` with 31 of 37 spec items
+passed, every failing one pending, and both faults caught. Model figures come from the loop
+model fitted at each corner by the model bench. The loop bench runs the whole transistor deck
+(1304 transistors, kit cells from their extracted layout) for 250 ns at 200 MHz from about
+230 ps off lock, through a 120 ps reference step, with trap integration, KLU and a 25 ps step
+limit. The monitor's RTL counts in the deck through d_cosim, and the model, fitted at the same
+corner in the run's band, is compared with the transistors after the step. At ff the bench
+also runs 390 ns at 100 MHz in band 7. That CI run took 40.3 minutes on 8 cores and 97.6
+core-minutes of CPU, within the budget of 100. The run before it, with a 265 ns loop run,
+printed 104.5 (doc/failures.rst, CI over its CPU budget).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -73,10 +74,10 @@ core-minutes of CPU, within the budget of 100.
 | range_high, line bench | at least 800 MHz | 1281.1 | 1001.8 | 1633.3 | schematic | met |
 | band_overlap, line bench | at least 10% | 72.1 | 52.5 | 79.9 | schematic | met |
 | lock_typical (tt) and lock_corners, loop bench | locked | 1 | 1 | 1 | schematic | met |
-| static_phase_error, loop bench | at most 50 ps | 10.7 | 28.8 | 21.3, and 15.3 at 100 MHz | schematic | met |
+| static_phase_error, loop bench | at most 50 ps | 12.0 | 28.6 | 21.8, and 14.5 at 100 MHz | schematic | met |
 | monitor_count, loop bench | 15 to 17 | 16 | 16 | 16 | schematic with the monitor's RTL | met |
-| model_agreement, loop bench | at most 20% | 7.6 | 8.7 | 10.1 | model against schematic | met |
-| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.03 | 2.50 | 3.53 | schematic | met (held at tt) |
+| model_agreement, loop bench | at most 20% | 7.1 | 10.2 | 11.3 | model against schematic | met |
+| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.03 | 2.50 | 3.54 | schematic | met (held at tt) |
 | lock_100mhz, loop bench | locked | | | 1 | schematic | met |
 | acquire_from_preset, loop bench from preset | acquired | 1, by hand | 1, by hand | not run | schematic, outside CI | pending, too costly for CI |
 | lock_time, model bench, 100 and 200 MHz | at most 20 us | 6.44, 2.85 | 5.79, 2.19 | 8.34, 3.15 | model | met |
@@ -97,16 +98,16 @@ core-minutes of CPU, within the budget of 100.
 | ring_frequency_low and _high, ring bench | 17 to 35 MHz | 25.2 | 22.6 | 29.3 | schematic | met |
 
 The lock figures also require slip low after the clear, the output on the line clock and 64
-output rises over the last 16 cycles. The shortest clk_out phases there are 0.623 and
-0.605 ns at tt, 0.618 and 0.592 ns at ss, 0.618 and 0.599 ns at ff. The pump bench gives a
+output rises over the last 16 cycles. The shortest clk_out phases there are 0.622 and
+0.598 ns at tt, 0.618 and 0.592 ns at ss, 0.618 and 0.593 ns at ff. The pump bench gives a
 zero-skew static error at band 0 mid window of 19 ps at tt, 8 ps at ss and 39 ps at ff.
 
 | loop bench | tt | ss | ff 200 MHz | ff 100 MHz |
 |---|---|---|---|---|
 | band | 1 | 0 | 2 | 7 |
-| CPU s of the transistor run | 1000 | 767 | 1339 | 940 |
-| CPU s of the fit in the run's band | 41 | 48 | 58 | |
-| wall s of the bench | 1078 | 854 | 2378 for both runs | |
+| CPU s of the transistor run | 882 | 722 | 1222 | 940 |
+| CPU s of the fit in the run's band | 50 | 47 | 63 | |
+| wall s of the bench | 975 | 819 | 2269 for both runs | |
 
 The fitted loop gain alpha (model bench) runs from 0.037 at the top of the acceptance window
 to 0.295 at its bottom at tt, 0.025 to 0.237 at ss and 0.048 to 0.369 at ff, so the largest
