@@ -240,8 +240,7 @@ Preset short of vdd
    ground, and the UP current sources then conduct backwards from vctl, whose potential is
    above their gate by more than a threshold. A preset device 10 times wider only raised ss
    to 1.55 V. The level stays above the window top at tt and ss (ff not run), where the
-   line's delay is flat, so the line still starts shorter than one period. Left as it is,
-   and listed.
+   line's delay is flat, so the line still starts shorter than one period. Left as it is.
 
 Detector armed on a runt at 100 MHz
    A whole-deck run by hand at ff, 100 MHz, armed at the first reference cycle while the

@@ -139,8 +139,8 @@ clear at 400 ns, step at 470 ns, stop at 620 ns).
 
 With preset held vctl sits at 1.50 V at tt and 1.38 V at ss rather than at vdd, because the
 UP current sources conduct backwards into the UP clamp. That is above the window top, where
-the delay is flat, so the line still starts shorter than one period (listed in
-signoff/pending as preset_level).
+the delay is flat, so the line still starts shorter than one period (doc/failures.rst,
+Preset short of vdd).
 
 `make sweep` (signoff sim, schematic, commit "Calibration ends in cal_fail outside the line's
 range...") locked at 100 MHz at tt in band 5 with a phase error of -17.5 ps and at ss in band 3
