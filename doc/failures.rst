@@ -234,6 +234,13 @@ Acquisition from preset slower than the run
    the window for only 3 to 4 of them. The run needs 620 ns and 31 to 41 CPU minutes a
    corner, 2.5 times the near-lock run, so it stays outside CI as make acquire.
 
+Slip edge close to a line rise
+   slip reaches the switch's dlclkp enable unretimed. A sweep of the slip edge outside the
+   bench found a 0.540 ns output pulse at ff with slip 98 ps before a line rise at loose
+   tolerances, 0.596 ns at reltol 1e-3, against 0.569 ns in the switch bench's own case.
+   Retiming slip on the line's rising edge is the candidate fix, at one line period more
+   slip latency. Not yet built.
+
 Preset short of vdd
    With preset and on_fb high, vctl sank from vdd to 1.50 V at tt and 1.38 V at ss within
    10 ns (whole-deck runs by hand). Cause: with UP off, the clamp holds the UP source node at
