@@ -13,20 +13,22 @@ all: loop
 loop: netlist
 	signoff sim signoff/kaomul.toml loop --corner tt
 
-# 100 MHz loop at the corners CI leaves out, results recorded in the README. signoff sim
-# exits 1 for the 200 MHz rows this run leaves unmeasured, so the sweep judges its own row.
-sweep: netlist
+# Loop runs outside CI at tt and ss, results recorded in the README. signoff sim exits 1 for
+# the rows such a run leaves unmeasured, so each judges its own row. $(1) variable, $(2) row.
+define loop_outside_ci
 	@mkdir -p build; status=0; for c in tt ss; do \
-	  KAOMUL_LOOP_SWEEP=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/sweep_$$c.log; \
-	  grep -q '^row lock_100mhz, met' build/sweep_$$c.log || { echo "sweep: no lock at 100 MHz at $$c"; status=1; }; \
+	  $(1)=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/$@_$$c.log; \
+	  grep -q '^row $(2), met' build/$@_$$c.log || { echo "$@: $(2) missed at $$c"; status=1; }; \
 	done; exit $$status
+endef
 
-# 200 MHz loop from preset at tt and ss, outside CI, results recorded in the README
+# 100 MHz loop at the corners CI leaves out
+sweep: netlist
+	$(call loop_outside_ci,KAOMUL_LOOP_SWEEP,lock_100mhz)
+
+# 200 MHz loop from preset
 acquire: netlist
-	@mkdir -p build; status=0; for c in tt ss; do \
-	  KAOMUL_LOOP_ACQUIRE=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/acquire_$$c.log; \
-	  grep -q '^row acquire_from_preset, met' build/acquire_$$c.log || { echo "acquire: not acquired at $$c"; status=1; }; \
-	done; exit $$status
+	$(call loop_outside_ci,KAOMUL_LOOP_ACQUIRE,acquire_from_preset)
 
 # typical parameter set of the loop model, for the logic bench
 nominal: netlist
