@@ -6,33 +6,27 @@ LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist loop sweep acquire nominal sanity test checks unit
+.PHONY: all netlist loop sweep cases sanity test checks unit
 all: loop
 
 # typical-corner closed loop on transistors
 loop: netlist
 	signoff sim signoff/kaomul.toml loop --corner tt
 
-# Loop runs outside CI at tt and ss, results recorded in the README. signoff sim exits 1 for
-# the rows such a run leaves unmeasured, so each judges its own row. $(1) variable, $(2) row.
-define loop_outside_ci
-	@mkdir -p build; status=0; for c in tt ss; do \
-	  $(1)=1 signoff sim signoff/kaomul.toml loop --corner $$c | tee build/$@_$$c.log; \
-	  grep -q '^row $(2), met' build/$@_$$c.log || { echo "$@: $(2) missed at $$c"; status=1; }; \
-	done; exit $$status
-endef
-
-# 100 MHz loop at the corners CI leaves out
+# 100 MHz loop at the corners CI leaves out, results recorded in the README. signoff sim exits
+# 1 for rows the bench does not measure, so each corner judges its own row.
 sweep: netlist
-	$(call loop_outside_ci,KAOMUL_LOOP_SWEEP,lock_100mhz)
+	@mkdir -p build; status=0; for c in tt ss; do \
+	  signoff sim signoff/kaomul.toml loop100 --corner $$c --out build/sweep_$$c | tee build/sweep_$$c.log; \
+	  grep -q '^row lock_100mhz, met' build/sweep_$$c.log || { echo "sweep: lock_100mhz missed at $$c"; status=1; }; \
+	done; exit $$status
 
-# 200 MHz loop from preset
-acquire: netlist
-	$(call loop_outside_ci,KAOMUL_LOOP_ACQUIRE,acquire_from_preset)
-
-# typical parameter set of the loop model, for the logic bench
-nominal: netlist
-	KAOMUL_PARAMS_OUT=$(CURDIR)/model/nominal_tt.json signoff sim signoff/kaomul.toml model --corner tt
+# loop cases started in lock at the corners CI leaves out, results recorded in the design review
+cases: netlist
+	@mkdir -p build; status=0; for c in ss ff; do for b in cases_edge cases_reset; do \
+	  signoff sim signoff/kaomul.toml $$b --corner $$c --out build/$${b}_$$c | tee build/$${b}_$$c.log; \
+	  grep '^row ' build/$${b}_$$c.log | grep -v ', met' && { echo "cases: $$b missed at $$c"; status=1; }; \
+	done; done; exit $$status
 
 # directed bench of the logic alone, outside CI
 sanity:

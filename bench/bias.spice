@@ -4,7 +4,7 @@ kaomul_bias settling of vbp and vbn after a 20 mV vctl step, Elmore time constan
 
 * vctl at the low end of the acceptance window, stepped by 20 mV through the
 * loop capacitor's own impedance at 200 MHz is far below 1 kohm, so 100 ohm stands in
-.param frac = 0.40
+.param frac = 0.38
 .param vstart = {frac*vdd}
 vctl vsrc 0 pwl(0 {vstart} 20n {vstart} 20.01n {vstart + 0.02})
 rctl vsrc vctl 100
@@ -21,6 +21,7 @@ vin_n in_n 0 {vdd}
 
 * pump at rest as the load on icp_n and icp_p
 xpump 0 0 0 0 0 0 vdd vdd 0 0 0 vcp icp_n icp_p slip vdd 0 kaomul_pdcp
+xslipl 0 slip vdd 0 0 vdd vdd slip_q sky130_fd_sc_hd__dfrtp_1
 vcp vcp 0 {0.5*vdd}
 
 * comparator outputs into logic flop inputs
@@ -33,7 +34,7 @@ cal acc_lo 0 2f
 .control
 set num_threads=1
 let ok = 1
-foreach point 0.40 0.58
+foreach point 0.38 0.58
   alterparam frac = $point
   reset
   tran 20p 60n 0 100p

@@ -48,15 +48,19 @@ xdc gc 0 0 vddd vddd clr sky130_fd_sc_hd__inv_1
 xdut t0 t1 t2 t3 t4 t5 t6 t7 clr clk_line false_2t vdd 0 kaomul_comb
 xpre clk_line clk_div8 vdd 0 kaomul_presc
 
-* Next stages. The counts do not hang on edge timing, so each flop pin is a
-* kit inverter input (2.3 fF against the dfxtp's 1.8 fF), which saves the
-* flops' inner switching. The combiner bench keeps the flops.
+* Next stages. The counts do not hang on edge timing, so each of the clock
+* switch's pins on clk_line is a kit inverter input (2.3 fF against a flop
+* clock pin's 1.8 fF), which saves their inner switching. The combiner bench
+* has the switch's own cells. clk_div8 and false_2t carry the logic's flop,
+* which also brings the kit flop inside kaomul_comb that holds false_2t from
+* its extracted layout.
 xlsw clk_line 0 0 vddd vddd qsw sky130_fd_sc_hd__inv_1
 xlin clk_line 0 0 vddd vddd yin sky130_fd_sc_hd__inv_1
 cwl clk_line 0 10f
-xlmon clk_div8 0 0 vddd vddd qmon sky130_fd_sc_hd__inv_1
+xlmon clk_div8 dmon vddd 0 0 vddd vddd qmon sky130_fd_sc_hd__dfrtp_1
 cwm clk_div8 0 2f
-xlflag false_2t 0 0 vddd vddd qflag sky130_fd_sc_hd__inv_1
+xlflag clk_div8 false_2t vddd 0 0 vddd vddd qflag sky130_fd_sc_hd__dfrtp_1
+vdmon dmon 0 0
 
 .option method=trap klu
 .control

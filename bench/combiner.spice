@@ -1,8 +1,9 @@
 kaomul combiner and prescaler, eight taps T/8 apart, 40% reference duty, 200 and 100 MHz
 * Tap k is a 40% pulse delayed by k T/8, through 100 ohm into a kit inverter,
-* so every tap has the edge of a kit cell. clk_line carries the prescaler,
-* a kit flop clock pin, a kit inverter input and wire. clk_div8 carries a
-* kit flop clock pin and wire.
+* so every tap has the edge of a kit cell. clk_line carries the prescaler and
+* the clock switch's line-side inputs with their wire. clk_div8 carries the
+* logic's first flop and wire, false_2t its synchroniser flop. The kit cells
+* here are the bench's own loads and come from their extracted layout.
 
 * Models, kaomul_comb, kaomul_presc and the kit cells come from signoff.
 
@@ -51,13 +52,23 @@ xdc gc 0 0 vddd vddd clr sky130_fd_sc_hd__inv_1
 xdut t0 t1 t2 t3 t4 t5 t6 t7 clr clk_line false_2t vdd 0 kaomul_comb
 xpre clk_line clk_div8 vddp 0 kaomul_presc
 
-* next stages
-xlsw clk_line dsw 0 0 vddd vddd qsw sky130_fd_sc_hd__dfxtp_1
-xlin clk_line 0 0 vddd vddd yin sky130_fd_sc_hd__inv_1
-cwl clk_line 0 10f
-xlmon clk_div8 dmon 0 0 vddd vddd qmon sky130_fd_sc_hd__dfxtp_1
+* Next stages. The switch's line side as in kaomul_clksw when locked, the
+* dlclkp gate open into its clkinv, both synchroniser flops and the slip retiming flop out
+* of reset.
+* The top's 4 fF of clk_line wire and the switch's 3 fF.
+xsw8 clk_line 0 0 vddd vddd qsw8 sky130_fd_sc_hd__clkinv_1
+xsw3 clk_line dsw vddd 0 0 vddd vddd qsw3 sky130_fd_sc_hd__dfrtp_1
+xsw4 clk_line qsw3 vddd 0 0 vddd vddd qsw4 sky130_fd_sc_hd__dfrtp_1
+xsw5 clk_line 0 vddd 0 0 vddd vddd qsw5 sky130_fd_sc_hd__dfrtp_1
+xsw6 clk_line vddd 0 0 vddd vddd gsw sky130_fd_sc_hd__dlclkp_1
+xsw18 gsw 0 0 vddd vddd gswb sky130_fd_sc_hd__clkinv_1
+cwg gsw 0 2f
+cwgb gswb 0 2f
+cwl clk_line 0 7f
+* the monitor's flop on presc_clk, the synchroniser's on false_2t
+xlmon clk_div8 dmon vddd 0 0 vddd vddd qmon sky130_fd_sc_hd__dfrtp_1
 cwm clk_div8 0 2f
-xlflag false_2t clk_div8 0 0 vddd vddd qflag sky130_fd_sc_hd__dfxtp_1
+xlflag clk_div8 false_2t vddd 0 0 vddd vddd qflag sky130_fd_sc_hd__dfrtp_1
 vdsw dsw 0 0
 vdmon dmon 0 0
 

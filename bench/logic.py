@@ -1,4 +1,9 @@
-"""logic bench: the reset test in Icarus, then the logic's cases closed around the loop model."""
+"""logic bench: the reset test in Icarus, then the logic's cases closed around the loop model.
+
+The model is fitted afresh from the netlists signoff hands the bench, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, as the model bench fits it (model/fit.py). The rows
+that read this bench hold at the typical corner only, so signoff runs it once, there.
+"""
 
 import os
 import resource
@@ -9,11 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
+import corner as corner_check  # bench/, the script's folder
+import netlist_count
 import reset_test
 import runner
-from model.params import Params
+from model import fit
 
-NOMINAL = ROOT / "model" / "nominal_tt.json"
+# leaves the fit runs, each of which must hold transistors
+LEAVES = ("kaomul_vcdl", "kaomul_pdcp", "kaomul_bias", "kaomul_ring")
 CAL_FAIL_CASES = ("cal_fail_90mhz", "cal_fail_215mhz", "cal_fail_below_range", "cal_fail_above_range")
 
 # References outside the line's whole range, where no band can lock.
@@ -41,15 +49,26 @@ def summary(results):
     return failures, false_lock, cal_fail
 
 
+def fitted(environ=os.environ):
+    """The loop model fitted at the bench's corner, its folder and the fit's CPU seconds."""
+    corner, vdd = corner_check.corner_from_env(environ)
+    header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+    netlist_count.check_ip(netlist_count.read_subckts([Path(netlist).read_text()]), LEAVES)
+    workdir = Path(environ["SIGNOFF_DIR"]).resolve()
+    (workdir / "fit").mkdir(parents=True, exist_ok=True)
+    params = fit.fit(header, netlist, workdir / "fit", corner, vdd)
+    params.save(workdir / "fit" / "params.json")
+    return params, workdir, fit.read_cpu(workdir / "fit")
+
+
 def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
-    source = NOMINAL
     try:
-        params = Params.load(source)
-    except (OSError, ValueError, TypeError) as error:
-        print(f"logic: parameter set {source}: {error}", file=sys.stderr)
+        params, workdir, fit_cpu = fitted()
+    except (ValueError, KeyError, OSError, fit.FitError) as error:
+        print(f"logic: loop model: {error}", file=sys.stderr)
         return 1
-    print(f"parameter set: {source.relative_to(ROOT)}, corner {params.corner}, {params.source}")
+    print(f"parameter set: fitted here at corner {params.corner}, {params.source}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
 
     try:
         unknown = reset_test.run(workdir / "reset")

@@ -1,12 +1,12 @@
-"""loop bench: the whole transistor deck closed, near lock through a reference phase step.
+"""loop bench: the whole transistor deck closed, from preset through a reference phase step.
 
-One run per corner at 200 MHz, and at ff a second one at 100 MHz, where the loop gain is
-highest. The detector is armed after three clean reference cycles and the loop settles from
-about 200 ps off lock. Once vctl has settled the logic clears slip and false_2t and drops
-sel_fb, so the output moves to the line clock. The reference then steps in phase, and lock is
-judged on the last 16 reference cycles and at the output. With KAOMUL_LOOP_SWEEP=1 the bench
-runs 100 MHz alone, at any corner, for make sweep. With KAOMUL_LOOP_ACQUIRE=1 it runs 200 MHz
-from preset, for make acquire.
+At 200 MHz the run starts as the sequencer leaves the line: the band that the logic accepts in
+a cold start of the model fitted at this corner, preset held, then the detector armed. Once
+the loop has settled the logic clears slip and false_2t and drops sel_fb, so the output moves
+to the line clock. The reference then steps in phase, and lock is judged on the last 16
+reference cycles and at the output. The monitor's RTL is replayed in Icarus on the run's
+recorded clocks. With the argument 100 the bench runs 100 MHz from near lock instead (the
+loop100 bench), where the loop gain is highest.
 """
 
 import os
@@ -23,6 +23,7 @@ import numpy
 
 import corner as corner_check
 import measure
+import monitor_replay
 import netlist_count
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -46,50 +47,39 @@ class Start:
     step_ns: float
 
 
-# Start per reference (MHz) and corner. PRESET starts as the sequencer leaves the line,
-# preset held and vctl at vdd until arming. A number in volts starts vctl there with preset
-# off. Every start below is near lock, about 150 to 250 ps off, because acquisition from
-# preset settles only after 25 to 33 cycles and needs a run 2.5 times as costly (DR10). The
-# bands are those the band search accepts, with the lock point inside the acceptance window.
+# 200 MHz from preset, in the band the logic accepts at this corner. Preset is held and vctl
+# sits at vdd until arming. The line comes within 50 ps 25 to 33 cycles after arming, so the
+# logic's clear comes 47 cycles after it, still before the logic's own 16 ring cycles inside
+# the acceptance window would. Times in ns.
 #   arm    detector armed, after three clean reference cycles
-#   clear  slip_clr and false_clr pulsed, once vctl has settled
+#   clear  slip_clr and false_clr pulsed, once the loop has settled
 #   sel    sel_fb falls and the output moves to the line clock
 #   step   reference phase step
-START = {
-    200: {
-        # band, start vctl, then arm, clear, sel and step in ns
-        "tt": Start(1, 0.85, 15, 60, 85, 130),
-        "ss": Start(0, 0.74, 15, 60, 85, 130),
-        "ff": Start(2, 0.86, 15, 60, 85, 130),
-    },
-    100: {
-        "tt": Start(5, 0.79, 30, 110, 130, 180),
-        "ss": Start(3, 0.70, 30, 110, 130, 180),
-        "ff": Start(7, 0.80, 30, 110, 130, 180),
-    },
+PRESET_ARM_NS = 15
+PRESET_CLEAR_NS = 250
+PRESET_SEL_NS = 270
+PRESET_STEP_NS = 330
+
+# 100 MHz near lock, about 150 to 250 ps off, in the band the search accepts (loop100 bench)
+NEAR_100MHZ = {
+    # band, start vctl, then arm, clear, sel and step in ns
+    "tt": Start(5, 0.79, 30, 80, 100, 180),
+    "ss": Start(3, 0.70, 30, 80, 100, 180),
+    "ff": Start(7, 0.80, 30, 80, 100, 180),
 }
 
-# 100 MHz runs only where alpha is highest. The sweep outside CI runs 100 MHz alone.
-CORNERS_100MHZ = ("ff",)
-SWEEP_VARIABLE = "KAOMUL_LOOP_SWEEP"
-
-STOP_NS = {200: 250, 100: 390}
-
-# Acquisition from preset at 200 MHz, outside CI (make acquire). It costs about 2.5 times
-# the near-lock run, 31 to 41 CPU minutes a corner. The clear at 400 ns comes well after
-# settling and still before the logic's own, 16 ring cycles inside the acceptance window.
-ACQUIRE_VARIABLE = "KAOMUL_LOOP_ACQUIRE"
-ACQUIRE = {
-    "tt": Start(1, PRESET, 15, 400, 425, 470),
-    "ss": Start(0, PRESET, 15, 400, 425, 470),
-    "ff": Start(2, PRESET, 15, 400, 425, 470),
-}
-ACQUIRE_STOP_NS = 620
-SHARED = ("locked", "phase_error_ps")
+STOP_NS = {200: 490, 100: 410}
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
 POWER_WINDOW_NS = 60
-SWITCH_NS = 90
+
+# sel_fb to the line clock at the output: two falling edges of the fallback clock and the
+# line's own synchroniser, 48 to 89 ns. Three periods of the slowest ring at 22.6 MHz.
+SWITCH_NS = 135
+
+# The monitor's reset is released 50 reference cycles before the end, so that its first whole
+# window opens after the settling and publishes its count before the run ends.
+MONITOR_RELEASE_CYCLES = 50
 
 # reference sine, 0.8 Vpp at 0.9 V through 50 ohm and the pad
 REF_MID = 0.9
@@ -104,21 +94,10 @@ TRAN_MAX_STEP_PS = 25
 TOLERANCE_PS = 50.0
 LEAST_TRANSISTORS = 400
 
-# Monitor RTL in d_cosim, compiled by Verilator. Its reset falls after the start, because a
-# reset that is low from time zero gives the RTL's flops no edge and leaves them unknown, and
-# rises before the first reference edges.
-MONITOR_SOURCES = ["tb/loop_monitor.sv", "rtl/kaomul_monitor.sv", "rtl/kaomul_sync.sv",
-                   "rtl/kaomul_rst_sync.sv"]
-MONITOR_MHZ = 200
-MONITOR_ASSERT_NS = 0.5
-MONITOR_RELEASE_NS = 2.0
-MONITOR_HELD = [f"mon_h{bit}_d" for bit in range(8)]
-MONITOR_RING = [f"mon_c{bit}_d" for bit in range(8)]
-# count[7:0], count_toggle, held[7:0], held_toggle
-MONITOR_NODES = MONITOR_RING[::-1] + ["mon_ct_d"] + MONITOR_HELD[::-1] + ["mon_ht_d"]
-
 VECTORS = ["v(xtop.tap_p0)", "v(xtop.tap_p8)", "v(vctl)", "v(clk_out)", "v(on_fb)",
-           "v(slip)", "v(false_2t)", "i(vdd)"]
+           "v(slip)", "v(false_2t)", "i(vdd)", "v(clk_ring)", "v(ref_clk)", "v(clk_div8)"]
+# the monitor's clocks among them
+MONITOR_CLOCKS = {"clk_ring": "v(clk_ring)", "ref_clk": "v(ref_clk)", "presc_clk": "v(clk_div8)"}
 
 
 def fail(message):
@@ -131,6 +110,11 @@ def transistor_count(netlist):
     subckts = netlist_count.read_subckts(texts)
     netlist_count.check_ip(subckts, LEAVES)
     return netlist_count.count_transistors(subckts, "kaomul_top")
+
+
+def preset_start(band):
+    """The 200 MHz start from preset in a band."""
+    return Start(band, PRESET, PRESET_ARM_NS, PRESET_CLEAR_NS, PRESET_SEL_NS, PRESET_STEP_NS)
 
 
 def check_start(start, f_mhz, stop_ns=None):
@@ -149,6 +133,8 @@ def check_start(start, f_mhz, stop_ns=None):
         raise ValueError("the step must follow sel_fb")
     if not start.sel_ns + SWITCH_NS <= stop_ns - POWER_WINDOW_NS:
         raise ValueError("the output may still be on the fallback clock in the power window")
+    if not start.sel_ns + SWITCH_NS <= stop_ns - (measure.LOCK_CYCLES + 1) * period_ns:
+        raise ValueError("the output may still be on the fallback clock in the lock window")
     if not start.step_ns + 4 * period_ns <= stop_ns - (measure.LOCK_CYCLES + 1) * period_ns:
         raise ValueError("fewer than 4 cycles between the step and the lock window")
 
@@ -210,60 +196,29 @@ def reference_sources(f_mhz, step_ns, step_ps):
             f"vstep ref_src ref_a sin(0 {amp:.9g} {f_mhz}meg {td * 1e9:.6f}n 0 0)")
 
 
-def compile_monitor(work):
-    """The monitor's RTL for d_cosim, a shared library built by ngspice's vlnggen script."""
-    build = work / "monitor"
-    build.mkdir(exist_ok=True)
-    for old in build.iterdir():
-        if old.is_file():
-            old.unlink()
-    sources = [str(ROOT / source) for source in MONITOR_SOURCES]
-    log = build / "vlnggen.log"
-    with open(log, "w") as stream:
-        run = subprocess.run(["ngspice", "vlnggen", *sources], cwd=build,
-                             stdout=stream, stderr=subprocess.STDOUT)
-    built = [path for path in build.iterdir() if path.is_file() and path.name.endswith(".so")]
-    if run.returncode != 0 or len(built) != 1:
-        raise RuntimeError(f"vlnggen did not build the monitor, see {log}")
-    return built[0]
+def monitor_release_ns(f_mhz, stop_ns):
+    """When the replayed monitor leaves reset."""
+    return stop_ns - MONITOR_RELEASE_CYCLES * 1e3 / f_mhz
 
 
-def monitor(vdd, library):
-    """Monitor RTL sensing the clocks at the flops that load them.
-
-    d_cosim lists a vector's bits from the most significant down.
-    """
-    outputs = " ".join(MONITOR_NODES)
-    return f"""vmon_rst mon_rst 0 pwl(0 {vdd} {MONITOR_ASSERT_NS}n {vdd} {MONITOR_ASSERT_NS + LOGIC_EDGE_NS}n 0 {MONITOR_RELEASE_NS}n 0 {MONITOR_RELEASE_NS + LOGIC_EDGE_NS}n {vdd})
-amon_in [clk_ring mon_rst ref_clk clk_div8] [mon_ring_d mon_rst_d mon_ref_d mon_presc_d] mon_adc
-.model mon_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12
-amon [mon_ring_d mon_rst_d mon_ref_d mon_presc_d] [{outputs}] mon_rtl
-.model mon_rtl d_cosim simulation="{library}\""""
-
-
-def monitor_figures(path):
-    """The first count the monitor publishes, and the ring domain's copy if it arrived."""
-    times, nodes = measure.read_eprint(path, MONITOR_NODES)
+def monitor_figures(t, wave, vdd, f_mhz, stop_ns, work):
+    """The first count the monitor publishes after its reset, and the ring domain's copy if
+    it arrived before the end."""
+    clocks = {name: wave[vector] for name, vector in MONITOR_CLOCKS.items()}
+    release = monitor_release_ns(f_mhz, stop_ns) * 1e-9
+    counts = monitor_replay.replay(t, clocks, vdd, release, work / "monitor")
     figures = {}
-    _, held = measure.published_events(times, nodes["mon_ht_d"], [nodes[n] for n in MONITOR_HELD])
-    _, ring = measure.published_events(times, nodes["mon_ct_d"], [nodes[n] for n in MONITOR_RING])
-    if held.size:
-        figures["monitor_count"] = int(held[0])
-    if ring.size:
-        figures["monitor_count_ring"] = int(ring[0])
+    if counts["held"]:
+        figures["monitor_count"] = counts["held"][0]
+    if counts["ring"]:
+        figures["monitor_count_ring"] = counts["ring"][0]
     return figures
 
 
-def deck(name, f_mhz, start, corner, vdd, header, netlist, out, library=None, stop_ns=None):
-    """The whole deck, with the monitor's RTL where a library for it is given."""
-    stop_ns = STOP_NS[f_mhz] if stop_ns is None else stop_ns
-    vctl0 = vdd if start.vctl == PRESET else float(start.vctl)
-    monitor_section = eprint = ""
-    if library is not None:
-        monitor_section = "* frequency monitor RTL\n" + monitor(vdd, library)
-        eprint = f'eprint {" ".join(MONITOR_NODES)} > {Path(out).with_suffix(".events")}\n'
-    return f"""* kaomul closed loop {name}, {f_mhz} MHz at {corner}
-.include {header}
+def circuit(header, netlist, vdd, reference, logic):
+    """The top with its supply, the reference's sources into 50 ohm and the pad, the logic's
+    outputs and the next stages' loads."""
+    return f""".include {header}
 .include {netlist}
 .include {ROOT}/spice/kaomul_top.spice
 
@@ -274,22 +229,31 @@ xtop ref_in clk_out clk_ring clk_div8 ref_clk band0 band1 band2 arm preset slip_
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* crystal reference, 0.8 Vpp through 50 ohm and the pad, {STEP_PS} ps later from the peak at {step_peak(f_mhz, start.step_ns) * 1e9:.2f} ns
-{reference_sources(f_mhz, start.step_ns, STEP_PS)}
+* crystal reference, 0.8 Vpp through 50 ohm and the pad
+{reference}
 rref ref_src ref_in 50
 cpad ref_in 0 1p
 
 * logic outputs
-{controls(start, vdd)}
+{logic}
 
 * loads: serializer, watchdog, logic clock and monitor flops
 cload clk_out 0 100f
 xwd ref_clk vdd vdd 0 0 vdd vdd wd_q sky130_fd_sc_hd__dfrtp_1
 xlc clk_ring vdd vdd 0 0 vdd vdd lc_q sky130_fd_sc_hd__dfrtp_1
 xmon clk_div8 vdd vdd 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfrtp_1
+"""
 
-{monitor_section}
 
+def deck(name, f_mhz, start, corner, vdd, header, netlist, out, stop_ns=None):
+    """The whole deck."""
+    stop_ns = STOP_NS[f_mhz] if stop_ns is None else stop_ns
+    vctl0 = vdd if start.vctl == PRESET else float(start.vctl)
+    reference = (f"* {STEP_PS} ps later from the peak at "
+                 f"{step_peak(f_mhz, start.step_ns) * 1e9:.2f} ns\n"
+                 + reference_sources(f_mhz, start.step_ns, STEP_PS))
+    return f"""* kaomul closed loop {name}, {f_mhz} MHz at {corner}
+{circuit(header, netlist, vdd, reference, controls(start, vdd))}
 .ic v(vctl)={vctl0:.4f}
 .options method=trap klu
 .control
@@ -300,7 +264,7 @@ tran {TRAN_STEP_PS}p {stop_ns}n 0 {TRAN_MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
 wrdata {out} {" ".join(VECTORS)}
-{eprint}quit 0
+quit 0
 .endc
 .end
 """
@@ -339,10 +303,11 @@ def analyse(t, wave, vdd, f_mhz, start):
 
     Raises ValueError when the run cannot be measured. A loop that misses lock gives locked 0.
     """
-    missing = [name for name in VECTORS if name not in wave]
+    analysed = [name for name in VECTORS if name not in MONITOR_CLOCKS.values()]
+    missing = [name for name in analysed if name not in wave]
     if missing:
         raise ValueError("missing vectors " + " ".join(missing))
-    for name in VECTORS:
+    for name in analysed:
         measure._waveform(t, wave[name])
     period = 1e-6 / f_mhz
     half = vdd / 2
@@ -453,23 +418,15 @@ def model_step(record, params, f_mhz, band):
     return step_error_pct(list(model), list(transistor), STEP_PS), rows
 
 
-def run_one(f_mhz, corner, vdd, header, netlist, work, params=None, start=None, stop_ns=None):
-    """One whole-deck run: (figures, ngspice CPU seconds, cycles). The start and stop are
-    those of START and STOP_NS unless given."""
+def run_one(f_mhz, corner, vdd, header, netlist, work, start, params=None, stop_ns=None):
+    """One whole-deck run: (figures, ngspice CPU seconds, cycles)."""
     name = "loop" if f_mhz == 200 else f"loop{f_mhz}"
-    start = START[f_mhz].get(corner) if start is None else start
-    if start is None:
-        raise ValueError(f"no start for corner {corner} at {f_mhz} MHz")
     stop_ns = STOP_NS[f_mhz] if stop_ns is None else stop_ns
     check_start(start, f_mhz, stop_ns)
     out = work / f"{name}.txt"
     deck_path = work / f"{name}.spice"
     log = work / f"{name}.ngspice.log"
-    # The monitor's first window closes after 40 reference cycles and a few prescaled ones,
-    # past the end of the 100 MHz run, so only the 200 MHz run carries it.
-    library = compile_monitor(work) if f_mhz == MONITOR_MHZ else None
-    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, library,
-                              stop_ns))
+    deck_path.write_text(deck(name, f_mhz, start, corner, vdd, header, netlist, out, stop_ns))
     code, cpu = run_ngspice(deck_path, work, log)
     errors_seen = [line for line in log.read_text().splitlines()
                    if line.lower().startswith("error")]
@@ -479,8 +436,13 @@ def run_one(f_mhz, corner, vdd, header, netlist, work, params=None, start=None, 
     if t[-1] < stop_ns * 1e-9 * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns")
     figures, record = analyse(t, wave, vdd, f_mhz, start)
-    if library is not None:
-        figures.update(monitor_figures(out.with_suffix(".events")))
+    # The monitor's first whole window closes after 40 reference cycles and a few prescaled
+    # ones, past the end of the 100 MHz run, so only the 200 MHz run counts.
+    if f_mhz == 200:
+        try:
+            figures.update(monitor_figures(t, wave, vdd, f_mhz, stop_ns, work))
+        except monitor_replay.ReplayError as error:
+            raise RuntimeError(f"monitor replay: {error}") from error
     write_record(work / f"{name}_cycles.csv", record, name, corner, f_mhz, start,
                  step_peak(f_mhz, start.step_ns))
     if params is not None:
@@ -490,49 +452,49 @@ def run_one(f_mhz, corner, vdd, header, netlist, work, params=None, start=None, 
     return figures, cpu, len(record)
 
 
-def print_figures(figures, suffix=""):
-    """Print one run's figures, those of a second run with a suffix.
-
-    Lock and phase error also keep their plain names in a second run, so their rows judge
-    every run. Power is the specification's at 800 MHz out, so only the 200 MHz run has it.
-    """
+def print_figures(figures, f_mhz):
+    """Print one run's figures. Power is the specification's at 800 MHz out, so only the
+    200 MHz run has it, and only it carries the monitor."""
     for key, value in figures.items():
-        if suffix and key == "power_mw":
-            continue
-        if not suffix or key in SHARED:
-            print(f"{key} = {value:{FORMATS[key]}}")
-        if suffix:
-            print(f"{key}{suffix} = {value:{FORMATS[key]}}")
-    if "power_mw" not in figures and not suffix:
+        print(f"{key} = {value:{FORMATS[key]}}")
+    if f_mhz == 200 and "power_mw" not in figures:
         print("power not measured: the output was on the fallback clock in the last "
               f"{POWER_WINDOW_NS} ns")
-    if "monitor_count" not in figures and not suffix:
+    if f_mhz == 200 and "monitor_count" not in figures:
         print("the monitor published no count")
     if "acquire_cycles" not in figures:
-        print(f"acquisition{suffix} did not settle within 50 ps before the step")
+        print("acquisition did not settle within 50 ps before the step")
 
 
-def runs_for(corner, environ=os.environ):
-    """Reference frequencies run at a corner: 200 MHz always, 100 MHz where alpha peaks."""
-    if environ.get(SWEEP_VARIABLE) == "1":
-        return (100,)
-    if environ.get(ACQUIRE_VARIABLE) == "1" or corner not in CORNERS_100MHZ:
-        return (200,)
-    return (200, 100)
+def model_band(params, f_mhz, work):
+    """The band the logic accepts in a cold start of the fitted model at f_mhz."""
+    from tb import runner
+
+    try:
+        result = runner.cold_start(params, f_mhz, work / f"cold_{f_mhz}mhz")
+    except (runner.SimulationError, KeyError, ValueError) as error:
+        raise ValueError(f"cold start of the model at {f_mhz} MHz: {error}") from error
+    if not result.get("locked"):
+        raise ValueError(f"the model's cold start at {f_mhz} MHz did not lock")
+    band = result.get("band")
+    if not isinstance(band, int) or not 0 <= band <= 7:
+        raise ValueError(f"the model's cold start gave no band ({band!r})")
+    return band
 
 
-def plan_for(corner, environ=os.environ):
-    """The 200 MHz start and stop: near lock in CI, from preset for make acquire."""
-    if environ.get(ACQUIRE_VARIABLE) == "1":
-        return ACQUIRE[corner], ACQUIRE_STOP_NS
-    return START[200][corner], STOP_NS[200]
+def reference_from(argv):
+    """The reference of this run in MHz: 200 without argument, 100 with the argument 100."""
+    if not argv:
+        return 200
+    if argv == ["100"]:
+        return 100
+    raise ValueError(f"unknown arguments {argv}")
 
 
 def main():
     started = time.monotonic()
-    if sys.argv[1:]:
-        fail(f"unknown arguments {sys.argv[1:]}")
     try:
+        f_mhz = reference_from(sys.argv[1:])
         corner, vdd = corner_check.corner_from_env()
     except ValueError as error:
         fail(str(error))
@@ -546,41 +508,34 @@ def main():
     if transistors < LEAST_TRANSISTORS:
         fail(f"only {transistors} transistors in the deck")
 
-    # the model fitted at this corner in the 200 MHz run's band, for the step comparison
-    runs = runs_for(corner)
-    try:
-        start_200, stop_200 = plan_for(corner)
-    except KeyError:
-        fail(f"no start for corner {corner} at 200 MHz")
+    # 200 MHz: the model fitted at this corner picks the band and predicts the step
     params, fit_cpu = None, 0.0
-    if 200 in runs:
+    if f_mhz == 200:
         (work / "fit").mkdir(exist_ok=True)
         try:
-            params = model_fit.fit_band(header, netlist, work / "fit", corner, vdd,
-                                        start_200.band)
+            params = model_fit.fit(header, netlist, work / "fit", corner, vdd)
             fit_cpu = model_fit.read_cpu(work / "fit")
+            start = preset_start(model_band(params, f_mhz, work))
         except (model_fit.FitError, ValueError, KeyError) as error:
             fail(f"fit: {error}")
+    else:
+        start = NEAR_100MHZ.get(corner)
+        if start is None:
+            fail(f"no start for corner {corner} at {f_mhz} MHz")
 
-    cpu_total = fit_cpu
-    for f_mhz in runs:
-        try:
-            if f_mhz == 200:
-                figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work,
-                                               params, start_200, stop_200)
-            else:
-                figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work)
-        except (ValueError, RuntimeError) as error:
-            fail(f"{f_mhz} MHz: {error}")
-        suffix = "" if f_mhz == 200 else f"_{f_mhz}mhz"
-        print_figures(figures, suffix)
-        print(f"cycles{suffix} = {cycles}")
-        print(f"cpu_s{suffix} = {cpu:.0f}")
-        cpu_total += cpu
+    try:
+        figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work, start, params)
+    except (ValueError, RuntimeError) as error:
+        fail(f"{f_mhz} MHz: {error}")
+    # CPU time first, so that the one-line summary of a run shows it
+    print(f"cpu_total_s = {cpu + fit_cpu:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
-    print(f"transistors = {transistors}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
-    print(f"cpu_total_s = {cpu_total:.0f}")
+    print(f"band = {start.band}")
+    print_figures(figures, f_mhz)
+    print(f"cycles = {cycles}")
+    print(f"transistors = {transistors}")
 
 
 if __name__ == "__main__":

@@ -2,26 +2,43 @@
 
 model/fit.py measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and fits the
 model's parameters. The bench prints, per band and acceptance-window end, the loop gain and
-the -3 dB bandwidth at both references, then runs the model with the logic from reset at
-100 and 200 MHz (tb/runner.py) and prints the lock time and the reference-loss flag time.
-It writes the fitted parameters as JSON to params.json in its folder, and with
-KAOMUL_PARAMS_OUT set also there.
+the -3 dB bandwidth at both references, and each band's accepted reference span. It then
+runs the model with the logic from reset at 100 and 200 MHz (tb/runner.py) and prints the
+lock time and the reference-loss flag time, and once more at the middle of the tightest
+overlap of adjacent acceptance windows (design review, LR11). It writes the fitted
+parameters as JSON to params.json in its folder.
+
+A band accepts the references whose lock point lies inside the acceptance window whichever
+way vctl comes, from acc_lo (its trip with vctl rising) to acc_hi less the hysteresis, on
+the model's delay table. Overlap is as the line bench's band_overlap_pct, the common span of
+two adjacent bands as a share of the narrower one, negative for a gap.
 
 | figure | meaning |
 |---|---|
 | alpha_bB_lo, alpha_bB_hi | loop gain in band B at acc_lo and acc_hi |
 | bw_bB_lo_100mhz, ... | -3 dB bandwidth there, MHz, at 100 and 200 MHz |
 | bw_max_pct | largest bandwidth over every band, end and reference, % of f_ref |
+| accept_bB_lo_mhz, accept_bB_hi_mhz | references band B accepts, MHz |
+| acceptance_overlap_pct | least overlap of adjacent acceptance windows, % |
 | fit_cpu_s | CPU seconds of the fit's ngspice runs |
+| cpu_s | CPU seconds of the whole bench, fit and logic runs |
 | lock_time_us | valid reference to lock, once per reference |
-| ref_loss_flag_us | last reference edge to the loss flag, once per reference |
+| ref_loss_flag_us | last reference edge at the pin to the loss flag, once per reference: the model's flag time from its last edge plus rx_stop_delay_ns |
+| ref_loss_flag_model_us | the model's flag time from the last edge the line sees |
+| rx_stop_delay_ns | pin's last rise to the receiver's last rise after a stop, worst of high, low and mid (design review, LR10) |
+| preset_level_v | vctl with preset held, from the fit's preset run (design review, LR8) |
+| two_period_margin_b0_200mhz_ns, _bB_ns, _entry_bB_ns, _min_ns | period less the line delay at the preset level: band 0 at 200 MHz, band B at its lowest accepted reference, band B at the lowest reference band B-1 accepts, the least |
+| timeout_delay_up_ps, timeout_delay_dn_ps | a pulse without its partner lasts D/8 plus this (design review, LR9) |
+| capped_dn_ps_model | the model's capped DN pulse at 200 MHz, D/8 plus timeout_delay_dn_ps, beside the pdcp bench's capped_dn_ps |
+| overlap_case_f_ref_mhz | reference of the cold start in the tightest overlap |
+| overlap_case_locked, overlap_case_band, overlap_case_lock_time_us | its lock, band and lock time |
 """
 
 import math
 import os
 import sys
+import resource
 import time
-from dataclasses import replace
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -37,6 +54,10 @@ import numpy  # noqa: E402
 import corner as corner_check  # noqa: E402
 import netlist_count  # noqa: E402
 from model import fit  # noqa: E402
+from model.kaomul_model import interpolate, two_period_margins  # noqa: E402
+
+# bench/line.py puts bench/ first on the path, so it comes after the package.
+import line  # noqa: E402
 
 REFERENCES_MHZ = (100, 200)
 LEAVES = ("kaomul_vcdl", "kaomul_pdcp", "kaomul_bias", "kaomul_ring")
@@ -103,6 +124,33 @@ def loop_figures(params):
     return figures
 
 
+# acceptance windows
+
+def accepted_spans(params):
+    """{band: (low, high)} of the references in MHz whose lock point lies inside the
+    acceptance window from either side, acc_lo to acc_hi less the hysteresis."""
+    low, high = params.acc_lo, params.acc_hi - params.hysteresis
+    if not params.vctl[0] <= low < high <= params.vctl[-1]:
+        raise ValueError(f"acceptance window {low:.3f} to {high:.3f} V is empty or off the grid")
+    spans = {}
+    for band, delay in enumerate(params.delay_ns):
+        slow, fast = (interpolate(params.vctl, delay, v) for v in (low, high))
+        if not slow > fast > 0:
+            raise ValueError(f"band {band} delay does not fall across the acceptance window")
+        spans[band] = (1000.0 / slow, 1000.0 / fast)
+    return spans
+
+
+def tightest_overlap(spans):
+    """(band, MHz): the lower band of the adjacent pair with the least overlap, and the
+    middle of their common span (of the gap, where they leave one)."""
+    line.least_overlap(spans)
+    bands = sorted(spans)
+    low = min(bands[:-1], key=lambda b: line.overlap_pct(spans[b], spans[b + 1]))
+    a, b = spans[low], spans[low + 1]
+    return low, (max(a[0], b[0]) + min(a[1], b[1])) / 2
+
+
 def check_netlist(path):
     """Every leaf the fit runs holds transistors, and the netlist no ideal element."""
     netlist_count.check_ip(netlist_count.read_subckts([Path(path).read_text()]), LEAVES)
@@ -125,13 +173,26 @@ def main():
     except fit.FitError as error:
         fail(f"fit: {error}")
     params.save(work / "params.json")
-    out = os.environ.get("KAOMUL_PARAMS_OUT")
-    if out:
-        replace(params, source=params.source + ", written by make nominal").save(out)
 
     for name, value in loop_figures(params):
         print(f"{name} = {value:.4f}")
+    try:
+        spans = accepted_spans(params)
+        pair, f_overlap = tightest_overlap(spans)
+    except ValueError as error:
+        fail(f"acceptance windows: {error}")
+    for band, (low, high) in spans.items():
+        print(f"accept_b{band}_lo_mhz = {low:.2f}")
+        print(f"accept_b{band}_hi_mhz = {high:.2f}")
+    print(f"acceptance_overlap_pct = {line.least_overlap(spans):.2f}")
     print(f"fit_cpu_s = {cpu:.1f}")
+    print(f"preset_level_v = {params.preset_v:.4f}")
+    for name, value in two_period_margins(params):
+        print(f"{name} = {value:.4f}")
+    print(f"timeout_delay_up_ps = {params.timeout_up_ns * 1e3:.1f}")
+    print(f"timeout_delay_dn_ps = {params.timeout_dn_ns * 1e3:.1f}")
+    print(f"capped_dn_ps_model = {625.0 + params.timeout_dn_ns * 1e3:.1f}")
+    print(f"rx_stop_delay_ns = {params.rx_stop_delay_ns:.3f}")
 
     try:
         from tb import runner
@@ -151,9 +212,29 @@ def main():
         if flag is None:
             print(f"cold start at {f_ref} MHz raised no reference-loss flag")
         else:
-            print(f"ref_loss_flag_us = {flag:.3f}")
-            print(f"ref_loss_flag_us_{f_ref}mhz = {flag:.3f}")
+            # the model's reference is the pin, the receiver's last rise comes later
+            at_pin = flag + params.rx_stop_delay_ns / 1e3
+            print(f"ref_loss_flag_model_us = {flag:.3f}")
+            print(f"ref_loss_flag_us = {at_pin:.3f}")
+            print(f"ref_loss_flag_us_{f_ref}mhz = {at_pin:.3f}")
+
+    # A reference both bands of the tightest pair accept, from reset
+    f_case = round(f_overlap, 2)
+    try:
+        result = runner.cold_start(params, f_case, work / "cold_overlap")
+    except (runner.SimulationError, KeyError, ValueError) as error:
+        fail(f"cold start at {f_case} MHz: {error}")
+    print(f"cold start in the overlap of bands {pair} and {pair + 1}")
+    print(f"overlap_case_f_ref_mhz = {f_case:.2f}")
+    print(f"overlap_case_locked = {int(bool(result.get('locked')))}")
+    if result.get("locked"):
+        print(f"overlap_case_band = {result['band']}")
+        print(f"overlap_case_lock_time_us = {result['lock_time_us']:.3f}")
+    else:
+        print(f"cold start at {f_case} MHz did not lock, no lock time")
     print(f"wall_s = {time.monotonic() - started:.0f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
 
 if __name__ == "__main__":

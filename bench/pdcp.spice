@@ -1,5 +1,6 @@
 * pdcp bench, detector and pump fed by the bias, every band at both window ends, and a missing reference edge
-* One detector and pump, run once for each band and window end and once with edges removed.
+* One detector and pump, run once for each band and window end, once with edges removed, and
+* once with preset held (design review, LR8).
 * Models, kaomul_pdcp, kaomul_bias and the kit cells come from signoff.
 
 * clock through 100 ohm, a kit NAND whose other input removes single edges, and a kit inverter
@@ -68,10 +69,16 @@ xc sb eb pd_fb vdd 0 drvgate
 xd se ee pd_end vdd 0 drvgate
 
 * armed from 0.13 ns, slip cleared until 0.23 ns, from 14.8 to 15.3 ns and from 28.5 to 29.5 ns
-varm sarm 0 pwl(0 {vdd} 0.05n {vdd} 0.13n 0)
+* The preset run (vpon 1) holds arm low, on_fb high and raises preset at 1 ns, as the logic does.
+vpon pon 0 0
+vpstep pstep 0 pwl(0 0 1n 0 1.08n 1)
+varm sarm0 0 pwl(0 {vdd} 0.05n {vdd} 0.13n 0)
+bsarm sarm 0 v=max(v(sarm0), {vdd}*v(pon))
+bspre spre 0 v={vdd}*(1-v(pstep)*v(pon))
+bsonfb sonfb 0 v={vdd}*(1-v(pon))
 xe sarm arm vdd 0 drvlvl
-xf vdd preset vdd 0 drvlvl
-xg vdd onfb vdd 0 drvlvl
+xf spre preset vdd 0 drvlvl
+xg sonfb onfb vdd 0 drvlvl
 vclr sclr 0 pwl(0 0 0.15n 0 0.23n {vdd} 14.8n {vdd} 14.88n 0 15.3n 0 15.38n {vdd}
 + 28.5n {vdd} 28.58n 0 29.5n 0 29.58n {vdd})
 xh sclr slip_clr vdd 0 drvlvl
@@ -85,6 +92,8 @@ xj sb1 b1 vdd 0 drvlvl
 xk sb2 b2 vdd 0 drvlvl
 
 xdut pd_ref pd_fb pd_end pd_first arm preset onfb slip_clr b0 b1 b2 vctl icpn icpp slip vdd 0 kaomul_pdcp
+* slip into the logic's synchroniser flop
+xslipl 0 slip vdd 0 0 vdd vdd slip_q sky130_fd_sc_hd__dfrtp_1
 
 * pump currents from the bias as in the loop, its vctl on the held node
 xbias vctl vbn vbp icpn icpp win_hi win_lo acc_hi acc_lo vdd 0 kaomul_bias
@@ -202,5 +211,29 @@ echo "slip_at_200ps_skew = $&slip_at_200ps_skew"
 echo "capped_dn_ps = $&capped_dn_ps"
 echo "capped_q_fc = $&capped_q_fc"
 echo "partner_q_fc = $&partner_q_fc"
+
+* preset held, band 0, vctl from vdd/3 on the loop capacitor alone, the 100 pF taken out.
+* 120 ns of preset, about the logic's four ring cycles at the fastest ring.
+let vs = vd/3
+alter vset dc=$&vs
+alter cbig = 1e-15
+alter vpon dc=1
+tran 20p 121n 0 200p
+linearize v(vctl) v(preset)
+let half = vd/2
+let preset_level_v = mean(v(vctl)[5800,6050])
+let preset_level_frac = preset_level_v/vd
+let preset_drift_mv = (v(vctl)[6050] - v(vctl)[5550])*1e3
+echo "preset_level_v = $&preset_level_v"
+echo "preset_level_frac = $&preset_level_frac"
+echo "preset_drift_mv = $&preset_drift_mv"
+if vecmin(v(preset)[100,6050]) gt half
+  * time below 0.95 vdd after the preset edge at 1 ns, vctl rises throughout
+  let reach = 0.95*vd
+  let preset_rise_ns = mean(v(vctl)[50,6050] lt reach)*6001*0.02
+  echo "preset_rise_ns = $&preset_rise_ns"
+else
+  echo "error preset did not stay high in the preset run"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-kaomul_rx receiver at 200 MHz 0.8 Vpp, 200 MHz 0.4 Vpp and 100 MHz 0.8 Vpp
+kaomul_rx receiver at 0.8, 0.4 and 1.8 Vpp, 200 and 100 MHz
 * Models, kaomul_rx and the kit cells come from signoff.
 
 .param vsup={vdd}
@@ -26,29 +26,102 @@ cldn ln 0 5f
 .option method=trap
 .control
 set num_threads=1
-let c_amp = vector(3)
-let c_fin = vector(3)
+* amplitude is half the peak to peak, 0.8, 0.4 and 1.8 Vpp
+let c_amp = vector(6)
+let c_fin = vector(6)
 let c_amp[0] = 0.4
 let c_fin[0] = 200e6
 let c_amp[1] = 0.2
 let c_fin[1] = 200e6
 let c_amp[2] = 0.4
 let c_fin[2] = 100e6
+let c_amp[3] = 0.2
+let c_fin[3] = 100e6
+let c_amp[4] = 0.9
+let c_fin[4] = 200e6
+let c_amp[5] = 0.9
+let c_fin[5] = 100e6
+let nok = 0
+let skmax = 0
 let k = 0
-while k < 3
+while k < 6
   let a = c_amp[k]
   let f = c_fin[k]
   alterparam amp = $&a
   alterparam fin = $&f
   reset
-  * 12 cycles, 200 steps a cycle, measured from cycle 8
+  * 14 cycles, 200 steps a cycle, edges counted over 9 cycles from cycle 4,
+  * timing measured from cycle 8
   let per = 1/f
   let tstep = per/200
-  let tstop = 12*per
+  let tstop = 14*per
   let t0 = 8*per
   tran $&tstep $&tstop
-  echo condition fin_mhz $&f amp_v $&a
+  echo condition fin_hz $&f amp_v $&a
   let vh = v(vdd)[0]/2
+
+  * Every input cycle must give one rise and one fall on each output. The
+  * window opens a quarter period before the first ref_p rise after cycle 4
+  * and holds 9 periods, so a receiver that drops, adds or doubles an edge
+  * on either output is counted, and one that never rises misses all 36.
+  let ncyc = 9
+  let t4 = 4*per
+  let ti1 = -1
+  let tp1 = -1
+  meas tran ti1 when v(ref_in)=$&vh rise=1 td=$&t4 > /dev/null
+  if ti1 > 0
+    meas tran tp1 when v(ref_p)=$&vh rise=1 td=$&ti1 > /dev/null
+  end
+  let t = time
+  let n = length(t)
+  let tm = t[1,n-1]
+  let si = v(ref_in) gt vh
+  let sp = v(ref_p) gt vh
+  let sn = v(ref_n) gt vh
+  let di = si[1,n-1] - si[0,n-2]
+  let dp = sp[1,n-1] - sp[0,n-2]
+  let dn = sn[1,n-1] - sn[0,n-2]
+  let wi = (tm gt ti1 - per/4) * (tm le ti1 - per/4 + ncyc*per)
+  let nin = floor(mean((di gt 0)*wi)*(n-1) + 0.5)
+  if ti1 < 0 or nin <> ncyc
+    echo error input did not run $&ncyc cycles from cycle 4, no count
+  else
+    if tp1 < 0
+      let miss = 4*ncyc
+    else
+      let wa = tp1 - per/4
+      let wb = wa + ncyc*per
+      let w = (tm gt wa) * (tm le wb)
+      let npr = floor(mean((dp gt 0)*w)*(n-1) + 0.5)
+      let npf = floor(mean((dp lt 0)*w)*(n-1) + 0.5)
+      let nnr = floor(mean((dn gt 0)*w)*(n-1) + 0.5)
+      let nnf = floor(mean((dn lt 0)*w)*(n-1) + 0.5)
+      let miss = abs(npr - ncyc) + abs(npf - ncyc) + abs(nnr - ncyc) + abs(nnf - ncyc)
+      if wb > tstop - per/4
+        echo error count window ends past the run, no count
+        let miss = -1
+      end
+    end
+    if miss >= 0 and k = 0
+      echo missed_0p8vpp_200mhz = $&miss
+    end
+    if miss >= 0 and k = 1
+      echo missed_0p4vpp_200mhz = $&miss
+    end
+    if miss >= 0 and k = 2
+      echo missed_0p8vpp_100mhz = $&miss
+    end
+    if miss >= 0 and k = 3
+      echo missed_0p4vpp_100mhz = $&miss
+    end
+    if miss >= 0 and k = 4
+      echo missed_1p8vpp_200mhz = $&miss
+    end
+    if miss >= 0 and k = 5
+      echo missed_1p8vpp_100mhz = $&miss
+    end
+  end
+
   let ok = 1
   let t_in = -1
   let t_pr = -1
@@ -100,10 +173,20 @@ while k < 3
     echo duty_pct = $&duty_pct
     echo skew_ps = $&skew_ps
     echo power_uw = $&power_uw
+    let nok = nok + 1
+    if skew_ps > skmax
+      let skmax = skew_ps
+    end
   else
     echo error measure failed, no figures for this condition
   end
   let k = k + 1
+end
+* the worst skew, only once every condition has given its own
+if nok = 6
+  echo skew_max_ps = $&skmax
+else
+  echo error skew measured in $&nok of 6 conditions, no skew_max_ps
 end
 .endc
 .end

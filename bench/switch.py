@@ -53,11 +53,16 @@ WORKERS = 2
 LEAST_CELLS = 15
 
 LOGIC_PINS = ("rst_n", "sel_fb", "lost", "slip")
-SLIP_LEAD = 0.1e-9
 
 # Request phase across one line period, in tenths
 RST_TENTHS = list(range(10))
 SEL_TENTHS = (0, 3, 5, 8)
+
+# slip across one line period: tenths after a line rise, and 10 ps steps in the 0.3 ns before
+# one, where slip meets the clock gate's latch as it closes
+SLIP_TENTHS = tuple(range(1, 8))
+SLIP_LEADS = tuple(k * 10e-12 for k in range(31))
+SLIP_RUNS = 3
 
 # Round trip timing against the fallback falls
 FAST_LEAD = 1e-9
@@ -90,6 +95,21 @@ def line_rise(j):
 def line_tenth(t):
     """Phase of t after the last line rise, in tenths of a line period."""
     return round((t - LINE_T0) % T_LINE / T_LINE * 10) % 10
+
+
+def line_lead(t):
+    """Time from t to the next line rise, zero on a rise."""
+    lead = (LINE_T0 - t) % T_LINE
+    return 0.0 if lead > T_LINE - 1e-15 else lead
+
+
+def slip_sweep(records):
+    """(shortest output phase, lead before the line rise) over the slip requests."""
+    found = [(r["shortest"], r["lead"]) for r in records
+             if r["pin"] == "slip" and r["to"] == "fb" and r["shortest"] is not None]
+    if not found:
+        raise ValueError("no slip request with an output phase")
+    return min(found)
 
 
 def first_slot(t):
@@ -210,12 +230,13 @@ class Run:
         self.entries.append(start + FAST_LEAD)
         self.hold_from = end
 
-    def round_trip(self, pin, tenth=0, back=True):
-        """Leave the line by pin at a line phase in tenths, return once on the fallback."""
+    def round_trip(self, pin, tenth=0, back=True, lead=None):
+        """Leave the line by pin at a line phase in tenths, or lead seconds before a line
+        rise, and return once on the fallback."""
         entry = self.fall(self.anchor)
         j = first_slot(entry + ON_LINE)
-        if pin == "slip":
-            at = line_rise(j) - SLIP_LEAD
+        if lead is not None:
+            at = line_rise(j) - lead
         else:
             at = line_rise(j) + tenth * T_LINE / 10
         self._fast(entry - FAST_LEAD, at + FAST_TAIL)
@@ -260,14 +281,14 @@ class Run:
 
 
 def cases(vdd):
-    """Two runs, ten reset phases, four request phases, slip and the stopped line."""
+    """Two runs of ten reset phases, four request phases and the stopped line, and runs of
+    slip across a line period."""
     evens, odds = RST_TENTHS[0::2], RST_TENTHS[1::2]
     first = Run("run_a", vdd, rest=0)
     for k in evens[:3]:
         first.round_trip("rst_n", k)
     for k in SEL_TENTHS[:2]:
         first.round_trip("sel_fb", k)
-    first.round_trip("slip")
     first.round_trip("rst_n", evens[3])
     # the last reset ends the run on the fallback clock
     first.round_trip("rst_n", evens[4], back=False)
@@ -279,7 +300,17 @@ def cases(vdd):
     for k in SEL_TENTHS[2:]:
         second.round_trip("sel_fb", k)
     second.stopped()
-    return [first.case(), second.case()]
+    # slip runs, leads and tenths shared between rings started at different line phases
+    slips = [Run(f"run_{chr(ord('c') + n)}", vdd, rest=n % 2, fb_offset=(2 * n + 1) * T_LINE / 8)
+             for n in range(SLIP_RUNS)]
+    steps = [("lead", x) for x in SLIP_LEADS] + [("tenth", k) for k in SLIP_TENTHS]
+    for n, (kind, value) in enumerate(steps):
+        run = slips[n % SLIP_RUNS]
+        if kind == "lead":
+            run.round_trip("slip", lead=value)
+        else:
+            run.round_trip("slip", tenth=value)
+    return [first.case(), second.case()] + [run.case() for run in slips]
 
 
 def fb_pwl(case, vdd):
@@ -437,6 +468,9 @@ def analyse(case, t, wave, vdd):
         if inside:
             kind = event_kind(event)
             lows[kind] = min(lows.get(kind, inside[0]), min(inside))
+        # the phase running at the event counts for it too
+        around = [w for s, w, _ in phases if s < end and s + w > at]
+        shortest = min(around) if around else None
         on_fb = numpy.interp(end - 0.2e-9, t, wave["on_fb"]) > level
         if on_fb != (want == "fb"):
             raise ValueError(f"{case['name']}: on_fb wrong before {end * 1e9:.1f} ns "
@@ -476,6 +510,7 @@ def analyse(case, t, wave, vdd):
                 "case": case["name"], "pin": pin, "at": at, "to": want, "arrive": arrive,
                 "gap": gap, "old_pulses": len(old), "line_edges": line_edges,
                 "fb_edges": fb_edges, "tenth": tenth, "kind": event_kind(event),
+                "shortest": shortest, "lead": line_lead(at),
             })
         state = want
     return lows, records
@@ -574,16 +609,24 @@ def main():
               f"{wall:.0f} s wall, {seconds:.0f} s cpu")
 
     for r in records:
+        shortest = "none" if r["shortest"] is None else f"{r['shortest'] * 1e9:.4f} ns"
         print(f"{r['case']} {r['pin']} at {r['at'] * 1e9:.3f} ns to {r['to']}, line phase "
-              f"{r['tenth']}/10: first pulse at {r['arrive'] * 1e9:.3f} ns, {r['fb_edges']} "
-              f"clk_fb falls, {r['line_edges']} clk_line rises, {r['old_pulses']} old pulses, "
-              f"longest phase {r['gap'] * 1e9:.3f} ns")
+              f"{r['tenth']}/10, {r['lead'] * 1e12:.0f} ps before a line rise: first pulse at "
+              f"{r['arrive'] * 1e9:.3f} ns, {r['fb_edges']} clk_fb falls, {r['line_edges']} "
+              f"clk_line rises, {r['old_pulses']} old pulses, longest phase "
+              f"{r['gap'] * 1e9:.3f} ns, shortest {shortest}")
     missing = [kind for kind in KINDS if kind not in lows]
     if missing:
         fail("nothing measured for " + ", ".join(missing))
     print(f"runs {len(outs)}, switchovers {len(records)}, "
           f"wall {time.monotonic() - started:.0f} s")
     print(f"cpu_s = {cpu:.0f}")
+    try:
+        slip_low, slip_lead = slip_sweep(records)
+    except ValueError as exc:
+        fail(str(exc))
+    print(f"slip_min_pulse_ns = {slip_low * 1e9:.4f}")
+    print(f"slip_worst_lead_ps = {slip_lead * 1e12:.0f}")
     for kind in KINDS:
         low = lows[kind]
         gaps = [r["gap"] for r in records if r["kind"] == kind]

@@ -46,14 +46,21 @@ First review
      - With the input stopped, noise at full gain toggles the receiver.
      - high
      - Schmitt stage with about 150 mV of hysteresis.
-     - ``rx_stop`` bench, input stopped high, low and mid with seeded noise, every corner.
-     - built. 0 edges in every case at tt, ss and ff.
+     - ``rx_stop`` bench, input stopped high, low and mid with seeded noise, nominal at tt
+       and 20 mismatch samples at ss and ff (LR10).
+     - built. 0 edges in every case and sample, on the receiver reworked for LR10.
    * - DR5
      - One missing reference edge lets the detector pump a whole period.
      - high
      - An unpartnered pulse ends one stage delay after it starts and sets slip.
-     - ``pdcp`` bench missing-edge part. Loop cases with a missing edge and a 50 ns pause.
-     - built in the pump. Loop cases not built yet.
+     - ``pdcp`` bench missing-edge part. ``cases_edge`` bench, the whole deck started in lock
+       on the line clock with one reference edge removed and with a 50 ns pause (rows
+       ``loop_case_phase`` and ``loop_case_fallback`` at tt, ``make cases`` at ss and ff).
+     - built. See the loop cases below. The pulse lasts D/8 plus the pump's
+       time-out delay t_to (LR9), so one missing edge moves the line by up to
+       alpha (T/8 + t_to), not alpha T/8. At 200 MHz with the largest fitted alpha at acc_lo
+       that is 239, 340 and 388 ps at tt, ss and ff (model bench, fitted on the schematic),
+       against 150, 185 and 262 ps for alpha T/8.
    * - DR6
      - Band span misses ff cold at 100 MHz and ss cold at 200 MHz.
      - high
@@ -79,13 +86,17 @@ First review
      - medium
      - alpha from 0.12 to 0.3, at most 0.4, pump legs switched by band.
      - Model bench with the fitted alpha per band and window end, row ``loop_bandwidth``.
-     - built. Fitted alpha 0.04 to 0.29 at tt, largest bandwidth 5.6% of the reference.
+     - built. With the acceptance window from 0.38 vdd (LR11) the fitted alpha reaches 0.42
+       at acc_lo at ff, above the plan's 0.4. The largest bandwidth is 8.9% of the reference
+       there, under the row's 10%.
    * - DR10
      - A transistor run with the logic's bring-up never arms at ss.
      - medium
-     - The loop run starts from a preset band and vctl near lock with the controls held.
-     - ``loop`` bench and its wall and CPU time per corner.
-     - built. Acquisition from preset does not fit CI and runs as make acquire.
+     - The loop run starts from preset in the band that the logic accepts in a cold start of
+       the model fitted at that corner, with the controls held as the logic holds them.
+     - ``loop`` bench and its wall and CPU time per corner, row ``acquire_from_preset``.
+     - built. Acquisition from preset runs in CI at every corner since the monitor left the
+       deck (LR12).
    * - DR11
      - Falling-edge enables clip the first line pulse at ss.
      - medium
@@ -127,8 +138,8 @@ Second review
        resets it, so the partner edge pumps nothing.
      - ``pdcp`` bench missing-edge part (partner cycle charge about 0 fC). The model's cold
        start, since a whole-deck run from preset does not fit CI.
-     - fixed in the pump. Whole-deck runs by hand from preset settle within 50 ps 25 cycles
-       after arming at tt and 33 at ss (make acquire, outside CI, pending in CI).
+     - fixed in the pump. The loop bench runs from preset at every corner in CI and settles
+       within 50 ps 25 to 33 cycles after arming (row ``acquire_from_preset``).
    * - SR2
      - Normal acquisition sets slip, and nothing clears it before lock is declared, so the
        logic would drop lock and search forever.
@@ -144,16 +155,21 @@ Second review
      - high
      - band is latched at the line and preset gated at the pump, both open only while the
        switch reports on_fb.
-     - A switch case with the real line and combiner, reset while locked.
-     - latches and gate built. The case is not built yet.
+     - ``cases_reset`` bench, the whole deck locked on the line clock through a reset and
+       through a band write with preset (rows ``reset_while_locked`` and
+       ``reset_while_locked_fallback`` at tt, ``make cases`` at ss and ff).
+     - built. See the loop cases below. The line keeps its band and vctl until on_fb rises.
    * - SR4
      - One missing reference edge lengthens the line by alpha T/8, and the next three low
        phases are 461 to 545 ps before slip can request the fallback clock.
      - high
-     - slip closes the line-side gate of the switch directly and requests the fallback clock.
-       clk_line rests low for most of a period after slip rises, so the gate closes cleanly.
-     - ``switch`` bench slip run (tt). Loop case with one edge removed.
-     - built in the switch. Loop case not built yet.
+     - slip closes the line-side gate of the switch and requests the fallback clock. slip is
+       retimed on clk_line's rising edge, because a raw slip edge 240 ps before a line rise
+       met the gate's latch as it closed and cut a pulse to 0.535 ns at ss.
+     - ``switch`` bench with slip stepped across a line period and in 10 ps steps over the
+       0.3 ns before a rise, every corner (row ``slip_near_line_rise``). ``cases_edge`` bench.
+     - built. Shortest pulse of the slip sweep 0.594, 0.564 and 0.601 ns at tt, ss and ff
+       (switch bench, schematic, retimed). Loop cases below.
    * - SR5
      - A reference lost during the band search leaves vctl near vdd at band 0, which reads as a
        calibration failure that only a host can clear.
@@ -171,6 +187,79 @@ Second review
        vctl drift over supply and temperature.
      - Logic bench case with vctl drifting after lock, on the second comparator pair.
      - built. The logic bench's drift case holds lock after 20 mV of drift.
+
+Loop cases
+----------
+
+Each case runs the whole deck at 200 MHz in the band the search accepts (1, 0 and 2 at tt, ss
+and ff), with vctl at the lock point of the model fitted at the corner, the detector armed at
+25 ns and the output on the line clock. The run waits until the switch is on the line, places
+the event on the next reference trough at least 10 ns later and no earlier than 90 ns, and
+ends once the fallback clock reaches the output. The shortest phase counts every output phase
+from the event to the fallback clock's first rise. The vctl step is read half a period after
+the last edge before the event and after the first edge after it, beside the fitted model's
+step over the same gap. Figures are from the schematic, ``signoff sim`` of ``cases_edge`` and
+``cases_reset`` at each corner (tt in CI, ss and ff by ``make cases``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - figure
+     - tt
+     - ss
+     - ff
+   * - one edge removed
+     - shortest output phase, ns
+     - 0.611
+     - 0.612
+     - 0.616
+   * - one edge removed
+     - vctl step, transistors against model, mV
+     - -17.7 / -19.6
+     - -14.3 / -20.5
+     - -20.9 / -23.4
+   * - 50 ns pause
+     - shortest output phase, ns
+     - 0.611
+     - 0.612
+     - 0.616
+   * - 50 ns pause
+     - vctl step, transistors against model, mV
+     - -17.7 / -19.6
+     - -14.3 / -20.5
+     - -20.9 / -23.4
+   * - reset
+     - shortest output phase, ns
+     - 0.612
+     - 0.612
+     - 0.616
+   * - band write
+     - shortest output phase, ns
+     - 0.610
+     - 0.611
+     - 0.601
+   * - all
+     - phase error before the event, ps
+     - -8
+     - -34
+     - +19
+   * - all
+     - CPU time of cases_edge and cases_reset with the fit, s
+     - 691, 711
+     - 732, 748
+     - 570, 623
+
+No case is a miss. Every case sets slip (the edge cases) or requests the fallback clock (reset
+and band write) and reaches the fallback clock, 74 to 120 ns after the event. With slip retimed,
+one whole line pulse passes after a missing edge before the gate shuts. After a pause the
+line stops and is released through line_dead. In the reset and band write cases the line
+keeps its band and vctl until on_fb rises, and only then moves to band 0 or band 7 with
+preset. At the fitted lock point the whole deck's line is 110 ps short at tt and 185 ps short
+at ff, and the loop settles 15 and 23 mV lower, so the model's line is 2 to 4% longer than
+the deck's at the same vctl. The model's step after a missing edge is 11%, 43% and 12% larger
+than the transistors' at tt, ss and ff, which follows the fitted DN time-out (LR9), longest at
+ss.
 
 Review of the first transistor loop
 -----------------------------------
@@ -223,8 +312,12 @@ run. The table gives each finding with the repair and the run that now covers it
      - Every kit cell the IP uses is a ``[[cell]]`` with ``parasitics = "c"``.
      - ``loop``, ``line`` and ``switch`` benches list every kit cell they use.
      - partly. signoff extracts a kit cell in a deck bench only where the deck instantiates
-       it, so the pdcp, combiner, comb2t, ring and bias decks still use the kit's SPICE for
-       the cells inside the leaves (pending, ``kit_cells_in_decks``).
+       it. The combiner and comb2t decks load their outputs with the logic's flop (and the
+       combiner deck with the switch's line-side cells), which brings the flop inside
+       kaomul_comb from its layout. The pdcp and bias decks load slip with the logic's flop,
+       which brings the detector's flops from their layout. The and2 and nor2 inside
+       kaomul_comb, the clkbuf and dfxbp inside kaomul_ring and the gates and delay cells
+       inside kaomul_pdcp still use the kit's SPICE (pending, ``kit_cells_in_decks``).
    * - LR5
      - The loop bench judged lock on the taps alone, so a slip that moved the output to the
        fallback clock still read locked.
@@ -249,3 +342,158 @@ run. The table gives each finding with the repair and the run that now covers it
        1 to 3 CPU minutes. ``make test`` prints its CPU time last.
      - CI's printed CPU time, and ``cpu_s`` of each loop run.
      - repaired. See the README for the CPU time of the last run.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed logic, model and corner runs were read as RTL, netlists, decks and the per-cycle
+records of a CI run, and copies of the pump bench and of the logic around the ss model were
+run. The loop itself settled at every corner. The findings lie between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 20 16
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - LR8
+     - With UP off the clamp grounded the UP source node, so the UP legs conducted backwards
+       from vctl and preset stopped at 1.50 V at tt and 1.38 V at ss. The model preset to vdd.
+     - medium
+     - A 4 um NMOS in the clamp's source opens the clamp and a 4 um PMOS holds the UP source
+       at vdd while preset is on, so the legs help the preset device. The UP and DN switch
+       paths keep their gates and delays. The model takes the preset level from a preset run
+       in its fit.
+     - ``pdcp`` bench preset run at tt, ss and ff (row ``preset_level``, at least 0.95 vdd).
+       ``model`` bench two-period margins, the period less the line delay at the preset
+       level, in band 0 at 200 MHz, in each band at its lowest accepted reference and in
+       each band at the lowest reference the band below accepts.
+     - repaired. Preset at 0.99999 vdd at every corner (pdcp bench, schematic). Least
+       two-period margin 1.25, 0.55 and 1.38 ns at tt, ss and ff, band 0 at 200 MHz 1.93,
+       1.08 and 2.60 ns (model bench, fitted on the schematic). The zero-skew error at band
+       0 mid window moved from 19.1 to 17.6 ps at tt.
+   * - LR9
+     - The model ended a pulse without its partner at exactly D/8, while the pump's time-out
+       passes two delay gates, a flop and the switch gates, so the model set slip at smaller
+       errors and understated the line's step after a missing edge.
+     - medium
+     - The model ends such a pulse at D/8 plus a time-out delay per side, fitted at the corner
+       from a lone UP and a lone DN pulse timed at the pump's switches. A partner inside that
+       time pairs as usual. DR5's bound becomes alpha (T/8 + t_to).
+     - ``model`` bench ``timeout_delay_up_ps``, ``timeout_delay_dn_ps`` and
+       ``capped_dn_ps_model`` beside the ``pdcp`` bench's ``capped_dn_ps``. Short tests of
+       the model with unequal time-outs. ``cases_edge`` bench prints the vctl step after a
+       missing edge beside the model's, which is 11, 43 and 12% larger at tt, ss and ff
+       (see the loop cases).
+     - repaired in the model. DN time-out 375, 525 and 299 ps at tt, ss and ff, so a capped
+       DN pulse at 200 MHz lasts 1000, 1150 and 924 ps in the model against 790, 860 and
+       750 ps in the pdcp bench. The pdcp deck takes the kit cells inside the pump from the
+       kit's SPICE, the fit from their extracted layout (``kit_cells_in_decks``).
+   * - LR10 model
+     - The model's ref_loss_flag counted from the last edge its line sees, which leaves out
+       the receiver's delay and any edge it makes after the input stops.
+     - medium
+     - The fit runs kaomul_rx for 1 us after its input stops high, low and at mid level
+       (nominal devices, seeded input noise) and takes the worst time from the input's last
+       whole rise to the receiver's last rise, ``rx_stop_delay_ns``. The model bench adds it
+       to the model's flag time.
+     - ``model`` bench ``rx_stop_delay_ns``, ``ref_loss_flag_model_us`` and
+       ``ref_loss_flag_us`` (row ``ref_loss_flag``). Mismatch on the receiver's stop is the
+       ``rx_stop`` bench's part of LR10.
+     - repaired in the model bench. 1.25, 1.53 and 0.97 ns at tt, ss and ff, the receiver's
+       own delay, with no edge after the stop. The logic bench's reference-loss cases still
+       count from the model's last edge.
+   * - LR10 bench
+     - rx_stop ran nominal devices and counted edges from 300 ns after the stop. Counted from
+       the stop with 20 mismatch samples, the replica-biased receiver gave one more edge on
+       each output in 4 of 20 parts stopped low at ss, 243 to 321 ns after the stop, and in
+       10 of 20 stopped at mid level at ss and at ff.
+     - medium
+     - rx_stop counts every edge after the receiver's answer to the input's last crossing,
+       for 500 ns, and prints the time of the last edge per stop level. Stage 1 is biased at
+       its own trip point through R1 with C2 as feedback (gain near 1.9), the replica and
+       stage 2 are gone, and a buffer drives the splitter, so the Schmitt window referred to
+       the input is about 70 to 120 mV.
+     - ``rx_stop`` bench, rows ``rx_stopped_high``, ``_low`` and ``_mid`` with 20 fixed-seed
+       mismatch samples at ss and ff, and the nominal rows ``rx_stopped_high_tt``,
+       ``_low_tt`` and ``_mid_tt``. Short tests of the count and the last-edge time.
+     - repaired. No edge in any sample at ss and ff, nor at tt. The last edge comes 1.25 to
+       1.26 ns after the stop at tt (nominal), 1.45 to 1.53 ns at ss and 0.93 to 1.04 ns at
+       ff (samples), the receiver's own delay (schematic). The samples cost about 6 CPU
+       minutes.
+   * - LR11
+     - At ss a reference of 192.7 to 193.2 MHz lay between the acceptance windows of bands 0
+       and 1, and the search's time-out raised the band with vctl above acc_hi, which
+       lengthens the line further from the period.
+     - medium
+     - Acceptance window bottom from 0.40 to 0.38 vdd, by the bias divider. The search's
+       time-out accepts any band with vctl inside the full window, raises it only from
+       below win_lo and is cal_fail above win_hi.
+     - ``model`` bench at tt, ss and ff prints each band's accepted reference span and the
+       least overlap of adjacent acceptance windows (row ``acceptance_overlap``), and cold
+       starts the logic at the middle of the tightest overlap (row
+       ``lock_in_tightest_overlap``). Two sanity bench cases of the time-out.
+     - repaired. Least overlap 51.1, 14.9 and 64.4% at tt, ss and ff, largest bandwidth
+       4.4, 5.6 and 8.9% of the reference (model bench, fitted on the schematic). The ss case
+       at 187.2 MHz and a hand run of the ss model at 193 MHz lock in band 0.
+   * - LR12
+     - CI printed 97.6 core-minutes against 100 with about 12% noise between runs. The
+       monitor's adc bridges cost about a third of each 200 MHz loop run, and the ff loop
+       bench ran its 200 and 100 MHz decks one after the other.
+     - high
+     - The monitor's RTL is replayed in Icarus on the run's recorded ref_clk, clk_div8 and
+       clk_ring after the run. The 100 MHz run is the ``loop100`` bench. The budget is 150
+       core-minutes and 45 minutes of wall time on 8 cores, with no bench above 20
+       CPU-minutes at one corner.
+     - CI's printed CPU and wall time, ``cpu_s`` of each loop run, and the short tests of the
+       replay with a prescaler at the right rate, at twice it and at half it.
+     - repaired.
+   * - logic set
+     - The logic bench closed the RTL around a typical parameter set committed from one
+       earlier fit, which went stale as the pump and the bands changed.
+     - medium
+     - The logic bench fits the typical model afresh from the corner's header and netlist,
+       as the model bench does. The committed set and its make target are retired.
+     - ``logic`` bench at tt (rows ``logic_failures``, ``logic_false_lock``,
+       ``logic_cal_fail``, ``logic_reset``), and its short tests with a failing fit, a leaf
+       without transistors and a header of another corner.
+     - repaired. No failure beyond the two listed misses on the fresh tt fit (schematic).
+   * - rx rows
+     - No row ran the ``rx`` bench, so the receiver at 0.4 Vpp and at 100 MHz and its p/n
+       skew were never checked in CI.
+     - medium
+     - The bench counts the rises and falls of ref_p and ref_n over 9 input cycles at 0.4,
+       0.8 and 1.8 Vpp and 100 and 200 MHz, and prints the worst skew once every condition
+       gave one. The skew limit takes the whole skew into the first stage against the 20 ps
+       of static error in the shortest-phase budget.
+     - ``rx`` bench, rows ``rx_every_cycle_0p4vpp_100mhz`` and the other five inputs, and
+       ``rx_skew`` (at most 20 ps). Short tests of the count and the worst skew.
+     - met. No missed edge at any input and corner. Skew at most 7.4, 8.2 and 7.1 ps at tt,
+       ss and ff (schematic).
+   * - comb rows
+     - No row ran the ``combiner`` bench, so the combiner's shortest phases from a 40% duty
+       reference and the prescaler at 400 and 800 MHz were never checked. ``comb2t`` covers
+       the flag and the count at 200 MHz only, so the bench is kept.
+     - medium
+     - The combiner's shortest high and low phase at 800 MHz from ideal taps are held to 625
+       ps less the 29 ps of distortion in the shortest-phase budget, and the prescaler's
+       period to eight line periods at 800 and 400 MHz.
+     - ``combiner`` bench, rows ``comb_high_phase_800``, ``comb_low_phase_800``,
+       ``presc_divide_800`` and ``presc_divide_400``.
+     - met. Shortest high 624.5, 642.8 and 620.9 ps, shortest low 617.7, 596.6 and 623.2 ps
+       at tt, ss and ff (schematic). At ss the combiner alone takes 28.4 of the 29 ps.
+   * - kit cells
+     - The combiner, comb2t and ring decks took the kit cells inside their leaves from the
+       kit's SPICE, as the deck instantiated none of them.
+     - medium
+     - The combiner deck loads clk_line with the clock switch's line-side cells and clk_div8
+       and false_2t with the logic's flop. comb2t loads clk_div8 and false_2t with the same
+       flop. Each deck bench lists the kit cells it instantiates.
+     - ``combiner``, ``comb2t``, ``ring``, ``rx`` and ``rx_stop`` benches at tt, ss and ff.
+     - partly. The flop inside kaomul_comb now comes from its layout, as its inverter did. Its and2
+       and nor2 and the clkbuf and dfxbp inside kaomul_ring have no next stage in a deck
+       (pending, ``kit_cells_in_decks``).

@@ -60,6 +60,27 @@ Duty read 25%
    The deck searched for the second rise after a time that fell on an edge. Fix: it searches
    for the first rise after the fall.
 
+One edge after a stop on mismatched parts
+   rx_stop counted from the stop with 20 mismatch samples (design review, LR10). The
+   replica-biased receiver gave one extra edge on each output in 4 of 20 samples stopped low
+   at ss, 243 to 321 ns after the stop, and in 10 of 20 stopped at mid level at ss and at ff,
+   within 21 ns. Cause: stage 1 held a1 at the replica's voltage, so the replica's mismatch
+   against stage 1 set o1 at a rail once the input stopped. The slow swing of o1 through
+   stage 2 lifted o2 past the Schmitt threshold, only about 100 mV above its centre at ss,
+   and an input stopped at its mid level sat on stage 1's threshold, where the offset decided.
+   The Schmitt window referred to the input was a few mV. Fix: stage 1 biased at its own trip
+   point through R1 from o1, with C2 from o1 to a1 for a gain near 1.9, replica and stage 2
+   removed, Schmitt n feedback L 0.9 um. The window referred to the input is now about 70 to
+   120 mV, and 0 of 20 samples gave an edge at ss and at ff.
+
+p/n skew of 55 ps after the rework
+   With stage 1 self-biased (four units) the rx bench gave 45 to 56 ps of p/n skew at 0.4 Vpp
+   and edges 2 to 3.5 ns after the input. Eight units brought the delay down but left 34 to
+   46 ps. Cause: o1 now crosses the Schmitt window slowly at 0.4 Vpp, and the Schmitt's weak
+   output fed the splitter's pass gate and inverter with a slow edge. Fix: a buffer of twice
+   the branch size between the Schmitt and the splitter, which also restores ref_p's polarity
+   without stage 2. Skew 7.4, 8.2 and 7.1 ps at tt, ss and ff.
+
 Line and bias
 -------------
 
@@ -138,6 +159,16 @@ Figure names read as numbers
 Stray figures
    ngspice's meas prints name = value lines of its own. Fix: edges found with vector
    operations in .control.
+
+Low phase 595.8 ps at ss
+   The combiner bench at 200 MHz gave a shortest low phase of 595.8 ps at ss against
+   596 ps, with the shortest high phase at 643.5 ps. tt gave 624.0 and 618.3 ps, ff 620.0 and
+   624.1 ps (high, low). Cause: the output inverter's 1.0 um NMOS let clk_line fall later than
+   it rose, most at ss. First attempt, 1.3 um with its dummy alike. ss gave 616.0 and
+   623.1 ps, ff 607.3 and 636.9 ps, which passes but overcorrects. Fix: 1.2 um with its
+   dummy alike. Shortest high and low phase 611.1 and 631.3 ps at tt, 623.7 and 615.5 ps at
+   ss, 610.9 and 633.3 ps at ff (combiner bench, schematic). The comb2t rows hold at all
+   three corners. The high less the low phase still moves by about 30 ps from ss to ff.
 
 Clock switch and output buffer
 ------------------------------
@@ -233,13 +264,42 @@ Acquisition from preset slower than the run
    30.1 ps of phase error. DN pulses are cut at the time-out for 8 to 10 cycles but vctl stays above
    the window for only 3 to 4 of them. The run needs 620 ns and 31 to 41 CPU minutes a
    corner, 2.5 times the near-lock run, so it stays outside CI as make acquire.
+   Fix, once the monitor's adc bridges left the deck: the loop bench runs from preset in CI
+   at every corner, in the band of the model's cold start, and stops at 490 ns. With preset
+   now at vdd (Preset short of vdd, repaired) the line came within 50 ps 32, 33 and 25
+   cycles after arming at tt, ss and ff (band 0, 0 and 1), in 894, 829 and 1037 CPU s of
+   the transistor run (signoff sim of the loop bench on the schematic, with the receiver,
+   pump and acceptance window of this revision).
+
+Output still on the fallback clock in the lock window
+   The first 400 ns run from preset cleared at 215 ns and dropped sel_fb at 240 ns. At ss
+   the output reached the line clock only at 329 ns, 89 ns after sel_fb, inside the last 16
+   cycles, so lock read 0 with the taps locked. Cause: sel_fb crosses into the fallback
+   domain on two falling edges of the ring, 44 ns apart at ss, and the bench allowed 90 ns.
+   Fix: the bench allows three periods of the slowest ring, 135 ns, before both the power
+   window and the lock window, and the run stops at 490 ns. The 100 MHz run clears at
+   80 ns, drops sel_fb at 100 ns and stops at 410 ns for the same reason.
 
 Slip edge close to a line rise
-   slip reaches the switch's dlclkp enable unretimed. A sweep of the slip edge outside the
+   slip reached the switch's dlclkp enable unretimed. A sweep of the slip edge outside the
    bench found a 0.540 ns output pulse at ff with slip 98 ps before a line rise at loose
    tolerances, 0.596 ns at reltol 1e-3, against 0.569 ns in the switch bench's own case.
-   Retiming slip on the line's rising edge is the candidate fix, at one line period more
-   slip latency. Not yet built.
+   The switch bench then stepped slip across a line period, in 10 ps steps over the 0.3 ns
+   before a rise. At ss a slip edge 240 ps before a line rise gave a 0.5347 ns output pulse
+   (switch bench, schematic), because the gate's latch closed while its enable fell. tt and
+   ff stayed at 0.595 and 0.601 ns with 20 ps steps. Fix: slip is retimed by a dfrtp on
+   clk_line's rising edge, so the enable moves only while the latch is shut, as line_en does.
+   It costs one line period of slip latency, and the line stopped after a lost reference is
+   still released through line_dead. With the retiming the slip sweep's shortest pulse is
+   0.5939, 0.5636 and 0.6011 ns at tt, ss and ff (switch bench, schematic, 10 ps steps).
+
+Loop cases started short of lock at ss
+   The first runs of the loop cases armed the detector at 15 ns and placed the event 10 ns
+   after the switch reached the line. At ss the first armed comparison met the slow first
+   edge after the start, 5.8 ns through the line, timed out on UP and raised vctl by 11 mV,
+   and the switch reached the line at 57 ns, so the line was still 115 ps short at the event.
+   Fix: the detector arms at 25 ns, once those edges have passed, and no event comes before
+   90 ns. The ss cases now start 34 ps short, tt 8 ps short (cases_edge, schematic).
 
 Preset short of vdd
    With preset and on_fb high, vctl sank from vdd to 1.50 V at tt and 1.38 V at ss within
@@ -424,3 +484,47 @@ Ring and receiver benches over budget
    100 ps noise steps gave 28,000 time points a case. Fix: ten ring periods from 1.2 us in a
    2 us run at a 0.25 ns step with KLU (0.4 ns made the divider glitch), and 300 ps noise
    steps at the same density. Now 33 to 45 s and about 17 s a corner, figures within 0.1%.
+
+Gap between the acceptance windows at ss
+   With the acceptance window at 0.40 to 0.58 vdd the fitted ss model's band 0 accepted
+   193.2 to 243.7 MHz and band 1 145.9 to 192.7 MHz, a gap. Cause: the window's delay ratio
+   at ss (about 1.26) was below the band 0 to 1 step (about 1.27), and raising acc_hi gains
+   little on the flat top of the tuning curve. Fix: acc_lo at 0.38 vdd. On the models fitted
+   with the earlier window, 0.39 left 7% overlap at ss and 0.37 put ff's largest bandwidth at
+   9.7%. With 0.38 the model bench gives 14.9% at ss and a bandwidth of 8.9% at ff. alpha
+   at acc_lo at ff is now 0.42, above design review DR9's aim of 0.4 and under the 0.456 of
+   the bandwidth limit.
+
+Preset short of vdd, repaired
+   First attempt. The UP switch's inverter became a nand2 of up_b and pre_b, so preset
+   closed the UP source switch and opened its clamp. Preset then reached vdd, but the pump
+   bench's zero-skew error at band 0 mid window moved from +19.1 to -11.6 ps at tt and from
+   +8.1 to -45.1 ps at ss. Cause: the nand2's series pull-down ended every UP pulse later,
+   while the DN path kept its delay. Fix: the inverter stays, a 4 um NMOS in the clamp's
+   source opens the clamp, and a 4 um PMOS holds the UP source at vdd while preset is on.
+   Preset now reaches 0.99999 vdd at tt, ss and ff, and the zero-skew error moved to 17.6 ps
+   at tt and 4.9 ps at ss (pdcp bench, schematic; the ss figures before come from its pump
+   run alone).
+
+Preset run too short
+   The pdcp bench's first preset run lasted 40 ns, and vctl still rose 35 to 45 mV in its
+   last 10 ns. Fix: 120 ns of preset, about the logic's four ring cycles at the fastest ring.
+   vctl passes 0.95 vdd 24 to 34 ns after preset rises.
+
+Receiver run's time points printed alike
+   The fit's receiver run wrote time points 0.3 fs apart, where the noise steps met the
+   input's corners, and they printed as equal times, which the reader refuses. Fix: the
+   waves are written on a 10 ps grid.
+
+Model time-out past the step
+   With the time-out delay added, an UP pulse started by a step's closing edge timed out
+   after the step had ended, so its charge and slip came a cycle late. Fix: a step runs the
+   detector to D/8 plus the longer time-out after its closing edge.
+
+Pump time-out longer with extracted cells
+   The fit's time-out run, with every kit cell from its extracted layout, caps a lone DN
+   pulse at 971 ps at tt from a stage of 597 ps at the pins, against 790 ps in the pdcp
+   bench, whose deck takes the kit cells inside kaomul_pdcp from the kit's SPICE. The same
+   run with the pdcp deck's cells gives 830 ps. About 140 ps of the difference is the
+   extracted cells' junctions and wires. The remaining 40 ps between the two runs on the same
+   cells was not traced. The model takes the extracted figure.

@@ -57,7 +57,7 @@ Ports
      - vctl above 2/3 vdd, vctl below 1/3 vdd (full window)
    * - ``acc_hi``, ``acc_lo``
      - in
-     - vctl above 0.58 vdd, vctl below 0.40 vdd (acceptance window)
+     - vctl above 0.58 vdd, vctl below 0.38 vdd (acceptance window)
    * - ``false_2t``
      - in
      - sticky 2T coincidence flag of the combiner
@@ -139,9 +139,11 @@ grows until it equals one period, so the loop cannot start on two periods.
 
 In the search, vctl below acc_lo for 8 cycles raises the band and repeats the preset and
 arming. vctl inside the acceptance window for 16 cycles accepts the band. A search that
-neither accepts nor raises within 64 cycles of arming raises the band. After acceptance
-slip_clr and false_clr pulse for 2 cycles, since the first pump pulse after each preset
-normally times out and sets slip.
+neither accepts nor raises within 64 cycles of arming accepts the band with vctl inside the
+full window, raises it with vctl below win_lo and is cal_fail with vctl above win_hi, at any
+band. A higher band only lengthens the line, so the band never rises from above the
+acceptance window. After acceptance slip_clr and false_clr pulse for 2 cycles, since the
+first pump pulse after each preset normally times out and sets slip.
 
 Lock is declared when two consecutive monitor counts read 15 to 17 with vctl inside the full
 window, false_2t is clear and slip has stayed low since the clear. sel_fb then falls and the
@@ -162,10 +164,10 @@ Special cases
      - behaviour
    * - band 7, vctl below acc_lo for 8 cycles
      - below win_lo is cal_fail, between win_lo and acc_lo accepts band 7
-   * - band 0, 64 cycles after arming, vctl above acc_hi
-     - above win_hi is cal_fail, between acc_hi and win_hi accepts band 0
-   * - band 7, 64 cycles after arming
-     - inside the full window accepts band 7, outside it is cal_fail
+   * - any band, 64 cycles after arming without acceptance or a raise
+     - inside the full window accepts the band, above win_hi is cal_fail
+   * - 64 cycles after arming, vctl below win_lo
+     - one band up, and at band 7 cal_fail
    * - ``S_VERIFY`` at band 7 with vctl below win_lo for 8 cycles, or at band 0 with vctl
        above win_hi for 8 cycles
      - cal_fail, as the end band cannot reach the window
@@ -368,6 +370,12 @@ Rules
    * - The sequencer presets only once the switch reports ``on_fb``.
      - A preset the pump gates off would arm the detector with vctl far from vdd, and the
        loop could start on two periods.
+   * - The reference spans that adjacent bands accept overlap by at least 10% of the
+       narrower span at every corner, and the search's time-out never raises the band while
+       vctl is above acc_hi.
+     - Every reference in the range then has a band that accepts it inside the window. A
+       raise from above the window lengthens the line further from the period
+       (design review, LR11).
 
 Checks
 ------
@@ -381,7 +389,12 @@ Checks
        running and after release
      - ``python3 tb/reset_test.py``, unit tests in ``tests/test_reset_test.py``
    * - directed sanity bench
-     - ``tb/sanity/tb_sanity.sv``, run command in its header
+     - ``tb/sanity/tb_sanity.sv``, ``make sanity``
+   * - cases closed around the loop model, fitted afresh at tt from the netlists, and the
+       reset test
+     - ``signoff sim signoff/kaomul.toml logic --corner tt``
+   * - cold start in the tightest overlap of adjacent acceptance windows, every corner
+     - ``signoff sim signoff/kaomul.toml model --corner ss`` (and tt, ff)
    * - lint
      - ``verilator --lint-only -Wall rtl/*.sv --top-module kaomul_logic``
    * - synthesis

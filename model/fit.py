@@ -9,6 +9,8 @@ and runs in one ngspice process with one thread, one run at a time.
 | line | kaomul_vcdl, kaomul_bias, the line's loads as in bench/line.py | delay per band and vctl, bias pole |
 | pump | kaomul_pdcp on its own loop capacitor, kaomul_bias | UP and DN gain per band and vctl, offset per band |
 | ring | kaomul_ring with four flop clock loads | ring frequency |
+| preset, timeout | kaomul_pdcp and kaomul_bias as in the pump run | vctl with preset held, time-out delay of a pulse without its partner (design review, LR8 and LR9) |
+| rx_stop | kaomul_rx with its pad and next stage, input stopped high, low and at mid level | receiver's last rise after the stop (design review, LR10) |
 
 The vctl grid holds one point below the window, the window and acceptance-window ends, the
 acceptance window's middle, a point each side of the window top, where the pump's boost
@@ -56,10 +58,10 @@ BANDS = 8
 
 # vctl grid as shares of vdd: one point below the window, the window and acceptance ends, the
 # acceptance middle, both sides of the window top where the DN boost switches, and vdd
-GRID = (0.28, 1 / 3, 0.40, 0.49, 0.58, 0.64, 0.70, 1.0)
+GRID = (0.28, 1 / 3, 0.38, 0.49, 0.58, 0.64, 0.70, 1.0)
 
 # window and acceptance thresholds by design, shares of vdd
-WINDOW_DESIGN = {"win_lo": 1 / 3, "acc_lo": 0.40, "acc_hi": 0.58, "win_hi": 2 / 3}
+WINDOW_DESIGN = {"win_lo": 1 / 3, "acc_lo": 0.38, "acc_hi": 0.58, "win_hi": 2 / 3}
 
 
 class FitError(RuntimeError):
@@ -358,7 +360,7 @@ def window_measure(runner, vdd, header, netlist):
 # over two stages before a change would be caught by it in the far stages, so only the last
 # do that.
 LINE_PLAN = (
-    (0.40, ((0, True), (7, True)), 0.0),
+    (0.38, ((0, True), (7, True)), 0.0),
     (0.58, ((0, True),), 7.0),
     (0.28, ((0, True),), 7.0),
     (1.0, ((7, True), (0, True)), 3.0),
@@ -800,48 +802,23 @@ def vector(points):
     return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
 
 
-def pump_deck(runs, vdd, header, netlist):
-    """One deck, one transient per run, each from its own DC point.
+def logic_driver(name, node, points):
+    """A logic input from a PWL through R_DRIVE and a kit inverter, as the logic drives it."""
+    return (f"v{name} {name}_s vss pwl({vector(points)[1:-1]})\n"
+            f"r{name} {name}_s {name}_a {R_DRIVE}\n"
+            f"x{name} {name}_a vss vss vdd vdd {node} sky130_fd_sc_hd__inv_1")
 
-    Every logic input is driven through R_DRIVE and a kit inverter, so each source is the
-    complement of its pin. pd_first and pd_end stay low: every pair is complete, so the
-    time-out never acts. Preset is off, slip_clr is held, and arm is low at DC, which holds the
-    detector reset, and rises at PUMP_ARM_NS.
-    """
-    static = {"first": ("pd_first", 0), "end": ("pd_end", 0), "pre": ("preset", 0),
-              "onfb": ("on_fb", 1), "clr": ("slip_clr", 1)}
-    timed = {"ref": "pd_ref", "fb": "pd_fb", "arm": "arm", "b0": "b0", "b1": "b1", "b2": "b2"}
 
-    def driver(name, node, points):
-        return (f"v{name} {name}_s vss pwl({vector(points)[1:-1]})\n"
-                f"r{name} {name}_s {name}_a {R_DRIVE}\n"
-                f"x{name} {name}_a vss vss vdd vdd {node} sky130_fd_sc_hd__inv_1")
+def held(level):
+    """PWL points of a source held at level."""
+    return [(0.0, level), (1e-9, level)]
 
-    def constant(level):
-        return [(0.0, level), (1e-9, level)]
 
-    arm = [(0.0, vdd), (PUMP_ARM_NS * 1e-9, vdd), ((PUMP_ARM_NS + PUMP_EDGE_NS) * 1e-9, 0.0)]
-    drivers = [driver(n, node, constant(0.0 if high else vdd))
-               for n, (node, high) in static.items()]
-    drivers += [driver(n, node, arm if n == "arm" else constant(vdd)) for n, node in timed.items()]
-
-    controls = []
-    for run in runs:
-        ref = [PUMP_ARMING_EDGE_NS] + [p.ref_ns for p in run.pairs]
-        fb = [p.fb_ns for p in run.pairs]
-        controls += [
-            f"alter vset dc={run.level:.5f}",
-            f"alter @vref[pwl] = {vector(pulse_points(ref, vdd))}",
-            f"alter @vfb[pwl] = {vector(pulse_points(fb, vdd))}",
-        ]
-        controls += [f"alter @vb{bit}[pwl] = {vector(band_points(run.pairs, bit, vdd))}"
-                     for bit in range(3)]
-        controls += [
-            f"tran 5p {run.stop_ns:.3f}n 0 {PUMP_MAX_STEP_PS}p",
-            f"wrdata {run.name}.txt {' '.join(PUMP_WAVES)}",
-        ]
+def pump_circuit(title, vdd, header, netlist, drivers, vset_v):
+    """The pump and its bias on their own loop capacitor, driven through the logic's inverters,
+    up to the run's options and control."""
     nl = "\n"
-    return f"""pump runs, kaomul_pdcp on its own loop capacitor fed by kaomul_bias
+    return f"""{title}, kaomul_pdcp on its own loop capacitor fed by kaomul_bias
 .include {header}
 .include {netlist}
 
@@ -862,7 +839,7 @@ xmn vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=11 nf=1 mult=20 m=20
 * vctl wire, and its level through {R_HOLD:.0e} ohm, 0.3 us against the UP sources' backward
 * leakage near vdd, far slower than a pair
 cwv vctl vss {C_VCTL_WIRE}
-vset set vss 0
+vset set vss {vset_v:.5f}
 rhold set vctl {R_HOLD:.0f}
 
 * comparator outputs into logic flop inputs
@@ -876,7 +853,44 @@ cal acc_lo vss 2f
 .nodeset v(pd_ref)=0 v(pd_fb)=0 v(pd_first)=0 v(pd_end)=0 v(arm)=0 v(preset)=0
 .nodeset v(on_fb)={vdd} v(slip_clr)={vdd} v(xdut.armq)=0 v(xdut.up)=0 v(xdut.dn)=0
 .nodeset v(xdut.tup)=0 v(xdut.tdn)=0 v(slip)=0 v(xdut.pass)={vdd}
+"""
 
+
+def pump_deck(runs, vdd, header, netlist):
+    """One deck, one transient per run, each from its own DC point.
+
+    Every logic input is driven through R_DRIVE and a kit inverter, so each source is the
+    complement of its pin. pd_first and pd_end stay low: every pair is complete, so the
+    time-out never acts. Preset is off, slip_clr is held, and arm is low at DC, which holds the
+    detector reset, and rises at PUMP_ARM_NS.
+    """
+    static = {"first": ("pd_first", 0), "end": ("pd_end", 0), "pre": ("preset", 0),
+              "onfb": ("on_fb", 1), "clr": ("slip_clr", 1)}
+    timed = {"ref": "pd_ref", "fb": "pd_fb", "arm": "arm", "b0": "b0", "b1": "b1", "b2": "b2"}
+
+    arm = [(0.0, vdd), (PUMP_ARM_NS * 1e-9, vdd), ((PUMP_ARM_NS + PUMP_EDGE_NS) * 1e-9, 0.0)]
+    drivers = [logic_driver(n, node, held(0.0 if high else vdd))
+               for n, (node, high) in static.items()]
+    drivers += [logic_driver(n, node, arm if n == "arm" else held(vdd))
+                for n, node in timed.items()]
+
+    controls = []
+    for run in runs:
+        ref = [PUMP_ARMING_EDGE_NS] + [p.ref_ns for p in run.pairs]
+        fb = [p.fb_ns for p in run.pairs]
+        controls += [
+            f"alter vset dc={run.level:.5f}",
+            f"alter @vref[pwl] = {vector(pulse_points(ref, vdd))}",
+            f"alter @vfb[pwl] = {vector(pulse_points(fb, vdd))}",
+        ]
+        controls += [f"alter @vb{bit}[pwl] = {vector(band_points(run.pairs, bit, vdd))}"
+                     for bit in range(3)]
+        controls += [
+            f"tran 5p {run.stop_ns:.3f}n 0 {PUMP_MAX_STEP_PS}p",
+            f"wrdata {run.name}.txt {' '.join(PUMP_WAVES)}",
+        ]
+    nl = "\n"
+    return pump_circuit("pump runs", vdd, header, netlist, drivers, 0.0) + f"""
 * The zero-skew step is a few tenths of a millivolt out of pulses of tens of fC, so the
 * charge tolerance is 1 fC.
 .option method=trap klu bypass=1 chgtol=1e-15
@@ -1138,6 +1152,278 @@ def ring_measure(runner, vdd, header, netlist):
                 raise
 
 
+# preset and time-out
+
+# The time-out run pairs each lone pulse with its partner a cycle later, as the pump bench's
+# missing-edge case does: DN alone from pd_fb with pd_end one stage later and no pd_ref, then
+# UP alone from pd_ref with pd_first one stage later and no pd_fb. The stage is 1/8 of 5 ns.
+TIMEOUT_STAGE_NS = 0.625
+TIMEOUT_DN_NS = 2.0          # pd_fb of the lone DN pulse
+TIMEOUT_UP_NS = 8.6          # pd_ref of the lone UP pulse
+TIMEOUT_PARTNER_NS = 3.3     # lone edge to its partner
+TIMEOUT_STOP_NS = 15.2
+PRESET_AT_NS = 1.0           # preset rises, vctl from PRESET_FROM of vdd
+PRESET_FROM = 1 / 3
+PRESET_STOP_NS = 121.0       # 120 ns of preset, the logic's four ring cycles at 33 MHz
+PRESET_MEAN_NS = 5.0         # level: mean over the run's last 5 ns
+PRESET_DRIFT_NS = 10.0       # and its change over the last 10 ns, at most PRESET_DRIFT_V
+PRESET_DRIFT_V = 0.005
+R_HOLD_PRESET = 1e9          # vctl's start, a nA at most against preset
+EXTRA_WAVES = ("v(vctl)", "v(xdut.up_sw_b)", "v(xdut.dn_sw)", "v(pd_ref)", "v(pd_fb)",
+               "v(pd_first)", "v(pd_end)")
+
+
+def timeout_edges(vdd):
+    """Rise times in ns of each detector input in the time-out run."""
+    dn, up, stage, partner = TIMEOUT_DN_NS, TIMEOUT_UP_NS, TIMEOUT_STAGE_NS, TIMEOUT_PARTNER_NS
+    ref = [PUMP_ARMING_EDGE_NS, dn + partner, up]
+    fb = [dn, up + partner]
+    return {"ref": ref, "first": [t + stage for t in ref],
+            "fb": fb, "end": [t + stage for t in fb]}
+
+
+def extra_deck(vdd, header, netlist):
+    """The time-out run, then the preset run, on the pump as pump_deck drives it.
+
+    Band 0 throughout. In the time-out run vctl is held at the acceptance window's middle
+    through R_HOLD. In the preset run arm is low, on_fb high, preset rises at PRESET_AT_NS
+    and vctl starts from PRESET_FROM vdd through R_HOLD_PRESET.
+    """
+    edges = timeout_edges(vdd)
+    arm = [(0.0, vdd), (PUMP_ARM_NS * 1e-9, vdd), ((PUMP_ARM_NS + PUMP_EDGE_NS) * 1e-9, 0.0)]
+    pins = {"ref": "pd_ref", "fb": "pd_fb", "first": "pd_first", "end": "pd_end"}
+    drivers = [logic_driver(n, pin, pulse_points(edges[n], vdd)) for n, pin in pins.items()]
+    drivers += [logic_driver("arm", "arm", arm), logic_driver("pre", "preset", held(vdd)),
+                logic_driver("onfb", "on_fb", held(0.0)),
+                logic_driver("clr", "slip_clr", held(0.0))]
+    drivers += [logic_driver(f"b{bit}", f"b{bit}", held(vdd)) for bit in range(3)]
+    preset = [(0.0, vdd), (PRESET_AT_NS * 1e-9, vdd), ((PRESET_AT_NS + PUMP_EDGE_NS) * 1e-9, 0.0)]
+    quiet = vector(held(vdd))
+    return pump_circuit("pump time-out and preset", vdd, header, netlist, drivers,
+                        PUMP_BAND_LEVEL * vdd) + f"""
+.option method=trap klu bypass=1
+.control
+set num_threads=1
+tran 5p {TIMEOUT_STOP_NS}n 0 50p
+wrdata timeout.txt {' '.join(EXTRA_WAVES)}
+alter rhold = {R_HOLD_PRESET:.0e}
+alter vset dc = {PRESET_FROM * vdd:.5f}
+alter @varm[pwl] = {quiet}
+alter @vref[pwl] = {quiet}
+alter @vfb[pwl] = {quiet}
+alter @vfirst[pwl] = {quiet}
+alter @vend[pwl] = {quiet}
+alter @vpre[pwl] = {vector(preset)}
+tran 20p {PRESET_STOP_NS}n 0 200p
+wrdata preset.txt v(vctl) v(preset)
+.endc
+.end
+"""
+
+
+def one_pulse(t, on, start, end):
+    """The 0/1 array `on` is off at start and end (s) and on once between them."""
+    inside = (t >= start) & (t <= end)
+    if inside.sum() < 3:
+        raise FitError("too few samples in a time-out window")
+    level = on[inside].astype(int)
+    if level[0] or level[-1]:
+        raise FitError(f"a pulse is on at {start * 1e9:.2f} or {end * 1e9:.2f} ns")
+    changes = len(numpy.flatnonzero(numpy.diff(level)))
+    if changes != 2:
+        raise FitError(f"{changes // 2} pulses in {start * 1e9:.2f} to {end * 1e9:.2f} ns, not one")
+
+
+def timeout_delays(t, waves, vdd):
+    """(UP, DN) time-out delays in ns and the capped widths they come from.
+
+    Each lone pulse is timed at its source switch, from the switch turning on to its turning
+    off, and the time-out delay is that width less the stage from the lone edge to its
+    pd_first or pd_end at the pins. A pulse that outlasts the partner edge was not capped.
+    """
+    for name in EXTRA_WAVES:
+        if name not in waves:
+            raise FitError(f"{name} missing from the time-out run")
+    half = vdd / 2
+    if t[-1] < TIMEOUT_STOP_NS * 1e-9 * (1 - 1e-6):
+        raise FitError(f"time-out run ended at {t[-1] * 1e9:.3f} ns")
+    result = {}
+    for side, lone, wave, on_low, start_pin, stop_pin in (
+            ("dn", TIMEOUT_DN_NS, "v(xdut.dn_sw)", False, "v(pd_fb)", "v(pd_end)"),
+            ("up", TIMEOUT_UP_NS, "v(xdut.up_sw_b)", True, "v(pd_ref)", "v(pd_first)")):
+        start, end = lone * 1e-9 - 0.3e-9, (lone + TIMEOUT_PARTNER_NS) * 1e-9
+        on = waves[wave] < half if on_low else waves[wave] > half
+        edges = measure.crossings(t, waves[wave], half, "fall" if on_low else "rise")
+        offs = measure.crossings(t, waves[wave], half, "rise" if on_low else "fall")
+        one_pulse(t, on, start, end + 0.2e-9)
+        begin = edges[(edges > start) & (edges < end)]
+        finish = offs[(offs > start) & (offs < end)]
+        if len(begin) != 1 or len(finish) != 1 or not finish[0] > begin[0]:
+            raise FitError(f"lone {side.upper()} pulse not capped before its partner edge")
+        pin0 = measure.crossings(t, waves[start_pin], half, "rise")
+        pin1 = measure.crossings(t, waves[stop_pin], half, "rise")
+        a = pin0[(pin0 > start) & (pin0 < end)]
+        b = pin1[(pin1 > start) & (pin1 < end)]
+        if len(a) != 1 or len(b) != 1:
+            raise FitError(f"lone {side.upper()} pulse: {len(a)} and {len(b)} pin edges, not one each")
+        width = (finish[0] - begin[0]) * 1e9
+        stage = (b[0] - a[0]) * 1e9
+        result[side] = (width - stage, width, stage)
+    return result
+
+
+def preset_level(t, waves, vdd):
+    """vctl with preset held: its mean over the run's last PRESET_MEAN_NS, which must have
+    settled within PRESET_DRIFT_V over the last PRESET_DRIFT_NS, with preset high."""
+    for name in ("v(vctl)", "v(preset)"):
+        if name not in waves:
+            raise FitError(f"{name} missing from the preset run")
+    stop = PRESET_STOP_NS * 1e-9
+    if t[-1] < stop * (1 - 1e-6):
+        raise FitError(f"preset run ended at {t[-1] * 1e9:.3f} ns")
+    after = t > (PRESET_AT_NS + 1.0) * 1e-9
+    if not numpy.all(waves["v(preset)"][after] > vdd / 2):
+        raise FitError("preset was not held high in the preset run")
+    v = waves["v(vctl)"]
+    level = _mean_between(t, v, stop - PRESET_MEAN_NS * 1e-9, stop)
+    drift = float(numpy.interp(stop, t, v) - numpy.interp(stop - PRESET_DRIFT_NS * 1e-9, t, v))
+    if abs(drift) > PRESET_DRIFT_V:
+        raise FitError(f"vctl still moves {drift * 1e3:.1f} mV in the last "
+                       f"{PRESET_DRIFT_NS:.0f} ns of preset")
+    return level
+
+
+@dataclass
+class ExtraFit:
+    preset_v: float
+    timeout: dict       # {"up"|"dn": (delay ns, capped width ns, stage ns)}
+
+
+def extra_measure(runner, vdd, header, netlist):
+    runner.run("extra", extra_deck(vdd, header, netlist))
+    t, waves = read_waves(runner.workdir / "timeout.txt", EXTRA_WAVES)
+    timeout = timeout_delays(t, waves, vdd)
+    t, waves = read_waves(runner.workdir / "preset.txt", ["v(vctl)", "v(preset)"])
+    return ExtraFit(preset_level(t, waves, vdd), timeout)
+
+
+# receiver after a stop
+
+RX_HALF_NS = 2.5             # 200 MHz
+RX_CYCLES = 10
+RX_START_NS = 1.0
+RX_EDGE_NS = 0.08
+RX_SWING_V = 0.4             # each side of mid level, 0.8 Vpp as the rx_stop bench
+RX_AFTER_NS = 1000.0         # the specification's flag time after the stop
+RX_QUIET_NS = 100.0          # the last rise must come this long before the run ends
+RX_MAX_STEP_PS = 200
+RX_GRID_PS = 10              # written on a fixed grid, since the noise steps and the input's
+                             # corners give time points that print alike
+RX_STOPS = ("high", "low", "mid")
+RX_WAVES = ("v(ref_in)", "v(ref_p)")
+
+
+def rx_schedule(vdd, stop):
+    """Input PWL points (s, V), the time in ns of the input's last whole rise (the middle of
+    its last step up to the high level), and the stop time in ns: RX_CYCLES cycles from mid
+    level, then held at the stop level. A step from low to mid level is no whole rise, and
+    the receiver does not follow it."""
+    mid = vdd / 2
+    hi, lo = mid + RX_SWING_V, mid - RX_SWING_V
+    points, level, t = [(0.0, mid), (RX_START_NS * 1e-9, mid)], mid, RX_START_NS
+    last_rise = None
+    for k in range(2 * RX_CYCLES):
+        new = hi if k % 2 == 0 else lo
+        points.append(((t + RX_EDGE_NS) * 1e-9, new))
+        if new > level:
+            last_rise = t + RX_EDGE_NS / 2
+        level, t = new, t + RX_HALF_NS
+        points.append((t * 1e-9, level))
+    final = {"high": hi, "low": lo, "mid": mid}[stop]
+    if final != level:
+        points.append(((t + RX_EDGE_NS) * 1e-9, final))
+        if final == hi:
+            last_rise = t + RX_EDGE_NS / 2
+    return points, last_rise, t
+
+
+def rx_deck(vdd, header, netlist):
+    """kaomul_rx as the rx_stop bench drives and loads it, one run a stop level."""
+    first, _, stop_ns = rx_schedule(vdd, RX_STOPS[0])
+    runs = []
+    for stop in RX_STOPS:
+        points = rx_schedule(vdd, stop)[0]
+        runs += [f"alter @vsig[pwl] = {vector(points)}",
+                 f"tran {RX_GRID_PS}p {stop_ns + RX_AFTER_NS:.2f}n 0 {RX_MAX_STEP_PS}p",
+                 f"linearize {' '.join(RX_WAVES)}",
+                 f"wrdata rx_{stop}.txt {' '.join(RX_WAVES)}"]
+    nl = "\n"
+    return f"""kaomul_rx with its input stopped high, low and at mid level, seeded input noise
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vdl vdl 0 {vdd}
+vsig src nz pwl({vector(first)[1:-1]})
+* input noise as the rx_stop bench, about five times the first stage's own
+vnz nz 0 dc 0 trrandom(2 300p 0 1.73m 0)
+rsrc src ref_in 50
+cpad ref_in 0 1p
+
+xdut ref_in ref_p ref_n vdd 0 kaomul_rx
+
+cwp ref_p 0 10f
+cwn ref_n 0 10f
+xlp ref_p 0 0 vdl vdl lp sky130_fd_sc_hd__inv_1
+xln ref_n 0 0 vdl vdl ln sky130_fd_sc_hd__inv_1
+cldp lp 0 5f
+cldn ln 0 5f
+
+.option method=trap klu
+.control
+set num_threads=1
+set rndseed=1
+{nl.join(runs)}
+.endc
+.end
+"""
+
+
+def rx_last_rise(t, waves, vdd, last_rise_ns, stop_ns):
+    """Time in ns from the input's last whole rise to the receiver's last ref_p rise.
+
+    The receiver must have followed the input before the stop, and its last rise must come
+    RX_QUIET_NS before the run ends, or it may still be toggling.
+    """
+    for name in RX_WAVES:
+        if name not in waves:
+            raise FitError(f"{name} missing from the receiver run")
+    end = (stop_ns + RX_AFTER_NS) * 1e-9
+    if t[-1] < end * (1 - 1e-6):
+        raise FitError(f"receiver run ended at {t[-1] * 1e9:.3f} ns")
+    rises = measure.crossings(t, waves["v(ref_p)"], vdd / 2, "rise")
+    before = rises[(rises > (RX_START_NS + 4 * RX_HALF_NS) * 1e-9) & (rises < stop_ns * 1e-9)]
+    if len(before) < RX_CYCLES // 2:
+        raise FitError(f"the receiver gave {len(before)} rises before the stop")
+    last = rises[-1]
+    if last > end - RX_QUIET_NS * 1e-9:
+        raise FitError(f"receiver rise at {last * 1e9:.1f} ns, near the end of the run")
+    if last < last_rise_ns * 1e-9:
+        raise FitError("the receiver's last rise comes before the input's")
+    return (last - last_rise_ns * 1e-9) * 1e9
+
+
+def rx_measure(runner, vdd, header, netlist):
+    """{stop level: delay in ns} of the receiver's last rise after the input's last rise."""
+    runner.run("rx_stop", rx_deck(vdd, header, netlist))
+    result = {}
+    for stop in RX_STOPS:
+        _, last_rise, stop_ns = rx_schedule(vdd, stop)
+        t, waves = read_waves(runner.workdir / f"rx_{stop}.txt", RX_WAVES)
+        result[stop] = rx_last_rise(t, waves, vdd, last_rise, stop_ns)
+    return result
+
+
 # the fit
 
 def fit(header, netlist, workdir, corner, vdd):
@@ -1149,13 +1435,15 @@ def fit(header, netlist, workdir, corner, vdd):
     pump = pump_fit(pump_measure(runner, vdd, header, netlist, pump_runs(vdd)), grid,
                     static["win_hi"])
     f_ring = ring_measure(runner, vdd, header, netlist)
+    extra = extra_measure(runner, vdd, header, netlist)
+    rx = rx_measure(runner, vdd, header, netlist)
     return _params(runner, corner, vdd, grid, delay, pump.up, pump.dn, pump.offset_ps,
-                   rising, hysteresis, tau, f_ring, "all bands")
+                   rising, hysteresis, tau, f_ring, extra, rx, "all bands")
 
 
 # Points of a one-band fit, as LINE_PLAN: the acceptance window's ends and middle besides
 # the points below the window and at vdd, all through the whole line
-BAND_PLAN = ((0.40, 0.0), (0.49, 7.0), (0.58, 7.0), (0.28, 7.0), (1.0, 3.0))
+BAND_PLAN = ((0.38, 0.0), (0.49, 7.0), (0.58, 7.0), (0.28, 7.0), (1.0, 3.0))
 
 
 def fit_band(header, netlist, workdir, corner, vdd, band):
@@ -1179,11 +1467,14 @@ def fit_band(header, netlist, workdir, corner, vdd, band):
     results = pump_measure(runner, vdd, header, netlist, runs)
     up, dn, offset = band_pump_fit(results, grid, static["win_hi"], band)
     f_ring = ring_measure(runner, vdd, header, netlist)
+    extra = extra_measure(runner, vdd, header, netlist)
+    rx = rx_measure(runner, vdd, header, netlist)
     def rows(values):
         return [[float(x) for x in values] for _ in range(BANDS)]
 
     return _params(runner, corner, vdd, grid, rows(row), rows(up), rows(dn), [offset] * BANDS,
-                   rising, hysteresis, tau, f_ring, f"band {band} only, every row repeats it")
+                   rising, hysteresis, tau, f_ring, extra, rx,
+                   f"band {band} only, every row repeats it")
 
 
 def band_pump_fit(results, grid, boost_v, band):
@@ -1213,12 +1504,14 @@ def _start(header, netlist, workdir, vdd):
 
 
 def _params(runner, corner, vdd, grid, delay, up, dn, offsets, rising, hysteresis, tau, f_ring,
-            what):
+            extra, rx, what):
     params = Params(
         corner=corner, vdd=vdd, vctl=grid, delay_ns=delay, up_v_per_ns=up, dn_v_per_ns=dn,
         offset_ps=offsets, win_hi=rising["win_hi"], win_lo=rising["win_lo"],
         acc_hi=rising["acc_hi"], acc_lo=rising["acc_lo"], hysteresis=hysteresis,
-        bias_tau_ns=tau, f_ring_mhz=f_ring,
+        bias_tau_ns=tau, f_ring_mhz=f_ring, preset_v=extra.preset_v,
+        timeout_up_ns=extra.timeout["up"][0], timeout_dn_ns=extra.timeout["dn"][0],
+        rx_stop_delay_ns=max(rx.values()),
         source=f"model/fit.py at {corner}, {what}, block runs of $SIGNOFF_NETLIST",
     )
     try:
@@ -1229,4 +1522,9 @@ def _params(runner, corner, vdd, grid, delay, up, dn, offsets, rising, hysteresi
         for name, cpu in runner.runs.items():
             out.write(f"{name} {cpu:.2f}\n")
         out.write(f"total {runner.cpu_s:.2f}\n")
+    with open(runner.workdir / "fit_extra.txt", "w") as out:
+        for side, (delay_ns, width, stage) in sorted(extra.timeout.items()):
+            out.write(f"timeout_{side} {delay_ns:.4f} {width:.4f} {stage:.4f}\n")
+        for stop, delay_ns in rx.items():
+            out.write(f"rx_{stop} {delay_ns:.4f}\n")
     return params

@@ -129,15 +129,16 @@ class Loop:
     comparison that the interval's last edge makes:
 
         e = t(tap8) - t(ref)          tap8 and ref paired in order by the detector's flops
-        w = min(|e - offset|, D/8)    DN ended at pd_end, UP at pd_first, either sets slip
+        w = min(|e - offset|, D/8 + t_to)   time-out clocked by pd_end or pd_first, sets slip
         vctl += up(vctl) w   (e > offset)   or   vctl -= dn(vctl) w   (e < offset)
         v_line += (vctl - v_line) (1 - exp(-interval / bias_tau))
         D = delay(band, v_line),  tap_i = t(ref) + i D / 8
         clk_line = p0 ^ p1 ^ p2 ^ p3,  p_k = tap_2k & !tap_2k+1,  false_2t on p0 & p2
 
-    The gains are tables at the present vctl and band and already hold C_loop. Times are in
-    ns from the start of the run. An interval may end without a rising edge, when the
-    reference is missing."""
+    The gains are tables at the present vctl and band and already hold C_loop. t_to is the
+    pump's fitted time-out delay after pd_first (UP) or pd_end (DN), and preset holds vctl at
+    the pump's fitted preset level. Times are in ns from the start of the run. An interval may
+    end without a rising edge, when the reference is missing."""
 
     def __init__(self, params, f_ref_mhz, vctl=0.0, band=0, ring_half_ns=None, first_edge_ns=0.0):
         if not isinstance(params, Params):
@@ -261,7 +262,8 @@ class Loop:
                 self.pair(t, self.dn_start)
             elif not self.up:
                 self.up, self.up_start, self.up_edge = True, t, t
-                heapq.heappush(self.events, (t + stage, FIRST, 0.0, t))
+                end = t + stage + self.params.timeout_up_ns
+                heapq.heappush(self.events, (end, FIRST, 0.0, t))
         elif kind == FB:
             if not self.armed:
                 return
@@ -269,7 +271,8 @@ class Loop:
                 self.pair(self.up_start, t)
             elif not self.dn:
                 self.dn, self.dn_start, self.dn_edge = True, t, edge
-                heapq.heappush(self.events, (t + stage, END, 0.0, edge))
+                end = t + stage + self.params.timeout_dn_ns
+                heapq.heappush(self.events, (end, END, 0.0, edge))
         elif kind == FIRST:
             if self.up and not self.blank and self.up_edge == edge:
                 self.pump(t - self.up_start, True)
@@ -371,7 +374,7 @@ class Loop:
             self.up = self.dn = self.blank = False
         presetting = bool(controls.preset and on_fb)
         if presetting:
-            self.vctl = self.params.vdd
+            self.vctl = self.params.preset_v
 
         # the edge entering the line now
         if self.edge_now:
@@ -387,16 +390,16 @@ class Loop:
         if edge:
             stage = self.delay() / 8
             heapq.heappush(self.events, (end, REF, stage, end))
-            horizon = end + stage
+            horizon = end + stage + max(self.params.timeout_up_ns, self.params.timeout_dn_ns)
         while self.events and self.events[0][0] <= horizon + SAME_NS:
             t, kind, stage, which = heapq.heappop(self.events)
             self.detect(t, kind, stage, which, controls.arm)
 
         line_edges, presc_edges = self.run_line(start, end, request)
 
-        # preset holds vctl at vdd against the pump
+        # preset holds vctl at its level against the pump
         if presetting:
-            self.vctl = self.params.vdd
+            self.vctl = self.params.preset_v
         if controls.slip_clr:
             self.slip = 0
         if controls.false_clr:
@@ -415,3 +418,30 @@ class Loop:
             slip=self.slip, false_2t=self.false_2t, on_fb=self.switch.fb_en,
             vctl=self.vctl, band=self.band_line, delay_ns=self.delay(),
             errors_ns=list(self.errors), line_edges=line_edges, presc_edges=presc_edges)
+
+
+# Two-period margin (design review, LR8)
+
+def two_period_margins(params, f_top_mhz=200.0):
+    """[(name, ns)] by which the line at the preset level is shorter than the reference
+    period, where a start longer than one period would lock to two.
+
+    Band 0 at f_top_mhz. Each band at its lowest accepted reference, where its line at
+    acc_lo is one period. Each band from 1 up at the lowest reference that the band below
+    accepts, the shortest period at which the search presets the band (it moves up a band
+    only while the line below stays short of the period at acc_lo). The least of them last.
+    """
+    grid = params.vctl
+
+    def delay(band, v):
+        return interpolate(grid, params.delay_ns[band], v)
+
+    at_preset = [delay(b, params.preset_v) for b in range(len(params.delay_ns))]
+    longest = [delay(b, params.acc_lo) for b in range(len(params.delay_ns))]
+    figures = [(f"two_period_margin_b0_{f_top_mhz:g}mhz_ns", 1000.0 / f_top_mhz - at_preset[0])]
+    figures += [(f"two_period_margin_b{b}_ns", longest[b] - at_preset[b])
+                for b in range(len(at_preset))]
+    figures += [(f"two_period_margin_entry_b{b}_ns", longest[b - 1] - at_preset[b])
+                for b in range(1, len(at_preset))]
+    figures.append(("two_period_margin_min_ns", min(value for _, value in figures)))
+    return figures

@@ -3,6 +3,11 @@
 import json
 from dataclasses import asdict, dataclass, fields
 
+# limits of the fields of design review LR8 to LR10
+PRESET_CEILING = 1.01       # share of vdd
+TIMEOUT_MAX_NS = 2.0
+RX_STOP_MAX_NS = 1000.0
+
 
 @dataclass
 class Params:
@@ -25,6 +30,12 @@ class Params:
 
     bias_tau_ns: float      # vctl to the line's starving bias
     f_ring_mhz: float       # fallback and logic clock
+
+    # design review, LR8 to LR10
+    preset_v: float         # vctl with preset held
+    timeout_up_ns: float    # an UP pulse without its partner lasts D/8 plus this
+    timeout_dn_ns: float    # the same for DN
+    rx_stop_delay_ns: float  # pin's last rise to the receiver's last rise after a stop
     source: str = ""        # the runs that made the fit
 
     def check(self):
@@ -46,6 +57,13 @@ class Params:
             raise ValueError("window thresholds out of order")
         if not self.f_ring_mhz > 0 or not self.bias_tau_ns >= 0 or not self.hysteresis >= 0:
             raise ValueError("ring frequency, bias pole or hysteresis out of range")
+        if not self.win_hi < self.preset_v <= PRESET_CEILING * self.vdd:
+            raise ValueError(f"preset level {self.preset_v} V is not between win_hi and vdd")
+        for name in ("timeout_up_ns", "timeout_dn_ns"):
+            if not 0 <= getattr(self, name) <= TIMEOUT_MAX_NS:
+                raise ValueError(f"{name} is not 0 to {TIMEOUT_MAX_NS} ns")
+        if not 0 <= self.rx_stop_delay_ns <= RX_STOP_MAX_NS:
+            raise ValueError(f"rx_stop_delay_ns is not 0 to {RX_STOP_MAX_NS} ns")
         return self
 
     def save(self, path):
@@ -61,4 +79,22 @@ class Params:
         unknown = set(data) - names
         if unknown:
             raise ValueError("unknown model parameters: " + " ".join(sorted(unknown)))
-        return cls(**data).check()
+        return cls(**older(data)).check()
+
+
+# A set written before design review LR8 to LR10 holds none of their fields. It loads with
+# the model as it was then: preset at vdd, time-out at D/8, no receiver delay.
+ADDED = ("preset_v", "timeout_up_ns", "timeout_dn_ns", "rx_stop_delay_ns")
+
+
+def older(data):
+    """data with the fields of design review LR8 to LR10 filled in if it holds none of them."""
+    present = [name for name in ADDED if name in data]
+    if present:
+        return data
+    if "vdd" not in data:
+        return data
+    note = "older set, preset at vdd, time-out at D/8, no receiver delay"
+    return {**data, "preset_v": data["vdd"], "timeout_up_ns": 0.0, "timeout_dn_ns": 0.0,
+            "rx_stop_delay_ns": 0.0,
+            "source": f"{data.get('source', '')} ({note})".strip()}

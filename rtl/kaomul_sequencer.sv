@@ -155,14 +155,15 @@ module kaomul_sequencer #(
               state_n = S_CLEAR;
             end
           end else if (timer_n == TW'(SEARCH_CYC)) begin
-            // First band above acc_hi or last band, settled
-            if ((is_bottom && acc_hi) || is_top) begin
-              if (in_win) state_n = S_CLEAR;
-              else        state_n = S_FAIL;
-            end else begin
+            // Settled outside the acceptance window. A higher band only
+            // lengthens the line, so the band rises only from below win_lo.
+            if (in_win)
+              state_n = S_CLEAR;
+            else if (win_lo && !is_top) begin
               state_n = S_PRESET;
               band_n  = band + 1'b1;
-            end
+            end else
+              state_n = S_FAIL;
           end
           if (state_n != S_SEARCH)
             timer_n = '0;

@@ -270,10 +270,12 @@ async def ref_lost_in_search(dut):
         returned = last_edge + 3000.0
         lost = await harness.rise("ref_lost", 2000.0)
         await harness.wait(lambda: harness.time_ns() > returned, 4000.0, poll_ns=100.0)
-        checks.expect(lost is not None and lost - last_edge <= FLAG_LIMIT_NS,
+        # from the stop at the pin, the receiver's last edge after it included
+        flag_ns = None if lost is None else lost - last_edge + p.rx_stop_delay_ns
+        checks.expect(flag_ns is not None and flag_ns <= FLAG_LIMIT_NS,
                       "ref_lost late or missing")
-        if lost is not None:
-            checks.figures["ref_loss_flag_us"] = round((lost - last_edge) / 1000.0, 3)
+        if flag_ns is not None:
+            checks.figures["ref_loss_flag_us"] = round(flag_ns / 1000.0, 3)
         # the trace holds the inputs of each step, so arm is read one step after the flag
         cleared = (lost or returned) + harness.period_ps / 1000.0 + 0.5
         checks.expect(not harness.trace.ever("arm", 1, after=cleared, before=returned),
@@ -304,10 +306,12 @@ async def ref_lost_locked(dut):
         returned = last_edge + 2000.0
         lost = await harness.rise("ref_lost", 2000.0)
         await harness.wait(lambda: harness.time_ns() > returned, 3000.0, poll_ns=100.0)
-        checks.expect(lost is not None and lost - last_edge <= FLAG_LIMIT_NS,
+        # from the stop at the pin, the receiver's last edge after it included
+        flag_ns = None if lost is None else lost - last_edge + p.rx_stop_delay_ns
+        checks.expect(flag_ns is not None and flag_ns <= FLAG_LIMIT_NS,
                       "ref_lost late or missing")
-        if lost is not None:
-            checks.figures["ref_loss_flag_us"] = round((lost - last_edge) / 1000.0, 3)
+        if flag_ns is not None:
+            checks.figures["ref_loss_flag_us"] = round(flag_ns / 1000.0, 3)
         checks.expect(harness.trace.level("locked", returned - 1.0) == 0, "lock held without a reference")
         checks.expect(harness.trace.level("on_fb", returned - 1.0) == 1, "not on fallback during the gap")
         again = await relock(harness, returned, checks, "after the return")
@@ -441,15 +445,16 @@ async def cold_start(dut):
     f_ref = float(job()["f_ref_mhz"])
     harness, lock_us = await cold(dut, p, f_ref)
     try:
-        flag_us = None
+        flag_us, band = None, None
         if lock_us is not None:
+            band = harness.trace.level("band", harness.trace.first("locked", 1))
             await harness.delay(1000.0)
             last_edge = await harness.halt()
             lost = await harness.rise("ref_lost", 5000.0)
             if lost is not None:
                 flag_us = round((lost - last_edge) / 1000.0, 3)
         checks.figures.update(lock_time_us=lock_us, ref_loss_flag_us=flag_us,
-                              locked=int(lock_us is not None))
+                              locked=int(lock_us is not None), band=band)
     finally:
         harness.stop()
     save(checks.name, checks.result())

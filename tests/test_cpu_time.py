@@ -36,9 +36,18 @@ def test_grandchildren_are_counted():
 
 def test_report_in_core_minutes():
     line = cpu_time.report(1500.0, 300.0, 900.0)
-    assert "30.0 core-minutes" in line
-    assert "within" in line
-    assert "OVER" in cpu_time.report(5400.0, 600.0, 100.0)
+    assert "30.0 core-minutes" in line and "wall 15.0 minutes" in line
+    assert "within the 150 core-minute budget" in line
+    assert "within the 45 minute budget" in line
+    assert "OVER the 150 core-minute budget" in cpu_time.report(8400.0, 600.0, 100.0)
+    assert "within the 150 core-minute budget" in cpu_time.report(8100.0, 600.0, 100.0)
+
+
+def test_report_wall_over_budget():
+    line = cpu_time.report(600.0, 0.0, 46 * 60.0)
+    assert "within the 150 core-minute budget" in line
+    assert "OVER the 45 minute budget" in line
+    assert "within the 45 minute budget" in cpu_time.report(600.0, 0.0, 44 * 60.0)
 
 
 def test_no_command_fails():

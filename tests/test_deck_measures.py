@@ -176,158 +176,261 @@ def test_ring_supply_sinking_fails(tmp_path):
 
 # rx.spice
 
-RX_CONDITIONS = [(0.4, 200e6), (0.2, 200e6), (0.4, 100e6)]
+RX_CONDITIONS = [(0.4, 200e6), (0.2, 200e6), (0.4, 100e6), (0.2, 100e6), (0.9, 200e6), (0.9, 100e6)]
+RX_TAGS = ["0p8vpp_200mhz", "0p4vpp_200mhz", "0p8vpp_100mhz", "0p4vpp_100mhz",
+           "1p8vpp_200mhz", "1p8vpp_100mhz"]
 RX_NAMES = ["delay_ns", "duty_pct", "skew_ps", "power_uw"]
 RX_R = 3600.0
 
 
-def rx_deck(ref_p, ref_n, ref_in=None, load=f"rld vdd 0 {RX_R:g}"):
+def rx_deck(ref_p, ref_n, ref_in=None, load=f"rld vdd 0 {RX_R:g}", more=""):
     """ref_in, ref_p, ref_n as pulse sources in terms of the deck's fin and amp."""
     if ref_in is None:
         ref_in = f"pulse(0 {{vsup}} {{0.1/fin}} 50p 50p {{0.5/fin-50p}} {{1/fin}})"
     drop = lambda w: (models_and_cells(w) or w.startswith("x")
                       or w in ("vsrc", "rsrc", "cpad", "cldp", "cldn"))
-    sources = f"vin ref_in 0 {ref_in}\nvp ref_p 0 {ref_p}\nvn ref_n 0 {ref_n}\n{load}"
+    sources = f"vin ref_in 0 {ref_in}\nvp ref_p 0 {ref_p}\nvn ref_n 0 {ref_n}\n{load}\n{more}"
     return known_deck("rx.spice", drop, sources)
 
 
-def rx_pair(delay, duty, s_rise, s_fall):
+def rx_pair(delay, duty, s_rise, s_fall, period="1/fin", glitch=False):
     """ref_p delayed from ref_in, ref_n falling s_rise after ref_p rises
-    and rising s_fall after ref_p falls."""
-    p = f"pulse(0 {{vsup}} {{0.1/fin+{delay}}} 50p 50p {{{duty}/fin-50p}} {{1/fin}})"
+    and rising s_fall after ref_p falls. A glitch is one extra 300 ps high
+    pulse on ref_p at 40 ns, in a low phase of every condition."""
+    p = f"pulse(0 {{vsup}} {{0.1/fin+{delay}}} 50p 50p {{{duty}/fin-50p}} {{{period}}})"
     n = (f"pulse({{vsup}} 0 {{0.1/fin+{delay}+{s_rise}}} 50p 50p "
-         f"{{{duty}/fin-50p+{s_fall}-{s_rise}}} {{1/fin}})")
-    return p, n
+         f"{{{duty}/fin-50p+{s_fall}-{s_rise}}} {{{period}}})")
+    return p, n, glitch
+
+
+def rx_run(tmp_path, pair, **kw):
+    p, n, glitch = pair
+    if not glitch:
+        return run(tmp_path, rx_deck(p, n, **kw))
+    more = f"vg gp 0 pwl(0 0 40n 0 40.02n {VDD} 40.3n {VDD} 40.32n 0)"
+    deck = rx_deck("0", n, more=more, **kw)
+    assert "vp ref_p 0 0\n" in deck
+    return run(tmp_path, deck.replace("vp ref_p 0 0\n", f"vp ref_p gp {p}\n"))
 
 
 def rx_figures(figs):
-    """One dict per condition, in the deck's order."""
+    """(missed, timing) for each condition in the deck's order, and the worst skew."""
     names = [n for n, _ in figs]
-    assert names == RX_NAMES * (len(names) // 4), names
-    return [values(figs[i:i + 4]) for i in range(0, len(figs), 4)]
+    want = []
+    for tag in RX_TAGS:
+        want += [f"missed_{tag}"] + RX_NAMES
+    assert names == want + ["skew_max_ps"], names
+    got = []
+    for k in range(len(RX_TAGS)):
+        part = figs[5 * k:5 * k + 5]
+        got.append((values(part[:1])[f"missed_{RX_TAGS[k]}"], values(part[1:])))
+    return got, values(figs[-1:])["skew_max_ps"]
 
 
-# delay 300 ps at 0.4 V amplitude, 500 ps at 0.2 V
-RX_DELAY = "(0.3n+(0.4-amp)*1n)"
+# delay 300 ps at 0.9 V amplitude, 500 ps at 0.4 V, 580 ps at 0.2 V
+RX_DELAY = "(0.3n+(0.9-amp)*0.4n)"
 
 
 @pytest.mark.parametrize("s_rise,s_fall,skew", [(20e-12, 50e-12, 50.0), (-70e-12, 30e-12, 70.0)],
                          ids=["fall_side_worst", "rise_side_worst"])
 def test_rx_known_pair(tmp_path, s_rise, s_fall, skew):
-    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, s_rise, s_fall)))
-    got = rx_figures(figs)
-    assert len(got) == 3, log
-    for (amp, fin), f in zip(RX_CONDITIONS, got):
-        assert f["delay_ns"] == pytest.approx(0.3 + (0.4 - amp), abs=1e-4)
+    figs, log = rx_run(tmp_path, rx_pair(RX_DELAY, 0.55, s_rise, s_fall))
+    got, worst = rx_figures(figs)
+    for (amp, fin), (missed, f) in zip(RX_CONDITIONS, got):
+        assert missed == 0
+        assert f["delay_ns"] == pytest.approx(0.3 + (0.9 - amp) * 0.4, abs=1e-4)
         assert f["duty_pct"] == pytest.approx(55.0, abs=0.01)
         assert f["skew_ps"] == pytest.approx(skew, abs=0.1)
         assert f["power_uw"] == pytest.approx(VDD ** 2 / RX_R * 1e6, rel=1e-4)
+    assert worst == pytest.approx(skew, abs=0.1)
+
+
+# skew by condition, the largest in the second condition or in the last
+@pytest.mark.parametrize("s_rise,skews", [
+    ("(fin*1e-19+(0.9-amp)*40p)", [40.0, 48.0, 30.0, 38.0, 20.0, 10.0]),
+    ("(4e-3/fin+amp*20p)", [28.0, 24.0, 48.0, 44.0, 38.0, 58.0]),
+], ids=["worst_second", "worst_last"])
+def test_rx_worst_skew_over_conditions(tmp_path, s_rise, skews):
+    figs, log = rx_run(tmp_path, rx_pair(RX_DELAY, 0.5, s_rise, s_rise))
+    got, worst = rx_figures(figs)
+    assert [f["skew_ps"] for _, f in got] == pytest.approx(skews, abs=0.1)
+    assert worst == pytest.approx(max(skews), abs=0.1)
 
 
 def test_rx_short_delay_low_duty(tmp_path):
     # 40% duty and 100 ps delay, ref_p falls before ref_in does
-    figs, log = run(tmp_path, rx_deck(*rx_pair("100p", 0.4, 10e-12, 10e-12)))
-    got = rx_figures(figs)
-    assert len(got) == 3, log
-    for f in got:
+    figs, log = rx_run(tmp_path, rx_pair("100p", 0.4, 10e-12, 10e-12))
+    got, _ = rx_figures(figs)
+    for missed, f in got:
+        assert missed == 0
         assert f["delay_ns"] == pytest.approx(0.1, abs=1e-4)
         assert f["duty_pct"] == pytest.approx(40.0, abs=0.01)
 
 
+def test_rx_extra_edge_counted(tmp_path):
+    # one 300 ps glitch on ref_p at 40 ns, inside every count window, before the timed cycle
+    figs, log = rx_run(tmp_path, rx_pair(RX_DELAY, 0.55, 20e-12, 20e-12, glitch=True))
+    got, worst = rx_figures(figs)
+    assert [missed for missed, _ in got] == [2] * 6, log
+    assert worst == pytest.approx(20.0, abs=0.1)
+
+
 def test_rx_half_rate_fails(tmp_path):
-    p = f"pulse(0 {{vsup}} {{0.1/fin+300p}} 50p 50p {{1/fin-50p}} {{2/fin}})"
-    n = f"pulse({{vsup}} 0 {{0.1/fin+300p}} 50p 50p {{1/fin-50p}} {{2/fin}})"
-    figs, log = run(tmp_path, rx_deck(p, n))
-    assert figs == []
+    # 5 rises and 4 falls on ref_p, 5 falls and 4 rises on ref_n, in 9 input cycles
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 1.0, 0, 0, period="2/fin")[:2]))
+    assert figs == [(f"missed_{tag}", "18") for tag in RX_TAGS], log
+    assert log.count("error measure failed") == 6
+    assert "no skew_max_ps" in log
+
+
+def test_rx_one_condition_half_rate_no_worst(tmp_path):
+    # half rate at 100 MHz only: those three conditions miss edges and give no timing
+    pair = rx_pair(RX_DELAY, "(fin<150e6 ? 1.0 : 0.5)", 0, 0, period="(fin<150e6 ? 2 : 1)/fin")
+    figs, log = run(tmp_path, rx_deck(*pair[:2]))
+    names = [n for n, _ in figs]
+    assert "skew_max_ps" not in names, log
+    missed = {n: float(v) for n, v in figs if n.startswith("missed_")}
+    assert missed == {"missed_0p8vpp_200mhz": 0, "missed_0p4vpp_200mhz": 0,
+                      "missed_0p8vpp_100mhz": 18, "missed_0p4vpp_100mhz": 18,
+                      "missed_1p8vpp_200mhz": 0, "missed_1p8vpp_100mhz": 18}, log
     assert log.count("error measure failed") == 3
+    assert "skew measured in 3 of 6 conditions" in log
 
 
-def test_rx_stopped_output_fails(tmp_path):
+def test_rx_stuck_outputs_miss_all(tmp_path):
+    # ref_p never rises: all 36 edges missed. ref_n stuck with ref_p running: 18.
     figs, log = run(tmp_path, rx_deck("0", "{vsup}"))
-    assert figs == []
-    assert log.count("error measure failed") == 3
+    assert [(n, float(v)) for n, v in figs] == [(f"missed_{tag}", 36) for tag in RX_TAGS], log
+    p, _, _ = rx_pair(RX_DELAY, 0.55, 0, 0)
+    figs, log = run(tmp_path, rx_deck(p, "{vsup}"))
+    assert [(n, float(v)) for n, v in figs] == [(f"missed_{tag}", 18) for tag in RX_TAGS], log
+    assert log.count("error measure failed") == 6
 
 
 def test_rx_stopped_input_fails(tmp_path):
-    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0), ref_in="0"))
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0)[:2], ref_in="0"))
     assert figs == []
-    assert log.count("error measure failed") == 3
+    assert log.count("error input did not run") == 6
+    assert log.count("error measure failed") == 6
 
 
 def test_rx_supply_sinking_fails(tmp_path):
     load = "rld vdd hi 3600\nvhi hi 0 3"
-    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0), load=load))
-    assert figs == []
-    assert log.count("error measure failed") == 3
+    figs, log = run(tmp_path, rx_deck(*rx_pair(RX_DELAY, 0.55, 0, 0)[:2], load=load))
+    assert [n for n, _ in figs] == [f"missed_{tag}" for tag in RX_TAGS], log
+    assert log.count("error measure failed") == 6
 
 
 # rx_stop.spice
 
-RX_STOP = 51.08e-9
-RX_CHECK = RX_STOP + 300e-9
-RX_END = RX_CHECK + 200e-9
+def stop_deck(inp, p, n):
+    """Clean input, ref_p and ref_n as PWLs of (time, level) with 80 ps edges.
 
-
-def stop_deck(points):
-    """ref_p as a PWL of (time, level) with 80 ps edges, level may be a deck expression."""
+    A level may be a deck expression in case. The noise source is zero."""
     drop = lambda w: (models_and_cells(w) or w.startswith("x")
                       or w in ("vsig", "vnz", "rsrc", "cpad", "cldp", "cldn"))
-    corners, level = [(0, points[0][1])], points[0][1]
-    for t, v in points[1:]:
-        corners += [(t - 40e-12, level), (t + 40e-12, v)]
-        level = v
-    return known_deck("rx_stop.spice", drop, f"vp ref_p 0 {pwl(corners)}\nvn ref_n 0 0")
+
+    def edges(points):
+        corners, level = [(0, points[0][1])], points[0][1]
+        for t, v in points[1:]:
+            corners += [(t - 40e-12, level), (t + 40e-12, v)]
+            level = v
+        return pwl(corners)
+
+    sources = (f"vnz nz 0 0\nvsig src nz {edges(inp)}\n"
+               f"vp ref_p 0 {edges(p)}\nvn ref_n 0 {edges(n)}")
+    return known_deck("rx_stop.spice", drop, sources)
 
 
-def running(first, last, period=5e-9):
+def running(first, last, period=5e-9, high=VDD, low=0):
     """200 MHz square, rising at first, last edge before last."""
-    out, t, high = [], first, True
+    out, t, up = [], first, True
     while t < last:
-        out.append((t, VDD if high else 0))
+        out.append((t, high if up else low))
         t += period / 2
-        high = not high
+        up = not up
     return out
 
 
-def burst(start, pulses, level):
+def burst(start, pulses, high, low):
+    """Pulses of 2 ns every 4 ns, levels as deck expressions in case."""
     out = []
     for k in range(pulses):
-        out += [(start + 4e-9 * k, level), (start + 4e-9 * k + 2e-9, 0)]
+        out += [(start + 4e-9 * k, high), (start + 4e-9 * k + 2e-9, low)]
     return out
+
+
+# The input toggles from 2 ns, last down at 49.5 ns. In case 0 it rises again at 52 ns
+# and stops high, in case 1 it stops low, in case 2 it steps to the mid level at 52 ns,
+# which crosses nothing. ref_p follows 1 ns later, ref_n is its complement 20 ps later.
+STOP_IN = [(0, 0)] + running(2e-9, 50e-9) + [(52e-9, "{case==0 ? 1.8 : case==2 ? 0.9 : 0}")]
+STOP_P = [(0, 0)] + running(3e-9, 51e-9) + [(53e-9, "{case==0 ? 1.8 : 0}")]
+STOP_N = [(0, VDD)] + running(3.02e-9, 51.02e-9, high=0.0, low=VDD) + [(53.02e-9, "{case==0 ? 0 : 1.8}")]
+
+
+# final levels after the stop: ref_p high only in case 0, ref_n the other way
+P_LAST = "{case==0 ? 1.8 : 0}"
+N_LAST = "{case==0 ? 0 : 1.8}"
 
 
 def test_rx_stop_counts_edges_per_case(tmp_path):
-    # after the check time, one pulse in case 1 and three in case 2, none in case 0
-    # an edge 2 ns before the check time is not counted
-    one = "{case==1 ? 1.8 : 0}"
-    two = "{case==2 ? 1.8 : 0}"
-    pts = ([(0, 0)] + running(2e-9, RX_STOP)
-           + [(RX_CHECK - 4e-9, VDD), (RX_CHECK - 2e-9, 0)]
-           + burst(RX_CHECK + 20e-9, 1, one) + burst(RX_CHECK + 60e-9, 3, two))
-    figs, log = run(tmp_path, stop_deck(pts))
-    assert values(figs) == {"edges_high": 0, "edges_low": 2, "edges_mid": 6}, log
+    # one pulse on ref_p at 100 ns in case 1, three at 300 ns in case 2
+    p = (STOP_P + burst(100e-9, 1, "{case==2 ? 0 : 1.8}", P_LAST)
+         + burst(300e-9, 3, "{case==1 ? 0 : 1.8}", P_LAST))
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, STOP_N))
+    f = values(figs)
+    assert set(f) == {"edges_high", "edges_low", "edges_mid",
+                      "last_edge_high_ns", "last_edge_low_ns", "last_edge_mid_ns"}, log
+    assert (f["edges_high"], f["edges_low"], f["edges_mid"]) == (0, 2, 6)
+    # ref_n answers the rise at 52 ns at 53.02 ns, the bursts end at 102 and 310 ns
+    assert f["last_edge_high_ns"] == pytest.approx(1.02, abs=2e-4)
+    assert f["last_edge_low_ns"] == pytest.approx(102 - 49.5, abs=2e-4)
+    assert f["last_edge_mid_ns"] == pytest.approx(310 - 49.5, abs=2e-4)
 
 
 def test_rx_stop_counts_in_other_order(tmp_path):
-    zero = "{case==0 ? 1.8 : 0}"
-    one = "{case==1 ? 1.8 : 0}"
-    pts = ([(0, 0)] + running(2e-9, RX_STOP)
-           + burst(RX_CHECK + 10e-9, 2, zero) + burst(RX_END - 30e-9, 1, one))
-    figs, log = run(tmp_path, stop_deck(pts))
-    assert values(figs) == {"edges_high": 4, "edges_low": 2, "edges_mid": 0}, log
+    # two pulses on ref_n at 200 ns in case 0, and in case 2 one on ref_n at 100 ns
+    # and one on ref_p at 150 ns
+    n = (STOP_N + burst(100e-9, 1, "{case==1 ? 1.8 : 0}", N_LAST)
+         + burst(200e-9, 2, "1.8", N_LAST))
+    p = STOP_P + burst(150e-9, 1, "{case==1 ? 0 : 1.8}", P_LAST)
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, n))
+    f = values(figs)
+    assert (f["edges_high"], f["edges_low"], f["edges_mid"]) == (4, 0, 4), log
+    assert f["last_edge_high_ns"] == pytest.approx(206 - 52, abs=2e-4)
+    # ref_n's answer at 50.52 ns, 20 ps after ref_p's
+    assert f["last_edge_low_ns"] == pytest.approx(50.52 - 49.5, abs=2e-4)
+    assert f["last_edge_mid_ns"] == pytest.approx(152 - 49.5, abs=2e-4)
 
 
 def test_rx_stop_not_running_fails(tmp_path):
-    figs, log = run(tmp_path, stop_deck([(0, 0)]))
+    figs, log = run(tmp_path, stop_deck(STOP_IN, [(0, 0)], [(0, VDD)]))
+    assert figs == []
+    assert log.count("did not run before the stop 0 edges") == 3
+
+
+def test_rx_stop_still_input_fails(tmp_path):
+    figs, log = run(tmp_path, stop_deck([(0, 0)], STOP_P, STOP_N))
     assert figs == []
     assert log.count("did not run before the stop 0 edges") == 3
 
 
 def test_rx_stop_short_run_fails(tmp_path):
-    # two cycles between 20 ns and the stop, four edges
-    figs, log = run(tmp_path, stop_deck([(0, 0)] + running(32e-9, 42e-9)))
+    # two cycles between 20 ns and the stop, four edges on ref_p
+    p = [(0, 0)] + running(31e-9, 41e-9)
+    n = [(0, VDD)] + running(31.02e-9, 41.02e-9, high=0.0, low=VDD)
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, n))
     assert figs == []
     assert log.count("did not run before the stop 4 edges") == 3
+
+
+def test_rx_stop_no_answer_fails(tmp_path):
+    # outputs stop 5 ns before the input's last crossing, after ten edges from 20 ns
+    p = [(0, 0)] + running(3e-9, 45e-9)
+    n = [(0, VDD)] + running(3.02e-9, 45.02e-9, high=0.0, low=VDD)
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, n))
+    assert figs == []
+    assert log.count("did not answer the last input edge") == 3
 
 
 # combiner.spice
@@ -355,7 +458,8 @@ def div8(period="{2*tref}"):
 
 
 def comb_deck(clk, div):
-    drop = lambda w: models_and_cells(w) or w.startswith("x")
+    # the switch's gated clock and its wire go with the cells
+    drop = lambda w: models_and_cells(w) or w.startswith("x") or w in ("cwg", "cwgb")
     sources = (f"vclk clk_line 0 {clk}\nvdiv clk_div8 0 {div}\n"
                f"rdut vdd 0 {COMB_R:g}\nrpre vddp 0 {PRESC_R:g}")
     return known_deck("combiner.spice", drop, sources)
@@ -532,10 +636,26 @@ def pd_known(runs, pump):
     ])
 
 
-def pd_deck(runs, pump):
+# preset run: vctl follows a ramp from vdd/3 at 1 ns to 0.98 vdd at 21 ns, crossing 0.95 vdd
+# 19.07 ns after the preset edge
+PRESET_TOP = 0.98 * VDD
+PRESET_RISE_NS = 20.0 * (0.95 - 1 / 3) / (0.98 - 1 / 3)
+
+
+def pd_preset(preset_high=True):
+    level = VDD if preset_high else 0.0
+    return "\n".join([
+        f"vprek preset 0 pwl(0 0 1n 0 1.08n {level})",
+        f"vtgt tgt 0 pwl(0 {VDD / 3:.6f} 1n {VDD / 3:.6f} 21n {PRESET_TOP:.6f})",
+        "bpv vctl 0 i=(v(pon) > 0.5)*(v(vctl) - v(tgt))/100",
+    ])
+
+
+def pd_deck(runs, pump, preset_high=True):
     drop = lambda w: models_and_cells(w) or w.startswith("x") or w.startswith("b")
     subckts = ("drvgate", "drvlvl", "lineload")
-    return known_deck("pdcp.spice", drop, pd_known(runs, pump), subckts)
+    sources = pd_known(runs, pump) + "\n" + pd_preset(preset_high)
+    return known_deck("pdcp.spice", drop, sources, subckts)
 
 
 FC = 1e-15
@@ -580,10 +700,19 @@ def test_pdcp_known_pump(tmp_path):
         "static_error_ps_mid": -2e-15 / 9e-6 / PS,
         "slip_before": 0, "slip_set": 1, "slip_after_clear": 0, "slip_zero_skew": 0,
         "slip_at_200ps_skew": 0, "capped_dn_ps": 640, "capped_q_fc": -27.0, "partner_q_fc": 1.5,
+        "preset_level_v": PRESET_TOP, "preset_level_frac": 0.98, "preset_drift_mv": 0.0,
+        "preset_rise_ns": PRESET_RISE_NS,
     })
     assert set(f) == set(want), log
     for name, value in want.items():
-        assert f[name] == pytest.approx(value, rel=2e-3, abs=1e-3), name
+        tolerance = 0.05 if name == "preset_rise_ns" else 1e-3
+        assert f[name] == pytest.approx(value, rel=2e-3, abs=tolerance), name
+
+
+def test_pdcp_preset_that_falls_is_an_error(tmp_path):
+    figs, log = run(tmp_path, pd_deck(band_runs(), pump_run(), preset_high=False))
+    assert "error preset did not stay high in the preset run" in log
+    assert "preset_rise_ns" not in values(figs)
 
 
 @pytest.mark.parametrize("band_slip,pump_slip,flags", [

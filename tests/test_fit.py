@@ -216,7 +216,7 @@ def test_change_pwl_holds_values():
 def test_line_deck_swaps_sources():
     edges, changes = fit.line_schedule("tt")
     deck = fit.line_deck(edges, changes, VDD, "h.spice", "n.spice")
-    assert deck.count("Vctl ctl_src vss pwl(0.0000n 0.70000") == 1
+    assert deck.count(f"Vctl ctl_src vss pwl(0.0000n {0.38 * VDD - fit.BIAS_STEP_V:.5f}") == 1
     assert f"Rctl ctl_src vctl {fit.R_CTL_LINE}" in deck
     assert "bypass=1" in deck
 
@@ -375,15 +375,15 @@ def test_line_fit_recovers_the_form():
         assert table[0][i] == pytest.approx(want0, rel=0.02)
         assert table[7][i] == pytest.approx(want0 + 2.4 * (want0 - 1.4), rel=0.02)
     # exact where measured
-    i = grid.index(round(0.40 * VDD, 4))
-    assert table[7][i] == pytest.approx(found[(7, 0.40, True)])
+    i = grid.index(round(0.38 * VDD, 4))
+    assert table[7][i] == pytest.approx(found[(7, 0.38, True)])
     assert table[4][i] == pytest.approx(d0(grid[i]) + weights[4] * 2.4 * (d0(grid[i]) - 1.4))
 
 
 def test_line_fit_too_few_points_fails():
     found, _, _ = synthetic_line()
     del found[(7, 1.0, True)]
-    found.pop((7, 0.40, True))
+    found.pop((7, 0.38, True))
     with pytest.raises(FitError):
         fit.line_fit(found, VDD, fit.grid_volts(VDD))
 
@@ -593,6 +593,140 @@ def test_ring_too_few_or_unsettled_fails():
         fit.ring_mhz(t, v, VDD, 0.0)
 
 
+# preset and time-out (design review, LR8 and LR9)
+
+def timeout_waves(dn_width=0.79, up_width=0.75, dn_pulses=1, stop=fit.TIMEOUT_STOP_NS):
+    """The time-out run: pins 50 ps after their source edges, the lone DN pulse at the switch
+    from 0.15 ns after pd_fb, the lone UP pulse (switch low) from 0.15 ns after pd_ref."""
+    t = numpy.arange(0, stop * NS, 5e-12)
+    edges = fit.timeout_edges(VDD)
+    waves = {}
+    for name, pin in (("ref", "pd_ref"), ("fb", "pd_fb"), ("first", "pd_first"),
+                      ("end", "pd_end")):
+        rises = [(e + 0.05) * NS for e in edges[name]]
+        waves[f"v({pin})"] = square(t, rises, [r + 0.5 * NS for r in rises])
+    dn0 = (fit.TIMEOUT_DN_NS + 0.15) * NS
+    starts = [dn0 + k * 1.2 * NS for k in range(dn_pulses)]
+    waves["v(xdut.dn_sw)"] = square(t, starts, [a + dn_width * NS for a in starts])
+    up0 = (fit.TIMEOUT_UP_NS + 0.15) * NS
+    waves["v(xdut.up_sw_b)"] = VDD - square(t, [up0], [up0 + up_width * NS])
+    waves["v(vctl)"] = numpy.full_like(t, 0.9)
+    return t, waves
+
+
+def test_timeout_delays_known_and_sides_apart():
+    t, waves = timeout_waves(dn_width=0.79, up_width=0.70)
+    found = fit.timeout_delays(t, waves, VDD)
+    assert found["dn"][0] == pytest.approx(0.79 - fit.TIMEOUT_STAGE_NS, abs=0.005)
+    assert found["up"][0] == pytest.approx(0.70 - fit.TIMEOUT_STAGE_NS, abs=0.005)
+    assert found["dn"][2] == pytest.approx(fit.TIMEOUT_STAGE_NS, abs=0.005)
+    t, waves = timeout_waves(dn_width=0.70, up_width=0.79)
+    found = fit.timeout_delays(t, waves, VDD)
+    assert found["dn"][0] == pytest.approx(0.075, abs=0.005)
+    assert found["up"][0] == pytest.approx(0.165, abs=0.005)
+
+
+def test_timeout_uncapped_or_doubled_or_garbled_fails():
+    t, waves = timeout_waves(dn_width=fit.TIMEOUT_PARTNER_NS + 0.5)
+    with pytest.raises(FitError):
+        fit.timeout_delays(t, waves, VDD)
+    t, waves = timeout_waves(dn_width=0.3, dn_pulses=2)
+    with pytest.raises(FitError):
+        fit.timeout_delays(t, waves, VDD)
+    t, waves = timeout_waves()
+    del waves["v(pd_end)"]
+    with pytest.raises(FitError):
+        fit.timeout_delays(t, waves, VDD)
+    t, waves = timeout_waves(stop=12.0)
+    with pytest.raises(FitError):
+        fit.timeout_delays(t, waves, VDD)
+
+
+def preset_waves(level=1.797, tau_ns=4.0, preset_high=True):
+    t = numpy.arange(0, fit.PRESET_STOP_NS * NS, 20e-12)
+    start = fit.PRESET_FROM * VDD
+    rise = (fit.PRESET_AT_NS + 0.1) * NS
+    v = start + (level - start) * (1 - numpy.exp(-numpy.clip(t - rise, 0, None) / (tau_ns * NS)))
+    pre = square(t, [rise], [t[-1] + NS]) if preset_high else numpy.zeros_like(t)
+    return t, {"v(vctl)": v, "v(preset)": pre}
+
+
+def test_preset_level_known():
+    t, waves = preset_waves(level=1.797)
+    assert fit.preset_level(t, waves, VDD) == pytest.approx(1.797, abs=1e-3)
+    t, waves = preset_waves(level=1.50)
+    assert fit.preset_level(t, waves, VDD) == pytest.approx(1.50, abs=1e-3)
+
+
+def test_preset_unsettled_or_not_held_fails():
+    t, waves = preset_waves(tau_ns=40.0)
+    with pytest.raises(FitError):
+        fit.preset_level(t, waves, VDD)
+    t, waves = preset_waves(preset_high=False)
+    with pytest.raises(FitError):
+        fit.preset_level(t, waves, VDD)
+    t, waves = preset_waves()
+    with pytest.raises(FitError):
+        fit.preset_level(t[: len(t) // 2], {k: v[: len(t) // 2] for k, v in waves.items()}, VDD)
+
+
+def test_extra_deck_runs_time_out_then_preset():
+    deck = fit.extra_deck(VDD, "h.spice", "n.spice")
+    assert deck.count("\ntran ") == 2
+    assert deck.index("wrdata timeout.txt") < deck.index("alter @vpre[pwl]") < deck.index(
+        "wrdata preset.txt")
+    assert "kaomul_pdcp" in deck and "kaomul_bias" in deck
+
+
+# receiver after a stop (design review, LR10)
+
+def test_rx_schedule_last_rise():
+    for stop, last in (("high", 51.04), ("low", 46.04), ("mid", 46.04)):
+        points, last_rise, stop_ns = fit.rx_schedule(VDD, stop)
+        assert last_rise == pytest.approx(last)
+        assert stop_ns == pytest.approx(51.0)
+        final = {"high": VDD / 2 + 0.4, "low": VDD / 2 - 0.4, "mid": VDD / 2}[stop]
+        assert points[-1][1] == pytest.approx(final)
+    deck = fit.rx_deck(VDD, "h.spice", "n.spice")
+    assert deck.count("\ntran ") == 3 and "set rndseed=1" in deck
+
+
+def rx_waves(delay_ns=0.3, late_ns=None, stop="high"):
+    """ref_p following the input's rises delay_ns later, and a late rise if asked."""
+    points, last_rise, stop_ns = fit.rx_schedule(VDD, stop)
+    t = numpy.linspace(0, (stop_ns + fit.RX_AFTER_NS) * NS, 210201)
+    rises = [r * NS for r in numpy.arange(1.04, last_rise + 0.01, 5.0)]
+    rises = [r + delay_ns * NS for r in rises]
+    if late_ns is not None:
+        rises.append(late_ns * NS)
+    v = square(t, rises, [r + 2.5 * NS for r in rises])
+    pin = numpy.interp(t, [p[0] for p in points], [p[1] for p in points])
+    return t, {"v(ref_in)": pin, "v(ref_p)": v}, last_rise, stop_ns
+
+
+def test_rx_last_rise_known():
+    t, waves, last, stop = rx_waves(delay_ns=0.3)
+    assert fit.rx_last_rise(t, waves, VDD, last, stop) == pytest.approx(0.3, abs=0.01)
+    t, waves, last, stop = rx_waves(delay_ns=0.3, late_ns=300.0)
+    assert fit.rx_last_rise(t, waves, VDD, last, stop) == pytest.approx(300.0 - 51.04, abs=0.01)
+    t, waves, last, stop = rx_waves(delay_ns=0.5, stop="low")
+    assert fit.rx_last_rise(t, waves, VDD, last, stop) == pytest.approx(0.5, abs=0.01)
+
+
+def test_rx_late_near_end_or_dead_fails():
+    t, waves, last, stop = rx_waves(late_ns=51.0 + fit.RX_AFTER_NS - 50.0)
+    with pytest.raises(FitError):
+        fit.rx_last_rise(t, waves, VDD, last, stop)
+    t, waves, last, stop = rx_waves()
+    waves["v(ref_p)"] = numpy.zeros_like(t)
+    with pytest.raises(FitError):
+        fit.rx_last_rise(t, waves, VDD, last, stop)
+    t, waves, last, stop = rx_waves()
+    del waves["v(ref_p)"]
+    with pytest.raises(FitError):
+        fit.rx_last_rise(t, waves, VDD, last, stop)
+
+
 # bench figures
 
 def params_with(delay_row, up_row, dn_row, grid=(0.5, 0.7, 0.9, 1.1)):
@@ -601,7 +735,8 @@ def params_with(delay_row, up_row, dn_row, grid=(0.5, 0.7, 0.9, 1.1)):
     return Params(corner="tt", vdd=VDD, vctl=list(grid), delay_ns=rows(delay_row),
                   up_v_per_ns=rows(up_row), dn_v_per_ns=rows(dn_row), offset_ps=[0.0] * 8,
                   win_hi=1.2, win_lo=0.6, acc_hi=1.04, acc_lo=0.72, hysteresis=0.005,
-                  bias_tau_ns=1.5, f_ring_mhz=25.0).check()
+                  bias_tau_ns=1.5, f_ring_mhz=25.0, preset_v=1.79, timeout_up_ns=0.16,
+                  timeout_dn_ns=0.17, rx_stop_delay_ns=0.4).check()
 
 
 def test_delay_slope_and_alpha():

@@ -128,10 +128,87 @@ def test_runner_fails_without_the_logic(tmp_path, monkeypatch):
         runner.sources()
 
 
-def test_bench_exits_non_zero_on_a_garbled_parameter_set(tmp_path, monkeypatch, capsys):
-    broken = tmp_path / "nominal_tt.json"
-    broken.write_text('{"corner": "tt"}\n')
-    monkeypatch.setattr(logic, "NOMINAL", broken)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def signoff_env(tmp_path, monkeypatch, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /opt/pdk/sky130A/libs.tech/combined/parameters_fet_tt.spice\n"
+                      ".temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    for name, value in {"CORNER": "tt", "PROCESS": "tt", "VDD": "1.8", "TEMP": "27",
+                        "HEADER": header, "NETLIST": netlist, "DIR": tmp_path}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+LEAF = ".subckt {} a b\nXm1 a b b b sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n"
+LEAVES = "".join(LEAF.format(name) for name in logic.LEAVES)
+
+
+def test_bench_exits_non_zero_without_signoff(tmp_path, monkeypatch, capsys):
+    for name in ("CORNER", "HEADER", "NETLIST", "DIR"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert logic.main() == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_bench_exits_non_zero_on_a_leaf_without_transistors(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch, LEAVES.replace("sky130_fd_pr__nfet_01v8", "nokit_res"))
+    called = []
+    monkeypatch.setattr(logic.fit, "fit", lambda *args: called.append(args))
+    assert logic.main() == 1
+    assert not called and "=" not in capsys.readouterr().out
+
+
+def test_bench_exits_non_zero_when_the_fit_fails(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch, LEAVES)
+
+    def failing(header, netlist, workdir, corner, vdd):
+        assert (corner, vdd) == ("tt", 1.8)
+        assert Path(header).name == "header.spice" and Path(netlist).name == "cells.spice"
+        raise logic.fit.FitError("line: ngspice failed")
+
+    monkeypatch.setattr(logic.fit, "fit", failing)
+    assert logic.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_bench_exits_non_zero_on_a_header_of_another_corner(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch, LEAVES)
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setattr(logic.fit, "fit", lambda *args: pytest.fail("fitted at the wrong corner"))
+    assert logic.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_bench_runs_the_cases_on_the_fitted_set(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch, LEAVES)
+    fitted = Params.load(ROOT / "tests" / "cases" / "params_tt.json")
+    seen = {}
+
+    def fake_fit(header, netlist, workdir, corner, vdd):
+        (Path(workdir) / "fit_cpu.txt").write_text("total 12.50\n")
+        return fitted
+
+    def fake_cases(params, workdir):
+        seen["params"] = params
+        return results()
+
+    monkeypatch.setattr(logic.fit, "fit", fake_fit)
+    monkeypatch.setattr(logic.reset_test, "run", lambda workdir: 0)
+    monkeypatch.setattr(logic.runner, "logic_cases", fake_cases)
+    assert logic.main() == 0
+    out = capsys.readouterr().out
+    assert seen["params"] is fitted
+    assert "fit_cpu_s = 12.5" in out and "failures = 0" in out and "false_lock_flagged = 1" in out
+    assert Params.load(tmp_path / "fit" / "params.json") == fitted
+
+
+# Cold start of the model bench, with the band at lock
+@pytest.mark.parametrize("f_ref, band", [(240.0, 0), (130.0, 2)])
+def test_cold_start_reports_the_accepted_band(tmp_path, monkeypatch, f_ref, band):
+    # params_tt.json: band 0 alone accepts 240 MHz, band 2 is the first to accept 130 MHz.
+    # cocotb's runner refuses a results file of its own under pytest.
+    monkeypatch.delenv("PYTEST_CURRENT_TEST", raising=False)
+    params = Params.load(ROOT / "tests" / "cases" / "params_tt.json")
+    result = runner.cold_start(params, f_ref, tmp_path)
+    assert result["locked"] and result["band"] == band
+    assert 0 < result["lock_time_us"] < 20 and 0 < result["ref_loss_flag_us"] < 1

@@ -97,10 +97,17 @@ PRESET_START = loop.Start(1, loop.PRESET, 40, 190, 210, 230)
 NEAR_START = loop.Start(2, 0.75, 10, 120, 140, 230)
 
 
-@pytest.mark.parametrize("f_mhz", sorted(loop.START))
-def test_start_table_fits(f_mhz):
+def test_start_table_fits():
     for corner in ("tt", "ss", "ff"):
-        loop.check_start(loop.START[f_mhz][corner], f_mhz)
+        loop.check_start(loop.NEAR_100MHZ[corner], 100)
+    for band in range(8):
+        loop.check_start(loop.preset_start(band), 200)
+
+
+def test_preset_start_leaves_preset_in_its_band():
+    start = loop.preset_start(3)
+    assert start.band == 3 and start.vctl == loop.PRESET
+    assert start.arm_ns < start.clear_ns < start.sel_ns < start.step_ns < loop.STOP_NS[200]
 
 
 @pytest.mark.parametrize("start, f_mhz", [
@@ -109,9 +116,12 @@ def test_start_table_fits(f_mhz):
     (loop.Start(1, loop.PRESET, 190, 40, 210, 230), 200),
     (loop.Start(1, loop.PRESET, 40, 200, 210, 230), 200),
     (loop.Start(1, loop.PRESET, 40, 190, 240, 230), 200),
-    (loop.Start(1, loop.PRESET, 40, 190, 215, 230), 200),
-    (loop.Start(1, loop.PRESET, 40, 190, 210, 300), 200),
-    (loop.Start(4, 0.8, 10, 80, 100, 200), 100),
+    # on the fallback clock in the power window, step too late, 100 MHz step too late
+    (loop.Start(1, loop.PRESET, 40, 190, 360, 370), 200),
+    (loop.Start(1, loop.PRESET, 40, 190, 210, 400), 200),
+    (loop.Start(4, 0.8, 10, 80, 100, 210), 100),
+    # on the fallback clock in the lock window, though past the power window's start
+    (loop.Start(4, 0.8, 10, 80, 110, 200), 100),
 ])
 def test_start_out_of_sequence_fails(start, f_mhz):
     with pytest.raises(ValueError):
@@ -180,13 +190,11 @@ def test_logic_level_out_of_order_fails():
 
 
 def test_deck_starts_from_preset_or_table():
-    deck = loop.deck("loop", 200, PRESET_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
-                     "m.so")
+    deck = loop.deck("loop", 200, PRESET_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
     assert ".ic v(vctl)=1.8000" in deck
     assert "set num_threads=1" in deck
     assert ".include h.spice" in deck and ".include n.spice" in deck
-    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
-                     "m.so")
+    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
     assert ".ic v(vctl)=0.7500" in deck
 
 
@@ -475,7 +483,7 @@ def test_analyse_record_marks_step():
 
 
 def test_analyse_100mhz():
-    start = loop.START[100]["tt"]
+    start = loop.NEAR_100MHZ["tt"]
     t, wave = run_waves(numpy.full(39, 15.0), start=start, f_mhz=100, on_fb_until_ns=190.0)
     figures, _ = loop.analyse(t, wave, VDD, 100, start)
     assert figures["locked"] == 1
@@ -520,7 +528,7 @@ def test_run_ngspice_reports_failure(tmp_path):
     assert "unknown subckt" in (tmp_path / "bad.log").read_text()
 
 
-@pytest.mark.parametrize("args", [["150"], ["acquire"], ["100", "x"]])
+@pytest.mark.parametrize("args", [["150"], ["acquire"], ["100", "x"], ["200"]])
 def test_main_refuses_unknown_arguments(tmp_path, args):
     script = Path(loop.__file__)
     run = subprocess.run([sys.executable, str(script), *args], cwd=tmp_path,
@@ -558,85 +566,80 @@ def test_record_file_reads_back(tmp_path):
     assert numpy.allclose(back[:, 2], -30.0, atol=0.01)
 
 
-def test_100mhz_runs_only_at_ff_in_ci():
-    assert loop.runs_for("tt", {}) == (200,)
-    assert loop.runs_for("ss", {}) == (200,)
-    assert loop.runs_for("ff", {}) == (200, 100)
-
-
-def test_sweep_runs_100mhz_alone_everywhere():
-    env = {loop.SWEEP_VARIABLE: "1"}
-    assert loop.runs_for("tt", env) == (100,)
-    assert loop.runs_for("ff", env) == (100,)
-    assert loop.runs_for("ss", {loop.SWEEP_VARIABLE: "0"}) == (200,)
-
-
-def test_acquire_runs_200mhz_from_preset_at_every_corner():
-    env = {loop.ACQUIRE_VARIABLE: "1"}
-    for corner in ("tt", "ss", "ff"):
-        assert loop.runs_for(corner, env) == (200,)
-        start, stop = loop.plan_for(corner, env)
-        assert start.vctl == loop.PRESET and stop > loop.STOP_NS[200]
-        assert start.band == loop.START[200][corner].band
-        loop.check_start(start, 200, stop)
-    assert loop.plan_for("tt", {}) == (loop.START[200]["tt"], loop.STOP_NS[200])
+def test_reference_from_arguments():
+    assert loop.reference_from([]) == 200
+    assert loop.reference_from(["100"]) == 100
     with pytest.raises(ValueError):
-        loop.check_start(loop.ACQUIRE["tt"], 200)
+        loop.reference_from(["200"])
 
 
 def test_deck_runs_to_the_planned_stop(tmp_path):
-    text = loop.deck("loop", 200, loop.ACQUIRE["tt"], "tt", VDD, "h.spice", "n.spice",
-                     tmp_path / "out.txt", stop_ns=loop.ACQUIRE_STOP_NS)
-    assert f" {loop.ACQUIRE_STOP_NS}n " in text and ".ic v(vctl)=1.8000" in text
-    near = loop.deck("loop", 200, loop.START[200]["tt"], "tt", VDD, "h.spice", "n.spice",
+    text = loop.deck("loop", 200, loop.preset_start(1), "tt", VDD, "h.spice", "n.spice",
                      tmp_path / "out.txt")
-    assert f" {loop.STOP_NS[200]}n " in near and ".ic v(vctl)=0.8500" in near
+    assert f" {loop.STOP_NS[200]}n " in text and ".ic v(vctl)=1.8000" in text
+    near = loop.deck("loop100", 100, loop.NEAR_100MHZ["tt"], "tt", VDD, "h.spice", "n.spice",
+                     tmp_path / "out.txt")
+    assert f" {loop.STOP_NS[100]}n " in near and ".ic v(vctl)=0.7900" in near
 
 
-def test_second_run_keeps_lock_names_and_drops_power(capsys):
-    figures = {"locked": 0, "phase_error_ps": 61.5, "vctl_span_mv": 1.25, "power_mw": 2.5}
-    loop.print_figures(figures, "_100mhz")
-    lines = capsys.readouterr().out.splitlines()
-    assert "locked = 0" in lines
-    assert "locked_100mhz = 0" in lines
-    assert "phase_error_ps = 61.50" in lines
-    assert "phase_error_ps_100mhz = 61.50" in lines
-    assert "vctl_span_mv_100mhz = 1.25" in lines
-    assert not any(line.startswith("vctl_span_mv =") for line in lines)
-    assert not any(line.startswith("power_mw") for line in lines)
+def test_deck_records_the_monitor_clocks(tmp_path):
+    text = loop.deck("loop", 200, loop.preset_start(1), "tt", VDD, "h.spice", "n.spice",
+                     tmp_path / "out.txt")
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    for vector in loop.MONITOR_CLOCKS.values():
+        assert vector in wrdata
+    assert "d_cosim" not in text and "eprint" not in text and "adc_bridge" not in text
 
 
-def test_first_run_prints_plain_names(capsys):
+def test_figures_print_plain_names(capsys):
     figures = {"locked": 1, "phase_error_ps": 12.0, "power_mw": 2.5, "acquire_cycles": 9,
                "monitor_count": 16}
-    loop.print_figures(figures)
+    loop.print_figures(figures, 200)
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["locked = 1", "phase_error_ps = 12.00", "power_mw = 2.500",
                      "acquire_cycles = 9", "monitor_count = 16"]
 
 
-def test_first_run_says_when_no_count(capsys):
-    loop.print_figures({"locked": 1, "phase_error_ps": 12.0, "acquire_cycles": 9})
-    assert "the monitor published no count" in capsys.readouterr().out
+def test_200mhz_run_says_when_no_count_or_power(capsys):
+    loop.print_figures({"locked": 1, "phase_error_ps": 12.0, "acquire_cycles": 9}, 200)
+    out = capsys.readouterr().out
+    assert "the monitor published no count" in out and "power not measured" in out
 
 
-def test_every_start_fits_its_run():
-    for f_mhz, starts in loop.START.items():
-        for start in starts.values():
-            loop.check_start(start, f_mhz)
+def test_100mhz_run_asks_no_count_or_power(capsys):
+    loop.print_figures({"locked": 1, "phase_error_ps": 12.0, "acquire_cycles": 9}, 100)
+    out = capsys.readouterr().out
+    assert "monitor" not in out and "power" not in out
 
 
+def clock(t, f_hz, phase=0.0):
+    return 0.9 + 0.9 * numpy.sign(numpy.sin(2 * numpy.pi * f_hz * t + phase) + 1e-9)
 
-def test_monitor_figures_from_events():
-    figures = loop.monitor_figures(ROOT / "tests" / "cases" / "monitor_eprint.txt")
-    assert figures == {"monitor_count": 16, "monitor_count_ring": 16}
 
-def test_monitor_in_deck_msb_first():
-    deck = loop.deck("loop", 200, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt",
-                     "/x/m.so")
-    assert 'd_cosim simulation="/x/m.so"' in deck
-    assert "[mon_c7_d mon_c6_d mon_c5_d mon_c4_d mon_c3_d mon_c2_d mon_c1_d mon_c0_d mon_ct_d" in deck
-    assert "eprint mon_c7_d" in deck and "> o.events" in deck
+def monitor_waves(presc_hz, stop_ns=420.0):
+    t = numpy.arange(0.0, stop_ns * 1e-9, 5e-12)
+    wave = {"v(ref_clk)": clock(t, 200e6), "v(clk_div8)": clock(t, presc_hz, 0.3),
+            "v(clk_ring)": clock(t, 25e6, 0.7)}
+    return t, wave
+
+
+def test_monitor_figures_count_a_locked_run(tmp_path):
+    t, wave = monitor_waves(100e6)
+    figures = loop.monitor_figures(t, wave, VDD, 200, 420.0, tmp_path)
+    assert figures["monitor_count"] == 16
+
+
+def test_monitor_figures_see_a_prescaler_at_twice_the_rate(tmp_path):
+    t, wave = monitor_waves(200e6)
+    figures = loop.monitor_figures(t, wave, VDD, 200, 420.0, tmp_path)
+    assert figures["monitor_count"] == 32
+
+
+def test_monitor_figures_without_a_count_in_time(tmp_path):
+    # a prescaler at half rate publishes after the run's end
+    t, wave = monitor_waves(50e6)
+    figures = loop.monitor_figures(t, wave, VDD, 200, 420.0, tmp_path)
+    assert "monitor_count" not in figures
 
 
 # model comparison on the step
@@ -668,8 +671,3 @@ def test_model_step_needs_cycles_around_the_step():
         loop.model_step(step_record([0.0] * 10, 0), params, 200, 1)
     with pytest.raises(ValueError):
         loop.model_step(step_record([0.0] * 10, 8), params, 200, 1)
-
-
-def test_deck_without_monitor():
-    deck = loop.deck("loop100", 100, NEAR_START, "tt", VDD, "h.spice", "n.spice", "o.txt")
-    assert "d_cosim" not in deck and "eprint" not in deck and "adc_bridge" not in deck

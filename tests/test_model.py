@@ -88,29 +88,46 @@ def test_offset_sets_the_static_error():
     assert errors(run(loop, 120))[-1] == pytest.approx(0.010, abs=1e-4)
 
 
-def test_missing_edge_moves_the_line_by_alpha_t_over_8_and_sets_slip():
-    params = nominal()
+# unequal time-outs, so a swapped side shows
+TIMEOUTS = {"timeout_up_ns": 0.1, "timeout_dn_ns": 0.4}
+
+
+@pytest.mark.parametrize("timeouts", [{"timeout_up_ns": 0.0, "timeout_dn_ns": 0.0}, TIMEOUTS])
+def test_missing_edge_moves_the_line_by_alpha_t_over_8_plus_time_out_and_sets_slip(timeouts):
+    params = nominal(**timeouts)
     v = lock_vctl(params, 1, T)
     loop = Loop(params, F_REF)
     loop.settle(v, 1)
     before = run(loop, 30)[-1]
     assert before.slip == 0
     after = loop.step(2 * T, LOCKED)
-    bound = alpha(params, 1, before.vctl, "dn_v_per_ns") * T / 8
+    bound = alpha(params, 1, before.vctl, "dn_v_per_ns") * (T / 8 + params.timeout_dn_ns)
     assert after.slip == 1
     assert after.vctl < before.vctl
     assert 0.8 * bound < after.delay_ns - before.delay_ns < 1.05 * bound
 
 
-def test_late_edge_ends_the_up_pulse_at_pd_first():
-    params = nominal(bias_tau_ns=0.0)
+@pytest.mark.parametrize("timeouts", [{"timeout_up_ns": 0.0, "timeout_dn_ns": 0.0}, TIMEOUTS])
+def test_late_edge_ends_the_up_pulse_a_time_out_after_pd_first(timeouts):
+    params = nominal(bias_tau_ns=0.0, **timeouts)
     loop = Loop(params, F_REF)
     loop.settle(lock_vctl(params, 1, T), 1)
     before = run(loop, 30)[-1]
     shortened = loop.step(T - 2.0, LOCKED)
-    bound = alpha(params, 1, before.vctl, "up_v_per_ns") * T / 8
+    bound = alpha(params, 1, before.vctl, "up_v_per_ns") * (T / 8 + params.timeout_up_ns)
     assert shortened.slip == 1
     assert 0.8 * bound < before.delay_ns - shortened.delay_ns < 1.05 * bound
+
+
+def test_partner_inside_the_time_out_pairs_without_slip():
+    # DN 0.7 ns before the reference: past D/8 (0.625 ns) but inside D/8 plus 0.4 ns
+    params = nominal(bias_tau_ns=0.0, **TIMEOUTS)
+    loop = Loop(params, F_REF)
+    loop.settle(lock_vctl(params, 1, T), 1)
+    run(loop, 30)
+    late = loop.step(T + 0.7, LOCKED)
+    assert late.slip == 0
+    assert late.errors_ns == [pytest.approx(-0.7, abs=0.02)]
 
 
 def test_slip_clr_clears_while_high():
@@ -161,7 +178,16 @@ def test_preset_and_band_reach_the_loop_only_on_fb():
     fallback = run(loop, 60, Controls(band=5, preset=1, sel_fb=1))
     assert fallback[-1].on_fb == 1
     assert fallback[-1].band == 5
-    assert fallback[-1].vctl == params.vdd
+    assert fallback[-1].vctl == params.preset_v
+
+
+def test_preset_holds_the_fitted_level_not_vdd():
+    params = nominal(preset_v=1.5)
+    loop = Loop(params, F_REF)
+    loop.settle(lock_vctl(params, 1, T), 1)
+    held = run(loop, 60, Controls(band=1, preset=1, sel_fb=1))
+    assert held[-1].on_fb == 1
+    assert held[-1].vctl == pytest.approx(1.5)
 
 
 # Combiner, prescaler and flag
@@ -274,6 +300,46 @@ def test_garbled_params_fail(tmp_path):
     broken.write_text(json.dumps(data))
     with pytest.raises(TypeError):
         Params.load(broken)
+
+
+def test_params_out_of_range_fail():
+    good = nominal()
+    for changes in ({"preset_v": 1.9}, {"preset_v": 1.1}, {"timeout_up_ns": -0.01},
+                    {"timeout_dn_ns": 2.5}, {"rx_stop_delay_ns": -0.1}):
+        with pytest.raises(ValueError):
+            replace(good, **changes).check()
+
+
+def test_older_params_load_as_the_model_was(tmp_path):
+    data = json.loads((CASES / "params_tt.json").read_text())
+    for name in ("preset_v", "timeout_up_ns", "timeout_dn_ns", "rx_stop_delay_ns"):
+        del data[name]
+    older = tmp_path / "older.json"
+    older.write_text(json.dumps(data))
+    params = Params.load(older)
+    assert params.preset_v == params.vdd
+    assert params.timeout_up_ns == params.timeout_dn_ns == params.rx_stop_delay_ns == 0.0
+    assert "older set" in params.source
+    data["preset_v"] = 1.79
+    older.write_text(json.dumps(data))
+    with pytest.raises(TypeError):
+        Params.load(older)
+
+
+def test_two_period_margins_known():
+    from model.kaomul_model import two_period_margins
+    # band b: 4 + b - 2 (v - 0.72) ns, so 4 + b at acc_lo, 2 + b at 1.72 V
+    params = replace(nominal(), vctl=[0.5, 2.0], delay_ns=[[4.44 + b, 1.44 + b] for b in range(8)],
+                     up_v_per_ns=[[0.1, 0.1]] * 8, dn_v_per_ns=[[0.1, 0.1]] * 8,
+                     preset_v=1.72).check()
+    figures = dict(two_period_margins(params))
+    assert figures["two_period_margin_b0_200mhz_ns"] == pytest.approx(5.0 - 2.0)
+    assert figures["two_period_margin_b3_ns"] == pytest.approx(7.0 - 5.0)
+    assert figures["two_period_margin_entry_b3_ns"] == pytest.approx(6.0 - 5.0)
+    assert figures["two_period_margin_min_ns"] == pytest.approx(1.0)
+    lower = dict(two_period_margins(replace(params, preset_v=1.22)))
+    assert lower["two_period_margin_entry_b3_ns"] == pytest.approx(0.0)
+    assert lower["two_period_margin_min_ns"] == pytest.approx(0.0)
 
 
 def test_interval_must_be_positive():

@@ -334,3 +334,45 @@ def test_check_netlist_rejects_missing_leaf(tmp_path):
     path.write_text(".subckt kaomul_obuf in out vdd vss\n.ends\n")
     with pytest.raises(SystemExit):
         switch.check_netlist(path)
+
+
+def test_line_lead_to_the_next_rise():
+    assert switch.line_lead(switch.line_rise(7) - 98e-12) == pytest.approx(98e-12)
+    assert switch.line_lead(switch.line_rise(7)) == pytest.approx(0.0, abs=1e-15)
+    assert switch.line_lead(switch.line_rise(7) + 0.25 * switch.T_LINE) == pytest.approx(
+        0.75 * switch.T_LINE)
+
+
+def slip_record(shortest, lead, pin="slip", to="fb"):
+    return {"pin": pin, "to": to, "shortest": shortest, "lead": lead}
+
+
+def test_slip_sweep_picks_the_shortest_either_order():
+    a, b = slip_record(0.61e-9, 100e-12), slip_record(0.54e-9, 120e-12)
+    other = slip_record(0.30e-9, 50e-12, pin="rst_n")
+    back = slip_record(0.20e-9, 10e-12, to="line")
+    assert switch.slip_sweep([a, b, other, back]) == (0.54e-9, 120e-12)
+    assert switch.slip_sweep([b, a, back, other]) == (0.54e-9, 120e-12)
+
+
+def test_slip_sweep_fails_without_slip_phases():
+    with pytest.raises(ValueError):
+        switch.slip_sweep([slip_record(None, 100e-12), slip_record(0.6e-9, 0, pin="lost")])
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_slip_steps_cover_the_line_period(vdd):
+    found = switch.cases(vdd)
+    slips = [e[1] for c in found for e in c["events"] if e[0] == "slip" and e[2] == "fb"]
+    leads = sorted(round(switch.line_lead(t) * 1e12) for t in slips)
+    assert set(range(0, 301, 10)) <= set(leads)
+    tenths = {switch.line_tenth(t) for t in slips}
+    assert tenths == set(range(10))
+
+
+def test_analyse_records_the_phase_running_at_the_event():
+    t, wave = waves(*good_out())
+    _, records = switch.analyse(CASE, t, wave, VDD)
+    # the reset at 449.85 ns lands in a line high phase that began at 449.75 ns
+    assert records[1]["shortest"] == pytest.approx(0.6 * NS, abs=2e-12)
+    assert records[1]["lead"] == pytest.approx(switch.line_lead(449.85 * NS))

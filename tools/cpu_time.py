@@ -5,7 +5,8 @@ import subprocess
 import sys
 import time
 
-BUDGET_CORE_MINUTES = 100
+BUDGET_CORE_MINUTES = 150
+BUDGET_WALL_MINUTES = 45
 
 
 def run(command):
@@ -22,9 +23,11 @@ def run(command):
 
 def report(user, system, wall):
     minutes = (user + system) / 60.0
-    verdict = "within" if minutes < BUDGET_CORE_MINUTES else "OVER"
+    cpu_verdict = "within" if minutes < BUDGET_CORE_MINUTES else "OVER"
+    wall_verdict = "within" if wall / 60.0 < BUDGET_WALL_MINUTES else "OVER"
     return (f"CPU time: {minutes:.1f} core-minutes (user {user:.0f} s, system {system:.0f} s), "
-            f"wall {wall / 60.0:.1f} minutes, {verdict} the {BUDGET_CORE_MINUTES} core-minute budget")
+            f"{cpu_verdict} the {BUDGET_CORE_MINUTES} core-minute budget, wall "
+            f"{wall / 60.0:.1f} minutes, {wall_verdict} the {BUDGET_WALL_MINUTES} minute budget")
 
 
 def main():

@@ -20,7 +20,9 @@ T {pump mirrors 0.84/0.3 and 0.42/0.3, 0.07 of the
 diodes, 10 uA mid window} 600 -440 0 0 0.2 0.2 {}
 T {divider 60 um xhigh po (about 340 kohm), 5 uA.
 Full window at 2 vdd/3 and vdd/3, acceptance
-window at 0.58 vdd and 0.40 vdd} 1000 -200 0 0 0.2 0.2 {}
+window at 0.58 vdd and 0.38 vdd. 0.38 gives adjacent
+bands 10% overlap at ss, and holds the ff loop gain
+under the bandwidth limit.} 1000 -200 0 0 0.2 0.2 {}
 T {wire est.} 700 140 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -520 0 0 {name=p1 lab=vctl}
 C {opin.sym} -250 -520 0 0 {name=p2 lab=vbn}
@@ -144,7 +146,7 @@ C {lab_pin.sym} 1100 -230 0 0 {name=l38 lab=th}
 C {lab_pin.sym} 1100 -170 0 0 {name=l39 lab=ah}
 C {lab_pin.sym} 1080 -200 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -200 0 0 {name=RMB
-L=10.8
+L=12
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -152,7 +154,7 @@ C {lab_pin.sym} 1200 -230 0 0 {name=l56 lab=ah}
 C {lab_pin.sym} 1200 -170 0 0 {name=l57 lab=al}
 C {lab_pin.sym} 1180 -200 0 0 {name=l58 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -200 0 0 {name=RMC
-L=4
+L=2.8
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -100,10 +100,10 @@ C {lab_pin.sym} 610 800 0 0 {name=l41 sig_type=std_logic lab=fb_s1}
 C {lab_pin.sym} 610 820 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 790 780 0 1 {name=l43 sig_type=std_logic lab=fb_en}
 
-T {slip closes the gate directly
+T {slip closes the gate a line rise later
 size 1, one dlclkp pin} 1120 -90 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2b_1.sym} 1200 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -20 0 0 {name=l44 sig_type=std_logic lab=slip}
+C {lab_pin.sym} 1140 -20 0 0 {name=l44 sig_type=std_logic lab=slip_s}
 C {lab_pin.sym} 1140 20 0 0 {name=l45 sig_type=std_logic lab=line_en}
 C {lab_pin.sym} 1260 0 0 1 {name=l46 sig_type=std_logic lab=line_gate}
 
@@ -156,3 +156,10 @@ C {lab_pin.sym} 1800 30 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {capa.sym} 1900 0 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire est. clk_line fanout"}
 C {lab_pin.sym} 1900 -30 0 0 {name=l66 sig_type=std_logic lab=clk_line}
 C {lab_pin.sym} 1900 30 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {slip retimed on clk_line rises, size 1.
+Raw slip met the gate's latch as it closed.} 1120 680 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1200 780 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1110 760 0 0 {name=l70 sig_type=std_logic lab=clk_line}
+C {lab_pin.sym} 1110 780 0 0 {name=l71 sig_type=std_logic lab=slip}
+C {lab_pin.sym} 1110 800 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1290 760 0 1 {name=l73 sig_type=std_logic lab=slip_s}

@@ -165,7 +165,7 @@ of divider, switch and wire,
 sized for equal edges} 860 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=M2
 L=0.15
-W=1.0
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,9 @@ C {devices/lab_pin.sym} 780 540 0 0 {name=l96 lab=clk_b}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l97 lab=clk_line}
 C {devices/lab_pin.sym} 820 540 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l99 lab=vss}
-T {1.0/0.15} 860 520 0 0 0.2 0.2 {}
+T {1.2/0.15, at 1.0 clk_line fell
+late at ss and the shortest
+low phase was 596 ps} 860 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 440 0 0 {name=M3
 L=0.15
 W=2.4
@@ -204,7 +206,7 @@ T {2.4/0.15 loads clk_t
 as M1 loads clk_b} 1160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 540 0 0 {name=M4
 L=0.15
-W=1.0
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +222,7 @@ C {devices/lab_pin.sym} 1080 540 0 0 {name=l104 lab=clk_t}
 C {devices/lab_pin.sym} 1120 510 0 1 {name=l105 lab=clk_dum}
 C {devices/lab_pin.sym} 1120 540 0 1 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l107 lab=vss}
-T {1.0/0.15 as M2} 1160 520 0 0 0.2 0.2 {}
+T {1.2/0.15 as M2} 1160 520 0 0 0.2 0.2 {}
 T {Two-period flag. p0 and p2 overlap only when taps 4 to 7 repeat taps 0 to 3.
 The and2 clocks a kit flop with D high. false_clr high holds it clear.
 Three dummy gates give p1, p3 and every p_n the same kit-cell load.} 0 660 0 0 0.3 0.3 {}

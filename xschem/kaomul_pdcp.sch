@@ -291,9 +291,21 @@ T {as MPGP1} 3240 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1600 0 0 {name=MPCL L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1570 0 0 {name=l174 lab=spc}
 C {devices/lab_pin.sym} 3580 1600 0 0 {name=l175 lab=up_sw_b}
-C {devices/lab_pin.sym} 3620 1630 0 0 {name=l176 lab=vss}
+C {devices/lab_pin.sym} 3620 1630 0 0 {name=l176 lab=spcl}
 C {devices/lab_pin.sym} 3620 1600 0 0 {name=l177 lab=vss}
 T {UP source to vss when idle, cuts the legs off at once} 3640 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1600 0 0 {name=MPCLS L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1570 0 0 {name=l260 lab=spcl}
+C {devices/lab_pin.sym} 3980 1600 0 0 {name=l261 lab=pre_b}
+C {devices/lab_pin.sym} 4020 1630 0 0 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 4020 1600 0 0 {name=l263 lab=vss}
+T {opens the UP clamp during preset. A grounded UP source let the legs conduct backwards from vctl, and preset stopped 0.3 to 0.45 V short of vdd. 4 um, four times the clamp, so the clamp cuts the legs off as before. The zero-skew error at band 0 mid window moved by 1.5 ps at tt and 3 ps at ss.} 4040 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1600 0 0 {name=MPSP L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 1570 0 0 {name=l264 lab=vdd}
+C {devices/lab_pin.sym} 4380 1600 0 0 {name=l265 lab=pre_b}
+C {devices/lab_pin.sym} 4420 1630 0 0 {name=l266 lab=spc}
+C {devices/lab_pin.sym} 4420 1600 0 0 {name=l267 lab=vdd}
+T {holds the UP source at vdd during preset, so the legs push vctl up with the preset device. 4 um to carry the 21 units of band 0 with little drop. The UP switch path is left as it was, so UP and DN keep their delays.} 4440 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MPD L=0.5 W=1.45 mult=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l178 lab=icp_p}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l179 lab=icp_p}

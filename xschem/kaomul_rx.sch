@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {kaomul_rx reference receiver} -200 -1120 0 0 0.5 0.5 {}
-T {Input coupling C1 R1, replica bias, stage 1, stage 2 at a gain of 2, Schmitt trigger, splitter, edge aligner, output drivers.
-The amplifier unit is n 1/0.3 with p 3/0.3. Replica, both stages and the Schmitt input stacks use it,
-so the replica voltage, both stage trip points and the Schmitt centre track over corners.} -200 -1080 0 0 0.25 0.25 {}
+T {Input coupling C1, stage 1 self-biased by R1 with gain C1/C2, Schmitt trigger, buffer, splitter, edge aligner, output drivers.
+The amplifier unit is n 1/0.3 with p 3/0.3. Stage 1 and the Schmitt input stacks use it, so the
+stage 1 trip point and the Schmitt centre track over corners. Stage 1 stays linear at 0.4 Vpp,
+so the Schmitt window is about 70 to 120 mV at the input. A stopped input, or one that stops at its
+mid level, stays inside it whatever the mismatch, and 0.4 Vpp still crosses it.} -200 -1080 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -980 0 0 {name=p1 lab=ref_in}
 C {devices/opin.sym} -160 -940 0 0 {name=p2 lab=ref_p}
 C {devices/opin.sym} -160 -900 0 0 {name=p3 lab=ref_n}
@@ -18,102 +20,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -800 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l1 lab=ref_in}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l2 lab=a1}
 T {15x15 um, about 0.47 pF.
-Input tau with R1 near 50 ns.
-Large against the 30 fF stage 1 gate.} 20 -830 0 0 0.2 0.2 {}
+Sets the gain with C2, large
+against the stage 1 gates.} 20 -830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 250 -800 0 0 {name=R1 L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 250 -830 0 0 {name=l3 lab=vrep}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 250 -800 0 0 {name=R1 L=72 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 250 -830 0 0 {name=l3 lab=o1}
 C {devices/lab_pin.sym} 250 -770 0 0 {name=l4 lab=a1}
 C {devices/lab_pin.sym} 230 -800 0 0 {name=l5 lab=vss}
-T {0.35x18 um, about 100 kohm.
-Input corner near 3 MHz.} 270 -830 0 0 0.2 0.2 {}
+T {0.35x72 um, about 400 kohm.
+Biases stage 1 at its own trip point.
+With C2 the corner is near 2 MHz, so a
+100 MHz half period droops 5%.} 270 -830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -800 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -800 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -830 0 0 {name=l6 lab=o1}
-C {devices/lab_pin.sym} 500 -770 0 0 {name=l7 lab=c2}
-T {9x9 um, about 0.17 pF.
-With R2 tau near 9 ns, far under
-the 60 ns of the input. When the
-input stops, o1 creeps back from
-the rail over about 150 ns, and this
-short tau keeps that creep at o2
-near 60 mV, inside the Schmitt window.} 520 -830 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 -770 0 0 {name=l7 lab=a1}
+T {10x10 um, about 0.21 pF.
+Feedback, stage 1 gain near 1.9.
+A stopped input leaves o1 where
+it was and R1 brings it back to the
+trip point, never across it.} 520 -830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -800 0 0 {name=R2 L=9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 750 -830 0 0 {name=l8 lab=c2}
-C {devices/lab_pin.sym} 750 -770 0 0 {name=l9 lab=a2}
-C {devices/lab_pin.sym} 730 -800 0 0 {name=l10 lab=vss}
-T {0.35x9 um, about 50 kohm.
-Stage 2 input resistor.} 770 -830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -1000 0 0 {name=R3 L=9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 750 -1030 0 0 {name=l145 lab=o2}
-C {devices/lab_pin.sym} 750 -970 0 0 {name=l146 lab=a2}
-C {devices/lab_pin.sym} 730 -1000 0 0 {name=l147 lab=vss}
-T {0.35x9 um, about 50 kohm.
-Stage 2 gain R3/R2 = 1. Stage 1 alone
-gives rail to rail, so stage 2 only
-removes stage 1 offset. Low gain keeps
-stopped input noise at o2 a few mV.
-Also biases o2 at its own trip point,
-the Schmitt centre.} 770 -1030 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -830 0 0 {name=l11 lab=vrep}
-C {devices/lab_pin.sym} 1000 -770 0 0 {name=l12 lab=vss}
-T {10x10 um, about 0.2 pF.
-Holds vrep against the signal
-current of R1.} 1020 -830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M1
-L=0.3
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l13 lab=vrep}
-C {devices/lab_pin.sym} 20 -530 2 0 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 20 -470 2 0 {name=l15 lab=vrep}
-C {devices/lab_pin.sym} 20 -500 2 0 {name=l16 lab=vdd}
-T {replica p, one unit.
-Diode at the trip point,
-about 8 uA.} 40 -560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2
-L=0.3
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 lab=vrep}
-C {devices/lab_pin.sym} 20 -330 2 0 {name=l18 lab=vrep}
-C {devices/lab_pin.sym} 20 -270 2 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 20 -300 2 0 {name=l20 lab=vss}
-T {replica n, one unit.
-L 0.3 for gain and
-matching to stage 1.} 40 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 250 -500 0 0 {name=M3
 L=0.3
 W=3
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -127,15 +64,15 @@ C {devices/lab_pin.sym} 230 -500 0 0 {name=l21 lab=a1}
 C {devices/lab_pin.sym} 270 -530 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 270 -470 2 0 {name=l23 lab=o1}
 C {devices/lab_pin.sym} 270 -500 2 0 {name=l24 lab=vdd}
-T {stage 1 p, four units.
-Gain near 25 into R2,
-rail to rail at 0.4 Vpp.} 290 -560 0 0 0.2 0.2 {}
+T {stage 1 p, eight units.
+Open loop gain near 25, so the
+closed loop gain holds C1/C2.} 290 -560 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=M4
 L=0.3
 W=1
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -149,15 +86,17 @@ C {devices/lab_pin.sym} 230 -300 0 0 {name=l25 lab=a1}
 C {devices/lab_pin.sym} 270 -330 2 0 {name=l26 lab=o1}
 C {devices/lab_pin.sym} 270 -270 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 270 -300 2 0 {name=l28 lab=vss}
-T {stage 1 n, four units.
-About 32 uA at the
-trip point.} 290 -250 0 0 0.2 0.2 {}
+T {stage 1 n, eight units.
+About 64 uA at the trip point
+for a closed loop edge near 0.4 ns.} 290 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=M5
-L=0.3
-W=3
+
+
+C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=M29
+L=0.15
+W=1.68
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -167,19 +106,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -500 0 0 {name=l29 lab=a2}
-C {devices/lab_pin.sym} 520 -530 2 0 {name=l30 lab=vdd}
-C {devices/lab_pin.sym} 520 -470 2 0 {name=l31 lab=o2}
-C {devices/lab_pin.sym} 520 -500 2 0 {name=l32 lab=vdd}
-T {stage 2 p, two units.
-Open loop gain near 40
-keeps R3/R2 the gain.} 540 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 -500 0 0 {name=l150 lab=s}
+C {devices/lab_pin.sym} 520 -530 2 0 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 520 -470 2 0 {name=l152 lab=sb}
+C {devices/lab_pin.sym} 520 -500 2 0 {name=l153 lab=vdd}
+T {buffer p, twice the branch size.
+Sharp edges into the splitter, so
+its two paths stay matched when o1
+crosses the window slowly at 0.4 Vpp.} 540 -580 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M6
-L=0.3
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M30
+L=0.15
+W=0.84
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -189,11 +129,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l33 lab=a2}
-C {devices/lab_pin.sym} 520 -330 2 0 {name=l34 lab=o2}
-C {devices/lab_pin.sym} 520 -270 2 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 520 -300 2 0 {name=l36 lab=vss}
-T {stage 2 n, two units.} 540 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l154 lab=s}
+C {devices/lab_pin.sym} 520 -330 2 0 {name=l155 lab=sb}
+C {devices/lab_pin.sym} 520 -270 2 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 520 -300 2 0 {name=l157 lab=vss}
+T {buffer n.} 540 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 750 -620 0 0 {name=M7
 L=0.3
@@ -209,12 +149,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 730 -620 0 0 {name=l37 lab=o2}
+C {devices/lab_pin.sym} 730 -620 0 0 {name=l37 lab=o1}
 C {devices/lab_pin.sym} 770 -650 2 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 770 -590 2 0 {name=l39 lab=sp}
 C {devices/lab_pin.sym} 770 -620 2 0 {name=l40 lab=vdd}
 T {Schmitt p stack, amplifier unit
-so the centre tracks vrep.} 790 -680 0 0 0.2 0.2 {}
+so the centre tracks stage 1.} 790 -680 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 750 -500 0 0 {name=M8
 L=0.3
@@ -230,7 +170,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 730 -500 0 0 {name=l41 lab=o2}
+C {devices/lab_pin.sym} 730 -500 0 0 {name=l41 lab=o1}
 C {devices/lab_pin.sym} 770 -530 2 0 {name=l42 lab=sp}
 C {devices/lab_pin.sym} 770 -470 2 0 {name=l43 lab=s}
 C {devices/lab_pin.sym} 770 -500 2 0 {name=l44 lab=vdd}
@@ -250,7 +190,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 730 -300 0 0 {name=l45 lab=o2}
+C {devices/lab_pin.sym} 730 -300 0 0 {name=l45 lab=o1}
 C {devices/lab_pin.sym} 770 -330 2 0 {name=l46 lab=s}
 C {devices/lab_pin.sym} 770 -270 2 0 {name=l47 lab=sn}
 C {devices/lab_pin.sym} 770 -300 2 0 {name=l48 lab=vss}
@@ -270,7 +210,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 730 -180 0 0 {name=l49 lab=o2}
+C {devices/lab_pin.sym} 730 -180 0 0 {name=l49 lab=o1}
 C {devices/lab_pin.sym} 770 -210 2 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 770 -150 2 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 770 -180 2 0 {name=l52 lab=vss}
@@ -295,11 +235,11 @@ C {devices/lab_pin.sym} 1070 -590 2 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 1070 -530 2 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1070 -560 2 0 {name=l56 lab=vdd}
 T {Schmitt p feedback.
-0.8/0.3 puts the falling
-threshold 147 mV below vrep.} 1090 -620 0 0 0.2 0.2 {}
+0.8/0.3 puts the lower threshold
+140 to 180 mV under the centre.} 1090 -620 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -240 0 0 {name=M12
-L=1.3
+L=0.9
 W=0.42
 nf=1
 mult=1
@@ -317,8 +257,8 @@ C {devices/lab_pin.sym} 1070 -270 2 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1070 -210 2 0 {name=l59 lab=sn}
 C {devices/lab_pin.sym} 1070 -240 2 0 {name=l60 lab=vss}
 T {Schmitt n feedback.
-0.42/1.3 puts the rising
-threshold 147 mV above vrep.} 1090 -220 0 0 0.2 0.2 {}
+0.42/0.9 puts the upper threshold
+135 mV (ss) to 235 mV (ff) above.} 1090 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -500 0 0 {name=M13
 L=0.15
@@ -335,7 +275,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1330 -500 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 1370 -530 2 0 {name=l62 lab=s}
+C {devices/lab_pin.sym} 1370 -530 2 0 {name=l62 lab=sb}
 C {devices/lab_pin.sym} 1370 -470 2 0 {name=l63 lab=t}
 C {devices/lab_pin.sym} 1370 -500 2 0 {name=l64 lab=vdd}
 T {splitter pass gate p.
@@ -358,7 +298,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1330 -300 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1370 -330 2 0 {name=l66 lab=t}
-C {devices/lab_pin.sym} 1370 -270 2 0 {name=l67 lab=s}
+C {devices/lab_pin.sym} 1370 -270 2 0 {name=l67 lab=sb}
 C {devices/lab_pin.sym} 1370 -300 2 0 {name=l68 lab=vss}
 T {splitter pass gate n.} 1390 -280 0 0 0.2 0.2 {}
 
@@ -418,7 +358,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1830 -500 0 0 {name=l77 lab=s}
+C {devices/lab_pin.sym} 1830 -500 0 0 {name=l77 lab=sb}
 C {devices/lab_pin.sym} 1870 -530 2 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 1870 -470 2 0 {name=l79 lab=nx}
 C {devices/lab_pin.sym} 1870 -500 2 0 {name=l80 lab=vdd}
@@ -439,7 +379,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1830 -300 0 0 {name=l81 lab=s}
+C {devices/lab_pin.sym} 1830 -300 0 0 {name=l81 lab=sb}
 C {devices/lab_pin.sym} 1870 -330 2 0 {name=l82 lab=nx}
 C {devices/lab_pin.sym} 1870 -270 2 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1870 -300 2 0 {name=l84 lab=vss}
@@ -665,14 +605,10 @@ C {devices/lab_pin.sym} 250 30 0 0 {name=l128 lab=vss}
 T {wire est. o1} 270 -20 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 500 0 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire est."}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l129 lab=a2}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l129 lab=sb}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l130 lab=vss}
-T {wire est. a2} 520 -20 0 0 0.2 0.2 {}
+T {wire est. sb} 520 -20 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 750 0 0 0 {name=C7 m=1 value=3f footprint=1206 device="wire est."}
-C {devices/lab_pin.sym} 750 -30 0 0 {name=l131 lab=o2}
-C {devices/lab_pin.sym} 750 30 0 0 {name=l132 lab=vss}
-T {wire est. o2} 770 -20 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 1050 0 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire est."}
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l133 lab=s}
@@ -699,12 +635,4 @@ C {devices/lab_pin.sym} 2100 -30 0 0 {name=l141 lab=na}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l142 lab=vss}
 T {wire est. na} 2120 -20 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 2350 0 0 0 {name=C13 m=1 value=2f footprint=1206 device="wire est."}
-C {devices/lab_pin.sym} 2350 -30 0 0 {name=l143 lab=vrep}
-C {devices/lab_pin.sym} 2350 30 0 0 {name=l144 lab=vss}
-T {wire est. vrep} 2370 -20 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 2600 0 0 0 {name=C14 m=1 value=1f footprint=1206 device="wire est."}
-C {devices/lab_pin.sym} 2600 -30 0 0 {name=l148 lab=c2}
-C {devices/lab_pin.sym} 2600 30 0 0 {name=l149 lab=vss}
-T {wire est. c2} 2620 -20 0 0 0.2 0.2 {}

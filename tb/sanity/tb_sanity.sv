@@ -39,7 +39,7 @@ module tb_sanity;
   real  target [8];
   logic [2:0] lock_band = 3'd3;
   logic settled;
-  assign settled = arm && (vctl > 0.72) && (vctl < 1.044);
+  assign settled = arm && (vctl > VDD / 3.0) && (vctl < 2.0 * VDD / 3.0);
   always @(posedge clk_ring) begin
     if (preset)   vctl <= VDD;
     else if (arm) vctl <= vctl + 0.3 * (target[band] - vctl);
@@ -56,7 +56,7 @@ module tb_sanity;
   assign win_hi = vctl > 2.0 * VDD / 3.0;
   assign win_lo = vctl < VDD / 3.0;
   assign acc_hi = vctl > 0.58 * VDD;
-  assign acc_lo = vctl < 0.40 * VDD;
+  assign acc_lo = vctl < 0.38 * VDD;
   // Sticky slip, set by the first pump pulse after a preset
   always @(posedge clk_ring) begin
     if (slip_clr)    slip <= 1'b0;
@@ -181,6 +181,20 @@ module tb_sanity;
     host_write(3'd0, 8'h41);
     wait (cal_fail === 1'b1);
     expect_eq("band at cal_fail, top", band, 0);
+
+    // Search time-out between acc_hi and win_hi accepts a middle band
+    for (int i = 0; i < 8; i++) target[i] = (i < 2) ? 0.45 : 1.1;
+    lock_band = 3'd2;
+    host_write(3'd0, 8'h41);
+    wait (locked === 1'b1);
+    expect_eq("band at time-out acceptance", band, 2);
+
+    // Search time-out above win_hi fails without raising the band
+    for (int i = 0; i < 8; i++) target[i] = (i < 1) ? 0.45 : 1.5;
+    lock_band = 3'd1;
+    host_write(3'd0, 8'h41);
+    wait (cal_fail === 1'b1);
+    expect_eq("band at cal_fail above win_hi", band, 1);
 
     // Band override
     set_targets(0.45, 0.9, 6);

@@ -3,8 +3,8 @@
 The line delays at vdd/3 and 2 vdd/3 are typical schematic figures of the line bench. Between
 and beyond them each band follows a + k / (vctl - 0.3 V), since the stage delay goes roughly as
 the inverse of the starving current. The pump gain follows the line current, scaled so that
-alpha is 0.30 at the bottom of the acceptance window and 0.17 at its top in every band. This set
-stands in for the fitted typical set until model/nominal_tt.json exists.
+alpha is 0.30 at the bottom of the acceptance window and 0.17 at its top in every band. The
+short tests use it where a fitted set would tie them to one revision of the netlists.
 """
 
 import sys
@@ -23,6 +23,10 @@ ALPHA_AT_ACC_LO = 0.30
 ACC_LO = 0.72
 DN_OVER_UP = 1.05
 OFFSET_PS = 10.0
+PRESET_V = 1.8              # model bench fit at tt, preset held
+TIMEOUT_UP_NS = 0.40        # and its time-out delays, extracted kit cells
+TIMEOUT_DN_NS = 0.37
+RX_STOP_DELAY_NS = 1.25     # and the receiver's last rise after a stop
 
 
 def build():
@@ -41,7 +45,9 @@ def build():
     return Params(
         corner="tt", vdd=VDD, vctl=GRID, delay_ns=delay, up_v_per_ns=up, dn_v_per_ns=dn,
         offset_ps=[OFFSET_PS] * 8, win_hi=1.2, win_lo=0.6, acc_hi=1.04, acc_lo=0.72,
-        hysteresis=0.02, bias_tau_ns=1.5, f_ring_mhz=25.0,
+        hysteresis=0.02, bias_tau_ns=1.5, f_ring_mhz=25.0, preset_v=PRESET_V,
+        timeout_up_ns=TIMEOUT_UP_NS, timeout_dn_ns=TIMEOUT_DN_NS,
+        rx_stop_delay_ns=RX_STOP_DELAY_NS,
         source="hand set from typical schematic figures (tests/cases/params_tt.py), not fitted",
     ).check()
 

@@ -26,32 +26,40 @@ extracted layout wherever a bench lists them. The bring-up logic is synthesisabl
 SystemVerilog in `rtl/`, clocked by the ring, and `doc/logic.rst` describes it with its ports,
 registers and clock-domain crossings. A sampled loop model in `model/` steps once a reference
 cycle and is fitted afresh at each corner from short block runs. The logic bench closes the
-RTL around that model in cocotb and Icarus, and the loop bench runs the monitor's RTL inside
-the transistor deck through d_cosim. The line's layout is not built yet (see
-`signoff/pending`).
+RTL around that model in cocotb and Icarus, and the loop bench replays the monitor's RTL in
+Icarus on the clock edges that the transistor run recorded. The line's layout is not built yet
+(see `signoff/pending`).
 
 The loop is first order. Each reference cycle the pump moves vctl by the phase error times
 I_cp / C_loop, so the error shrinks by a factor of 1 - alpha with alpha = K_DL I_cp / C_loop.
 The pump units fall as the band rises (21 at band 0 to 7 at band 7) because the line's delay
 slope grows with the band capacitance, and the logic accepts a band only with vctl inside an
-acceptance window of 0.40 to 0.58 vdd, away from the steep bottom of the control window. The
-model bench's fit puts alpha between 0.025 and 0.37 across the acceptance window of every band
-at every corner, a bandwidth of at most 7.5% of the reference. The fitted bias pole is 7.4 or
-more times faster than that bandwidth.
+acceptance window of 0.38 to 0.58 vdd, away from the steep bottom of the control window.
+Adjacent acceptance windows overlap by at least 10% at every corner, so every reference in
+range has a band that accepts it. The model bench's fit puts alpha between 0.028 and 0.42
+across the acceptance window of every band at every corner, a bandwidth of at most 8.9% of the
+reference.
 
 ## Blocks
 
 | cell | ports | design |
 |---|---|---|
-| kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled inverter biased by a replica, second AC-coupled self-biased inverter, Schmitt stage of about 150 mV, splitter and edge aligner |
+| kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled inverter self-biased at its own trip point through a poly resistor, with capacitive feedback for a gain near 1.9, Schmitt stage of 70 to 120 mV at the input, buffer, splitter and edge aligner |
 | kaomul_vcdl | in_p in_n tap_p[0:8] tap_n[0:8] pd_ref pd_first pd_fb pd_end band[0:2] band_en vbn vbp vdd vss | D0, S1 to S8, D9. Starved pseudodifferential stages with weak keepers, a 1C/2C/4C MIM bank per starved node, band latches open while band_en is high, the same tap buffer on every stage, a dummy combiner input on tap_p8 |
-| kaomul_pdcp | pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band[0:2] vctl icp_n icp_p slip vdd vss | Kit-flop detector with delayed reset and arming flop, time-out that blanks both legs and sets a sticky slip, source-switched pump with a replica servo, legs that fall from 21 to 7 units as the band rises, 3.3 pF loop capacitor, preset gated by on_fb |
-| kaomul_bias | vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss | Degenerated follower with a floor resistor, mirrors for the line and the pump with poles at 60 MHz or more, four comparators against a poly divider of vdd (control window 1/3 to 2/3 vdd, acceptance window 0.40 to 0.58 vdd), pump slew boost while vctl is above the window |
+| kaomul_pdcp | pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band[0:2] vctl icp_n icp_p slip vdd vss | Kit-flop detector with delayed reset and arming flop, time-out that blanks both legs and sets a sticky slip, source-switched pump with a replica servo, legs that fall from 21 to 7 units as the band rises, 3.3 pF loop capacitor, preset gated by on_fb that also holds the UP source at vdd, so preset reaches vdd |
+| kaomul_bias | vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss | Degenerated follower with a floor resistor, mirrors for the line and the pump with poles at 60 MHz or more, four comparators against a poly divider of vdd (control window 1/3 to 2/3 vdd, acceptance window 0.38 to 0.58 vdd), pump slew boost while vctl is above the window |
 | kaomul_comb | tap_p[0:7] false_clr clk_line false_2t vdd vss | Four pulse gates from rising tap_p edges, symmetric XOR tree, p0 AND p2 coincidence flag |
 | kaomul_presc | clk_in clk_div8 vdd vss | Three TSPC divide-by-2 stages |
 | kaomul_clksw | clk_line clk_fb sel_fb lost slip rst_n clk_sw on_fb vdd vss | Rising-edge synchroniser into the kit's dlclkp on the line side, falling-edge synchroniser on the fallback side, static-line release, slip closes the line gate directly |
 | kaomul_obuf | in out vdd vss | Two inverters into 100 fF of serializer load |
 | kaomul_ring | clk_ring vdd vss | Five-stage starved ring with a poly-resistor bias, divided by two in a kit flop |
+
+The specification names a replica-biased receiver. With 20 mismatch samples at ss and ff the
+replica's mismatch against the first stage held that stage's output at a rail once the
+reference stopped, and up to 10 of 20 samples gave an edge after the stop (doc/failures.rst,
+One edge after a stop on mismatched parts). The first stage is now biased at its own trip
+point, which departs from the specification's wording. It stands in `signoff/pending` as
+`rx_replica_bias` until the specification settles it.
 
 ## Results
 
@@ -161,11 +169,12 @@ make                  # netlists the leaves and runs the closed loop at the typi
 ```
 
 `make test` runs the short tests of the project's measurement code, then `signoff run
-signoff/kaomul.toml` whole, prints `signoff/pending`, and last the CPU time of all of it. That
-CPU time is held under 100 core-minutes, so that CI also passes on a 2-core machine. `make
-sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves out, and `make acquire` the
-200 MHz loop from preset at tt and ss. Their results are given under Results. `make nominal` fits the model at tt and writes the parameter set the logic
-bench uses.
+signoff/kaomul.toml` whole, prints `signoff/pending`, and last the CPU and wall time of all of
+it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall time, with no bench
+above 20 CPU-minutes at one corner, so that CI also passes within its 120 minutes on a
+machine half as fast. `make sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves
+out, and `make cases` the loop cases at ss and ff. Their results are given under Results.
+The logic bench fits the model afresh at tt from the netlists, as the model bench does.
 
 ## Layout of the repository
 
@@ -176,8 +185,8 @@ bench uses.
 | bench/ | ngspice decks, the bench scripts and the measurement module. `bench/behavioural/` is a design aid kept out of the signed-off decks |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | rtl/ | the bring-up and supervision logic, one module a file |
-| tb/ | the logic's reset test, its cocotb cases and runner, the monitor's wrapper for d_cosim |
-| model/ | the loop model, its parameters, the fit and the step comparison. `nominal_tt.json` is written by `make nominal` |
+| tb/ | the logic's reset test, its cocotb cases and runner, the monitor's replay bench |
+| model/ | the loop model, its parameters, the fit and the step comparison |
 | doc/ | design review, failure notes, the logic's description |
 | tools/ | the CPU-time wrapper that `make test` runs under |
 | tests/ | short tests, cases/ and fixtures/ |
