@@ -86,9 +86,9 @@ First review
      - medium
      - alpha from 0.12 to 0.3, at most 0.4, pump legs switched by band.
      - Model bench with the fitted alpha per band and window end, row ``loop_bandwidth``.
-     - built. With the acceptance window from 0.38 vdd (LR11) the fitted alpha reaches 0.42
-       at acc_lo at ff, above the plan's 0.4. The largest bandwidth is 8.9% of the reference
-       there, under the row's 10%.
+     - built. With the acceptance window from 0.38 vdd (LR11) the fitted alpha runs from
+       0.029 to 0.388 over every band and corner, and the largest bandwidth is 8.0% of the
+       reference, at ff.
    * - DR10
      - A transistor run with the logic's bring-up never arms at ss.
      - medium
@@ -191,15 +191,16 @@ Second review
 Loop cases
 ----------
 
-Each case runs the whole deck at 200 MHz in the band the search accepts (1, 0 and 2 at tt, ss
-and ff), with vctl at the lock point of the model fitted at the corner, the detector armed at
-25 ns and the output on the line clock. The run waits until the switch is on the line, places
-the event on the next reference trough at least 10 ns later and no earlier than 90 ns, and
-ends once the fallback clock reaches the output. The shortest phase counts every output phase
-from the event to the fallback clock's first rise. The vctl step is read half a period after
-the last edge before the event and after the first edge after it, beside the fitted model's
-step over the same gap. Figures are from the schematic, ``signoff sim`` of ``cases_edge`` and
-``cases_reset`` at each corner (tt in CI, ss and ff by ``make cases``).
+Each case runs the whole deck at 200 MHz in a band that accepts the reference (1, 0 and 2 at
+tt, ss and ff), with vctl at the lock point of the model fitted at the corner, the detector
+armed after three cycles and the output on the line clock. The run waits until the switch is
+on the line, places the event on the next reference trough at least 10 ns later, and ends
+once the fallback clock reaches the output. The shortest phase counts every output phase from
+the event to the fallback clock's first rise. The vctl step is read half a period after the
+last edge before the event and after the first edge after it, beside the fitted model's step
+over the same gap. Figures are from the schematic. tt comes from the CI run of the commit
+"Loop from preset at every corner...", ss and ff from the runs that ``make cases`` makes,
+started by hand on the same tree after it.
 
 .. list-table::
    :header-rows: 1
@@ -211,9 +212,9 @@ step over the same gap. Figures are from the schematic, ``signoff sim`` of ``cas
      - ff
    * - one edge removed
      - shortest output phase, ns
-     - 0.611
-     - 0.612
-     - 0.616
+     - 0.597
+     - 0.587
+     - 0.605
    * - one edge removed
      - vctl step, transistors against model, mV
      - -17.7 / -19.6
@@ -221,9 +222,9 @@ step over the same gap. Figures are from the schematic, ``signoff sim`` of ``cas
      - -20.9 / -23.4
    * - 50 ns pause
      - shortest output phase, ns
-     - 0.611
-     - 0.612
-     - 0.616
+     - 0.597
+     - 0.587
+     - 0.605
    * - 50 ns pause
      - vctl step, transistors against model, mV
      - -17.7 / -19.6
@@ -231,27 +232,27 @@ step over the same gap. Figures are from the schematic, ``signoff sim`` of ``cas
      - -20.9 / -23.4
    * - reset
      - shortest output phase, ns
-     - 0.612
-     - 0.612
-     - 0.616
+     - 0.597
+     - 0.587
+     - 0.605
    * - band write
      - shortest output phase, ns
-     - 0.610
-     - 0.611
-     - 0.601
+     - 0.597
+     - 0.586
+     - 0.603
    * - all
      - phase error before the event, ps
      - -8
      - -34
-     - +19
+     - +20
    * - all
      - CPU time of cases_edge and cases_reset with the fit, s
-     - 691, 711
-     - 732, 748
-     - 570, 623
+     - 796, 740
+     - 709, 634
+     - 746, 778
 
-No case is a miss. Every case sets slip (the edge cases) or requests the fallback clock (reset
-and band write) and reaches the fallback clock, 74 to 120 ns after the event. With slip retimed,
+Every case sets slip (the edge cases) or requests the fallback clock (reset
+and band write) and reaches the fallback clock, 62 to 118 ns after the event. With slip retimed,
 one whole line pulse passes after a missing edge before the gate shuts. After a pause the
 line stops and is released through line_dead. In the reset and band write cases the line
 keeps its band and vctl until on_fb rises, and only then moves to band 0 or band 7 with
@@ -437,9 +438,10 @@ run. The loop itself settled at every corner. The findings lie between the parts
        least overlap of adjacent acceptance windows (row ``acceptance_overlap``), and cold
        starts the logic at the middle of the tightest overlap (row
        ``lock_in_tightest_overlap``). Two sanity bench cases of the time-out.
-     - repaired. Least overlap 51.1, 14.9 and 64.4% at tt, ss and ff, largest bandwidth
-       4.4, 5.6 and 8.9% of the reference (model bench, fitted on the schematic). The ss case
-       at 187.2 MHz and a hand run of the ss model at 193 MHz lock in band 0.
+     - repaired. Least overlap 50.7, 15.2 and 63.6% at tt, ss and ff, largest bandwidth
+       4.0, 5.3 and 8.0% of the reference (model bench in the CI run of the commit "Loop from
+       preset at every corner...", fitted on the schematic). The ss case at 187.1 MHz and a
+       hand run of the ss model at 193 MHz lock in band 0.
    * - LR12
      - CI printed 97.6 core-minutes against 100 with about 12% noise between runs. The
        monitor's adc bridges cost about a third of each 200 MHz loop run, and the ff loop
@@ -451,7 +453,9 @@ run. The loop itself settled at every corner. The findings lie between the parts
        CPU-minutes at one corner.
      - CI's printed CPU and wall time, ``cpu_s`` of each loop run, and the short tests of the
        replay with a prescaler at the right rate, at twice it and at half it.
-     - repaired.
+     - repaired. The CI run of the commit "Loop from preset at every corner..." printed
+       120.6 core-minutes and 21.4 minutes of wall time. The longest bench run was the
+       200 MHz loop at ff, 1055 CPU s with its fit.
    * - logic set
      - The logic bench closed the RTL around a typical parameter set committed from one
        earlier fit, which went stale as the pump and the bands changed.

@@ -491,9 +491,12 @@ Gap between the acceptance windows at ss
    at ss (about 1.26) was below the band 0 to 1 step (about 1.27), and raising acc_hi gains
    little on the flat top of the tuning curve. Fix: acc_lo at 0.38 vdd. On the models fitted
    with the earlier window, 0.39 left 7% overlap at ss and 0.37 put ff's largest bandwidth at
-   9.7%. With 0.38 the model bench gives 14.9% at ss and a bandwidth of 8.9% at ff. alpha
-   at acc_lo at ff is now 0.42, above design review DR9's aim of 0.4 and under the 0.456 of
-   the bandwidth limit.
+   9.7%. With 0.38 the model bench gives 14.9% at ss and a bandwidth of 8.9% at ff, and
+   alpha at acc_lo at ff came to 0.42, above design review DR9's aim of 0.4, while the fit
+   still placed its grid point and line runs at 0.40 vdd and interpolated the delay at
+   acc_lo from 1/3 vdd. With the fit's points moved to 0.38 vdd the CI run of the commit
+   "Loop from preset at every corner..." gives 15.2% at ss, alpha 0.029 to 0.388 over every
+   corner and a largest bandwidth of 8.0% at ff.
 
 Preset short of vdd, repaired
    First attempt. The UP switch's inverter became a nand2 of up_b and pre_b, so preset

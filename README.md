@@ -36,8 +36,8 @@ The pump units fall as the band rises (21 at band 0 to 7 at band 7) because the 
 slope grows with the band capacitance, and the logic accepts a band only with vctl inside an
 acceptance window of 0.38 to 0.58 vdd, away from the steep bottom of the control window.
 Adjacent acceptance windows overlap by at least 10% at every corner, so every reference in
-range has a band that accepts it. The model bench's fit puts alpha between 0.028 and 0.42
-across the acceptance window of every band at every corner, a bandwidth of at most 8.9% of the
+range has a band that accepts it. The model bench's fit puts alpha between 0.029 and 0.39
+across the acceptance window of every band at every corner, a bandwidth of at most 8.0% of the
 reference.
 
 ## Blocks
@@ -63,96 +63,153 @@ point, which departs from the specification's wording. It stands in `signoff/pen
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from the fresh-clone
-`.ci/run` of the commit "200 MHz loop run stops at 250 ns, README loop capacitor and make
-targets", unless a row names another run. It ended in `SIGNOFF OPEN` with 31 of 37 spec items
-passed, every failing one pending, and both faults caught. Model figures come from the loop
-model fitted at each corner by the model bench. The loop bench runs the whole transistor deck
-(1304 transistors, kit cells from their extracted layout) for 250 ns at 200 MHz from about
-230 ps off lock, through a 120 ps reference step, with trap integration, KLU and a 25 ps step
-limit. The monitor's RTL counts in the deck through d_cosim, and the model, fitted at the same
-corner in the run's band, is compared with the transistors after the step. At ff the bench
-also runs 390 ns at 100 MHz in band 7. That CI run took 40.3 minutes on 8 cores and 97.6
-core-minutes of CPU, within the budget of 100. The run before it, with a 265 ns loop run,
-printed 104.5 (doc/failures.rst, CI over its CPU budget).
+Every figure comes from the schematic, as no layout is drawn yet, from the fresh-clone
+`.ci/run` of the commit "Loop from preset at every corner with the monitor replayed after the
+run...", unless the text names another run. It ended in `SIGNOFF OPEN` with 55 of 60 spec
+items passed, every failing one pending (the comb, jitter and flow benches are not built),
+and both planted faults caught. `make test` printed 120.6 core-minutes of CPU and 21.4 minutes
+of wall time on 8 cores, within the budget of 150 and 45. Model figures come from the loop
+model fitted at each corner by the model bench. Where a row has several values at a corner
+(both references, both window ends, every switch case) the table gives the worst.
 
-| row | limit | tt | ss | ff | source | status |
+| row | bench | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low, line bench | at most 400 MHz | 207.5 | 186.3 | 261.7 | schematic | met |
-| range_high, line bench | at least 800 MHz | 1281.1 | 1001.8 | 1633.3 | schematic | met |
-| band_overlap, line bench | at least 10% | 72.1 | 52.5 | 79.9 | schematic | met |
-| lock_typical (tt) and lock_corners, loop bench | locked | 1 | 1 | 1 | schematic | met |
-| static_phase_error, loop bench | at most 50 ps | 12.0 | 28.6 | 21.8, and 14.5 at 100 MHz | schematic | met |
-| monitor_count, loop bench | 15 to 17 | 16 | 16 | 16 | schematic with the monitor's RTL | met |
-| model_agreement, loop bench | at most 20% | 7.1 | 10.2 | 11.3 | model against schematic | met |
-| power, loop bench, 800 MHz out, 100 fF load | at most 6 mW | 3.03 | 2.50 | 3.54 | schematic | met (held at tt) |
-| lock_100mhz, loop bench | locked | | | 1 | schematic | met |
-| acquire_from_preset, loop bench from preset | acquired | 1, by hand | 1, by hand | not run | schematic, outside CI | pending, too costly for CI |
-| lock_time, model bench, 100 and 200 MHz | at most 20 us | 6.44, 2.85 | 5.79, 2.19 | 8.34, 3.15 | model | met |
-| ref_loss_flag, model bench, 100 and 200 MHz | at most 1 us | 0.236, 0.257 | 0.268, 0.278 | 0.199, 0.218 | model | met |
-| loop_bandwidth, model bench | at most 10% of f_ref | 5.62 | 4.34 | 7.46 | model | met |
-| logic_failures, logic bench | 0 | 0, with 2 listed misses | | | RTL around the tt model | met |
-| logic_false_lock, logic bench | flagged | 1 | | | RTL around the tt model | met |
-| logic_cal_fail, logic bench | flagged | 1 | | | RTL around the tt model | met |
-| logic_reset, reset test | no unknown output | 0 | | | RTL in Icarus | met |
-| switchover_pulse, switch bench | at least 0.55 ns | 0.594 | 0.561 | 0.602 | schematic | met |
-| bias_pole_vbp, bias bench | at most 2.3 ns | 1.65 | 1.97 | 1.35 | schematic | met |
-| bias_pole_vbn, bias bench | at most 2.3 ns | 0.72 | 0.90 | 0.57 | schematic | met |
-| pump_slip_on_missing_edge, pdcp bench | slip set | 1 | 1 | 1 | schematic | met |
-| pump_slip_clears and pump_quiet_at_zero_skew, pdcp bench | slip 0 | 0 | 0 | 0 | schematic | met |
-| rx_stopped_high, _low, _mid, rx_stop bench | no edge | 0 | 0 | 0 | schematic | met |
-| two_period_flagged and one_period_clear, comb2t bench | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | schematic | met |
-| one_period_count, comb2t bench | 15 to 17 | 16 | 16 | 16 | schematic | met |
-| ring_frequency_low and _high, ring bench | 17 to 35 MHz | 25.2 | 22.6 | 29.3 | schematic | met |
+| range_low | line | at most 400 MHz | 207.5 | 186.3 | 261.7 | schematic |
+| range_high | line | at least 800 MHz | 1281 | 1002 | 1634 | schematic |
+| band_overlap | line | at least 10 % | 72.13 | 52.48 | 79.85 | schematic |
+| lock_typical | loop | at least 1 | 1 |  |  | schematic |
+| lock_corners | loop | at least 1 | 1 | 1 | 1 | schematic |
+| static_phase_error | loop | at most 50 ps | 9.97 | 24.33 | 27.05 | schematic |
+| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | schematic |
+| power | loop | at most 6 mW | 2.815 |  |  | schematic |
+| model_agreement | loop | at most 20 % | 9.1 | 7 | 9.8 | model against schematic |
+| lock_time | model | at most 20 us | 5.8 | 5.17 | 6.4 | model |
+| ref_loss_flag | model | at most 1 us | 0.261 | 0.268 | 0.22 | model |
+| switchover_pulse | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6005 | schematic |
+| logic_failures | logic | at most 0 | 0 |  |  | RTL around the tt model |
+| logic_false_lock | logic | at least 1 | 1 |  |  | RTL around the tt model |
+| logic_cal_fail | logic | at least 1 | 1 |  |  | RTL around the tt model |
+| logic_reset | logic | at most 0 | 0 |  |  | RTL in Icarus |
+| acquire_from_preset | loop | at least 1 | 1 | 1 | 1 | schematic |
+| lock_100mhz | loop100 | at least 1 |  |  | 1 | schematic |
+| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 17.88 | schematic |
+| pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | schematic |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.5973 |  |  | schematic |
+| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | schematic |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.5969 |  |  | schematic |
+| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | schematic |
+| slip_near_line_rise | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6011 | schematic |
+| pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | schematic |
+| pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | schematic |
+| preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | schematic |
+| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
+| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
+| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
+| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  | schematic |
+| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  | schematic |
+| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  | schematic |
+| rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
+| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | schematic |
+| comb_high_phase_800 | combiner | at least 596 ps | 611.1 | 623.7 | 610.9 | schematic |
+| comb_low_phase_800 | combiner | at least 596 ps | 631.3 | 615.5 | 633.3 | schematic |
+| presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | schematic |
+| presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | schematic |
+| two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | schematic |
+| one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | schematic |
+| one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | schematic |
+| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | schematic |
+| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | schematic |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.746 | 2.079 | 1.425 | schematic |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.7683 | 0.9451 | 0.6072 | schematic |
+| loop_bandwidth | model | at most 10 % | 4.023 | 5.273 | 7.981 | model |
+| acceptance_overlap | model | at least 10 % | 50.74 | 15.15 | 63.63 | model |
+| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | model |
 
-The lock figures also require slip low after the clear, the output on the line clock and 64
-output rises over the last 16 cycles. The shortest clk_out phases there are 0.622 and
-0.598 ns at tt, 0.618 and 0.592 ns at ss, 0.618 and 0.593 ns at ff. The pump bench gives a
-zero-skew static error at band 0 mid window of 19 ps at tt, 8 ps at ss and 39 ps at ff.
+The loop bench runs the whole transistor deck (1332 transistors, kit cells from their
+extracted layout) at 200 MHz from preset. The band is the one the logic accepts in a cold
+start of the model fitted at that corner. Preset is held until the detector is armed at
+15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the reference steps
+by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap integration,
+KLU and a 25 ps step limit. Lock also requires slip low after the clear, the output on the
+line clock and 64 output rises over the last 16 cycles. The monitor's RTL is replayed in
+Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset released 50
+reference cycles before the end.
 
-| loop bench | tt | ss | ff 200 MHz | ff 100 MHz |
-|---|---|---|---|---|
-| band | 1 | 0 | 2 | 7 |
-| CPU s of the transistor run | 882 | 722 | 1222 | 940 |
-| CPU s of the fit in the run's band | 50 | 47 | 63 | |
-| wall s of the bench | 975 | 819 | 2269 for both runs | |
+| loop bench, 200 MHz from preset | tt | ss | ff |
+|---|---|---|---|
+| band from the model's cold start | 0 | 0 | 1 |
+| cycles from arming to within 50 ps | 32 | 33 | 25 |
+| phase_error_ps | 9.97 | 24.33 | 27.05 |
+| step_error_pct | 9.1 | 7.0 | 9.8 |
+| monitor_count | 16 | 16 | 16 |
+| power_mw | 2.815 | 2.653 | 3.361 |
+| shortest clk_out high / low, ns | 0.596 / 0.620 | 0.584 / 0.621 | 0.608 / 0.607 |
+| CPU s of the transistor run + fit | 878 + 47 | 821 + 41 | 1011 + 45 |
+| wall s of the bench | 1040 | 985 | 1158 |
 
-The fitted loop gain alpha (model bench) runs from 0.037 at the top of the acceptance window
-to 0.295 at its bottom at tt, 0.025 to 0.237 at ss and 0.048 to 0.369 at ff, so the largest
-bandwidth is 7.5% of the reference, at ff. Its time constant there, 10.7 ns at 200 MHz, is 7.4
-times the fitted bias pole of 1.43 ns (8.3 times at tt, 8.8 at ss).
+The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
+after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
+slowest ring before the power and lock windows (doc/failures.rst, Output still on the
+fallback clock in the lock window).
 
-The logic bench passes every counted case around the fitted typical model: lock at 100, 150
-and 200 MHz, cal_fail for references outside the line's whole range (44.5 and 362 MHz, ending
-in band 7 and band 0), a two-period start flagged and left, the reference lost during the
-search and while locked, slip while locked, drift near the acceptance edge, and reset with a
-band write while locked. Two cases are listed misses that the count leaves out. They expect
-cal_fail at 90 and 215 MHz, but the typical line locks there correctly in bands 5 and 0,
-because its bands reach about 45 to 360 MHz and the logic has no clock that tells 90 from
-100 MHz (doc/failures.rst, Calibration failure cases).
+The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
+gain is highest. It locked in band 7 with 17.88 ps of phase error in 747 CPU s. The same
+signoff sim runs that `make sweep` makes, started by hand side by side on the committed tree
+after that CI run, locked at tt in band 5 with -20.6 ps and at ss in band 3 with +21.9 ps, in
+635 and 586 CPU s.
 
-Acquisition from preset runs outside CI, because a whole-deck run from preset needs 620 ns
-and 31 to 41 CPU minutes a corner. `make acquire` runs it at tt and ss. It was added after
-the runs quoted here and was not itself run. Those runs were made by hand on a copy of the
-commit "One check of the leaves and ideal elements..." with the same starts (preset at 15 ns,
-clear at 400 ns, step at 470 ns, stop at 620 ns).
+| model bench | tt | ss | ff |
+|---|---|---|---|
+| lock time at 100 / 200 MHz, us | 5.80 / 1.885 | 5.17 / 2.06 | 6.40 / 2.33 |
+| reference-loss flag from the pin at 100 / 200 MHz, us | 0.239 / 0.261 | 0.268 / 0.267 | 0.194 / 0.220 |
+| alpha over every band and window end | 0.041 to 0.222 | 0.029 to 0.280 | 0.048 to 0.388 |
+| largest bandwidth, % of the reference | 4.02 | 5.27 | 7.98 |
+| least overlap of adjacent acceptance windows, % | 50.7 | 15.2 | 63.6 |
+| cold start at the tightest overlap | 225.7 MHz, band 0 | 187.1 MHz, band 0 | 282.2 MHz, band 0 |
+| fitted preset level, V | 1.800 | 1.710 | 1.890 |
+| least two-period margin, ns | 1.23 | 0.56 | 1.33 |
+| fitted time-out delay UP / DN, ps | 396 / 375 | 548 / 525 | 327 / 299 |
+| model's capped DN pulse at 200 MHz, ps | 1000 | 1150 | 924 |
+| pdcp bench's capped DN pulse, ps | 785 | 880 | 740 |
+| receiver's last edge after a stop, ns | 1.25 | 1.53 | 0.97 |
 
-| loop bench from preset, 200 MHz, schematic | tt, band 1 | ss, band 0 |
-|---|---|---|
-| acquired | 1 | 1 |
-| cycles from arming to within 50 ps | 25 | 33 |
-| phase_error_ps after the step | 10.7 | 30.1 |
-| step_error_pct | 8.3 | 7.9 |
-| CPU s (transistors + fit) | 2355 + 44 | 1779 + 53 |
+The overlap is the common part of two adjacent bands' accepted reference spans as a share of
+the narrower span, as the line bench measures band_overlap. The two-period margin is the
+period less the line delay at the preset level, taken in band 0 at 200 MHz, in each band at
+its lowest accepted reference and in each band at the lowest reference the band below
+accepts. The model's capped pulse is longer than the pdcp bench's because the fit simulates
+every kit cell in the pump from its extracted layout, while the pdcp deck keeps the pump's
+gates and delay cells on the kit's SPICE (doc/failures.rst, Pump time-out longer with
+extracted cells).
 
-With preset held vctl sits at 1.50 V at tt and 1.38 V at ss rather than at vdd, because the
-UP current sources conduct backwards into the UP clamp. That is above the window top, where
-the delay is flat, so the line still starts shorter than one period (doc/failures.rst,
-Preset short of vdd).
+The rx_stop bench stops the reference high, low and at mid level and counts receiver edges
+for 500 ns from the stop. No sample gave an edge. The receiver's last edge after the stop
+came 1.25 ns after it at tt, 1.45 to 1.53 ns in the 20 samples at ss and 0.93 to 1.04 ns at
+ff. The rx bench saw both edges on ref_p and ref_n in every input cycle at 0.4, 0.8 and
+1.8 Vpp, at 100 and 200 MHz, with at most 8.2 ps of skew between them.
 
-`make sweep` (signoff sim, schematic, commit "Calibration ends in cal_fail outside the line's
-range...") locked at 100 MHz at tt in band 5 with a phase error of -17.5 ps and at ss in band 3
-with +28.2 ps, 919 and 908 CPU s.
+The loop cases start the whole deck in lock on the line clock at 200 MHz, in a band that
+accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In CI at
+tt a missing reference edge and a 50 ns pause reached the fallback clock with no output phase
+under 0.5973 ns, and vctl stepped by -17.7 mV against the model's -19.6 mV. A reset and a band
+write while locked gave no phase under 0.5969 ns. The runs that `make cases` makes at ss and
+ff, started the same way, gave shortest phases of 0.5872 and 0.6048 ns for the edge cases and
+0.5858 and 0.6026 ns for reset and band write, with vctl steps of -14.3 and -20.9 mV against
+the model's -20.5 and -23.4 mV. The switch bench steps slip across a line period and in 10 ps
+steps over the 0.3 ns before a line rise. Its shortest output pulse is 0.5939, 0.5636 and
+0.6011 ns at tt, ss and ff, since slip is retimed on clk_line's rising edge (doc/failures.rst,
+Slip edge close to a line rise).
+
+The logic bench fits the typical model afresh and passes every counted case around it. Two
+cases are listed misses that the count leaves out. They expect cal_fail at 90 and 215 MHz,
+but the typical line locks there correctly in bands 5 and 0, because its bands reach about 45
+to 360 MHz and the logic has no clock that tells 90 from 100 MHz (doc/failures.rst,
+Calibration failure cases).
 
 ## Running it
 
