@@ -10,7 +10,6 @@ loop100 bench), where the loop gain is highest.
 """
 
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -394,14 +393,16 @@ def write_record(path, record, name, corner, f_mhz, start, step_at):
 
 
 def run_ngspice(deck_path, work, log):
-    """Run one deck, return (return code, CPU seconds of the ngspice child)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run one deck, return (return code, CPU seconds of the ngspice child).
+
+    The child's own usage is read at its exit, so runs started side by side from threads
+    each count only their own CPU.
+    """
     with open(log, "w") as stream:
-        run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work,
-                             stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return run.returncode, cpu
+        run = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work,
+                               stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(run.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def model_step(record, params, f_mhz, band):

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -373,17 +372,13 @@ def run_case(case, text, work):
     out = work / f"{case.name}.txt"
     log = work / f"{case.name}.log"
     path.write_text(text)
-    with open(log, "w") as stream:
-        run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=work,
-                               stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(run.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
+    code, cpu = loop.run_ngspice(path, work, log)
     # An aborted transient still writes what it reached and quits with 0.
     errors = [line for line in log.read_text().splitlines() if line.lower().startswith("error")
               or "aborted" in line or "Timestep too small" in line]
     if code != 0 or errors or not out.exists():
         raise RuntimeError(f"ngspice failed on {case.name}, see {log}")
-    return out, event_from_log(log.read_text()), usage.ru_utime + usage.ru_stime
+    return out, event_from_log(log.read_text()), cpu
 
 
 def main():

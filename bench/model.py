@@ -212,11 +212,9 @@ def main():
         if flag is None:
             print(f"cold start at {f_ref} MHz raised no reference-loss flag")
         else:
-            # the model's reference is the pin, the receiver's last rise comes later
-            at_pin = flag + params.rx_stop_delay_ns / 1e3
-            print(f"ref_loss_flag_model_us = {flag:.3f}")
-            print(f"ref_loss_flag_us = {at_pin:.3f}")
-            print(f"ref_loss_flag_us_{f_ref}mhz = {at_pin:.3f}")
+            print(f"ref_loss_flag_model_us = {result['ref_loss_flag_model_us']:.3f}")
+            print(f"ref_loss_flag_us = {flag:.3f}")
+            print(f"ref_loss_flag_us_{f_ref}mhz = {flag:.3f}")
 
     # A reference both bands of the tightest pair accept, from reset
     f_case = round(f_overlap, 2)

@@ -101,13 +101,14 @@ def simulate(params, workdir, testcases, f_ref_mhz=None, tag="cases"):
 
 def cold_start(params, f_ref_mhz, workdir):
     """Cold start from reset with a valid reference, then the reference stopped after lock.
-    Lock time from the first reference edge, flag time from the last rising edge, in us, and
-    the band at lock. Times and band are None without a lock."""
+    Lock time from the first reference edge, flag time from the stop at the pin and, as
+    ref_loss_flag_model_us, from the last rising edge the logic sees, in us, and the band at
+    lock. Times and band are None without a lock."""
     tag = f"cold_{f_ref_mhz:g}mhz"
     results = simulate(params, workdir, ["cold_start"], f_ref_mhz=f_ref_mhz, tag=tag)
     figures = results["cold_start"]["figures"]
-    return {"lock_time_us": figures["lock_time_us"], "ref_loss_flag_us": figures["ref_loss_flag_us"],
-            "locked": bool(figures["locked"]), "band": figures["band"]}
+    keys = ("lock_time_us", "ref_loss_flag_us", "ref_loss_flag_model_us", "band")
+    return {**{key: figures[key] for key in keys}, "locked": bool(figures["locked"])}
 
 
 def logic_cases(params, workdir):

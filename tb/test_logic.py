@@ -66,6 +66,13 @@ class Checks:
         return {"failed": self.failed, "figures": self.figures}
 
 
+def flag_from_pin_ns(p, lost, last_edge):
+    """Reference-loss flag time from the stop at the pin, in ns, or None without a flag. The
+    harness stops the receiver's output, whose last edge follows the pin's by
+    rx_stop_delay_ns."""
+    return None if lost is None else lost - last_edge + p.rx_stop_delay_ns
+
+
 async def cold(dut, p, f_ref):
     """Reset with the reference running; the harness and the lock time in us or None."""
     dut.rst_n.value = 0
@@ -270,8 +277,7 @@ async def ref_lost_in_search(dut):
         returned = last_edge + 3000.0
         lost = await harness.rise("ref_lost", 2000.0)
         await harness.wait(lambda: harness.time_ns() > returned, 4000.0, poll_ns=100.0)
-        # from the stop at the pin, the receiver's last edge after it included
-        flag_ns = None if lost is None else lost - last_edge + p.rx_stop_delay_ns
+        flag_ns = flag_from_pin_ns(p, lost, last_edge)
         checks.expect(flag_ns is not None and flag_ns <= FLAG_LIMIT_NS,
                       "ref_lost late or missing")
         if flag_ns is not None:
@@ -306,8 +312,7 @@ async def ref_lost_locked(dut):
         returned = last_edge + 2000.0
         lost = await harness.rise("ref_lost", 2000.0)
         await harness.wait(lambda: harness.time_ns() > returned, 3000.0, poll_ns=100.0)
-        # from the stop at the pin, the receiver's last edge after it included
-        flag_ns = None if lost is None else lost - last_edge + p.rx_stop_delay_ns
+        flag_ns = flag_from_pin_ns(p, lost, last_edge)
         checks.expect(flag_ns is not None and flag_ns <= FLAG_LIMIT_NS,
                       "ref_lost late or missing")
         if flag_ns is not None:
@@ -445,15 +450,17 @@ async def cold_start(dut):
     f_ref = float(job()["f_ref_mhz"])
     harness, lock_us = await cold(dut, p, f_ref)
     try:
-        flag_us, band = None, None
+        flag_us, model_flag_us, band = None, None, None
         if lock_us is not None:
             band = harness.trace.level("band", harness.trace.first("locked", 1))
             await harness.delay(1000.0)
             last_edge = await harness.halt()
             lost = await harness.rise("ref_lost", 5000.0)
             if lost is not None:
-                flag_us = round((lost - last_edge) / 1000.0, 3)
+                model_flag_us = round((lost - last_edge) / 1000.0, 3)
+                flag_us = round(flag_from_pin_ns(p, lost, last_edge) / 1000.0, 3)
         checks.figures.update(lock_time_us=lock_us, ref_loss_flag_us=flag_us,
+                              ref_loss_flag_model_us=model_flag_us,
                               locked=int(lock_us is not None), band=band)
     finally:
         harness.stop()
