@@ -369,7 +369,8 @@ run. The loop itself settled at every corner. The findings lie between the parts
        at vdd while preset is on, so the legs help the preset device. The UP and DN switch
        paths keep their gates and delays. The model takes the preset level from a preset run
        in its fit.
-     - ``pdcp`` bench preset run at tt, ss and ff (row ``preset_level``, at least 0.95 vdd).
+     - ``pdcp`` bench preset run at tt, ss and ff (row ``preset_level``, at least 0.95 vdd),
+       and the planted fault ``preset_clamp_gate``.
        ``model`` bench two-period margins, the period less the line delay at the preset
        level, in band 0 at 200 MHz, in each band at its lowest accepted reference and in
        each band at the lowest reference the band below accepts.

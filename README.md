@@ -67,8 +67,10 @@ Every figure comes from the schematic, as no layout is drawn yet, from the fresh
 `.ci/run` of the commit "Loop from preset at every corner with the monitor replayed after the
 run...", unless the text names another run. It ended in `SIGNOFF OPEN` with 55 of 60 spec
 items passed, every failing one pending (the comb, jitter and flow benches are not built),
-and both planted faults caught. `make test` printed 120.6 core-minutes of CPU and 21.4 minutes
-of wall time on 8 cores, within the budget of 150 and 45. Model figures come from the loop
+and both planted faults of that commit caught. `make test` printed 120.6 core-minutes of CPU
+and 21.4 minutes of wall time on 8 cores, within the budget of 150 and 45. A third planted
+fault, `preset_clamp_gate` (the gate of the preset's clamp switch wired to vdd), came after
+that run. In a pdcp run at tt it stopped preset at 0.84 vdd, against the row's 0.95. Model figures come from the loop
 model fitted at each corner by the model bench. Where a row has several values at a corner
 (both references, both window ends, every switch case) the table gives the worst.
 
