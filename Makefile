@@ -1,12 +1,13 @@
 # kaomul build and checks
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc kaomul_clksw kaomul_obuf kaomul_ring
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist loop sweep cases sanity test checks unit
+.PHONY: all netlist layout png loop sweep cases sanity test checks unit
 all: loop
 
 # typical-corner closed loop on transistors
@@ -35,11 +36,12 @@ sanity:
 	vvp -n build/tb_sanity.vvp
 
 # what CI runs, with the CPU time of all of it printed last
-test: netlist
+test: netlist layout
 	@python3 tools/cpu_time.py $(MAKE) --no-print-directory checks
 
 checks:
 	python3 -m pytest -q tests
+	signoff run signoff/kaomul_vcdl.toml
 	signoff run signoff/kaomul.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -48,6 +50,20 @@ unit:
 	python3 -m pytest -q tests
 
 netlist: $(NETLISTS)
+
+# the line drawn by its Magic script, written under build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/kaomul_vcdl.gds
+
+build/layout/kaomul_vcdl.gds: layout/kaomul_vcdl.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kaomul_vcdl.tcl </dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+# the committed picture of the line, drawn by KLayout from the build
+png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/kaomul_vcdl.gds -rd png=doc/kaomul_vcdl_layout.png
 
 # xschem exits 1 now and then when HOME has no .xschem, so each run gets its own.
 # It finds the local symbols of a leaf only when started in xschem/.

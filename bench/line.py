@@ -48,11 +48,12 @@ WARM_HIGH = 0.75
 WINDOW = 1.2
 MAX_STEP_PS = 50
 
-# Line delay at each window end and band, tt, from this bench's run, a few percent up. Only
-# the schedule uses it, and each measured edge is checked to leave tap8 inside its window.
+# Line delay at each window end and band, tt, from this bench's run on the extracted line, a
+# few percent up. Only the schedule uses it, and each measured edge is checked to leave tap8
+# inside its window.
 LINE_NS = {
-    "lo": (6.4, 8.5, 10.5, 12.5, 13.6, 15.9, 18.3, 20.2),
-    "hi": (3.3, 4.0, 4.7, 5.4, 5.6, 6.4, 7.4, 8.1),
+    "lo": (7.9, 9.9, 11.9, 13.9, 14.3, 16.4, 19.5, 21.3),
+    "hi": (3.9, 4.6, 5.3, 5.9, 5.9, 6.6, 7.8, 8.4),
 }
 # slow and fast corners against LINE_NS, from this bench's runs, a few percent up
 PROCESS_SCALE = {"ss": 1.35, "ff": 0.9}

@@ -6,7 +6,7 @@ the loop has settled the logic clears slip and false_2t and drops sel_fb, so the
 to the line clock. The reference then steps in phase, and lock is judged on the last 16
 reference cycles and at the output. The monitor's RTL is replayed in Icarus on the run's
 recorded clocks. With the argument 100 the bench runs 100 MHz from near lock instead (the
-loop100 bench), where the loop gain is highest.
+loop100 bench), where the loop gain is highest, in the band of the model's cold start there.
 """
 
 import os
@@ -27,7 +27,7 @@ import netlist_count
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit as model_fit  # noqa: E402
-from model.compare import step_error_pct, step_response  # noqa: E402
+from model.compare import step_error_pct, step_response, vctl_for_error  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["kaomul_rx", "kaomul_vcdl", "kaomul_pdcp", "kaomul_bias", "kaomul_comb",
@@ -59,13 +59,10 @@ PRESET_CLEAR_NS = 250
 PRESET_SEL_NS = 270
 PRESET_STEP_NS = 330
 
-# 100 MHz near lock, about 150 to 250 ps off, in the band the search accepts (loop100 bench)
-NEAR_100MHZ = {
-    # band, start vctl, then arm, clear, sel and step in ns
-    "tt": Start(5, 0.79, 30, 80, 100, 180),
-    "ss": Start(3, 0.70, 30, 80, 100, 180),
-    "ff": Start(7, 0.80, 30, 80, 100, 180),
-}
+# 100 MHz near lock (loop100 bench), in the band the model's cold start accepts, with vctl
+# where the fitted line is NEAR_ERROR_PS longer than the period. Arm, clear, sel and step in ns.
+NEAR_ERROR_PS = 200
+NEAR_TIMES_NS = (30, 80, 100, 180)
 
 STOP_NS = {200: 490, 100: 410}
 STEP_PS = 120
@@ -114,6 +111,12 @@ def transistor_count(netlist):
 def preset_start(band):
     """The 200 MHz start from preset in a band."""
     return Start(band, PRESET, PRESET_ARM_NS, PRESET_CLEAR_NS, PRESET_SEL_NS, PRESET_STEP_NS)
+
+
+def near_start(params, band, f_mhz):
+    """The start near lock in a band, vctl from the fitted line's delay."""
+    vctl = vctl_for_error(params, band, 1e3 / f_mhz, NEAR_ERROR_PS / 1000.0)
+    return Start(band, round(vctl, 4), *NEAR_TIMES_NS)
 
 
 def check_start(start, f_mhz, stop_ns=None):
@@ -509,23 +512,19 @@ def main():
     if transistors < LEAST_TRANSISTORS:
         fail(f"only {transistors} transistors in the deck")
 
-    # 200 MHz: the model fitted at this corner picks the band and predicts the step
-    params, fit_cpu = None, 0.0
-    if f_mhz == 200:
-        (work / "fit").mkdir(exist_ok=True)
-        try:
-            params = model_fit.fit(header, netlist, work / "fit", corner, vdd)
-            fit_cpu = model_fit.read_cpu(work / "fit")
-            start = preset_start(model_band(params, f_mhz, work))
-        except (model_fit.FitError, ValueError, KeyError) as error:
-            fail(f"fit: {error}")
-    else:
-        start = NEAR_100MHZ.get(corner)
-        if start is None:
-            fail(f"no start for corner {corner} at {f_mhz} MHz")
+    # The model fitted at this corner picks the band, and at 200 MHz predicts the step
+    (work / "fit").mkdir(exist_ok=True)
+    try:
+        params = model_fit.fit(header, netlist, work / "fit", corner, vdd)
+        fit_cpu = model_fit.read_cpu(work / "fit")
+        band = model_band(params, f_mhz, work)
+        start = preset_start(band) if f_mhz == 200 else near_start(params, band, f_mhz)
+    except (model_fit.FitError, ValueError, KeyError) as error:
+        fail(f"fit: {error}")
 
     try:
-        figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work, start, params)
+        figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work, start,
+                                       params if f_mhz == 200 else None)
     except (ValueError, RuntimeError) as error:
         fail(f"{f_mhz} MHz: {error}")
     # CPU time first, so that the one-line summary of a run shows it

@@ -531,3 +531,49 @@ Pump time-out longer with extracted cells
    run with the pdcp deck's cells gives 830 ps. About 140 ps of the difference is the
    extracted cells' junctions and wires. The remaining 40 ps between the two runs on the same
    cells was not traced. The model takes the extracted figure.
+
+Drawn line
+----------
+
+Extracted line short of 800 MHz at ss
+   The first drawing of the line reached 767.4 MHz at ss in the line bench on its extracted
+   netlist, against 1002 MHz for the schematic with estimated wire loads and the row's 800.
+   Cause: with every band switch off, the bottom plates k0 to k2 float in series with their
+   MIM units, and their metal 3 lay over metal 2 supply straps and buses, 4.2, 7.0 and
+   14.3 fF a half. Each tap also carried 9.1 fF of wiring, some of it to x and to the
+   opposite tap. Removing the plate wiring alone from that netlist gave 915 MHz, the tap
+   wiring alone 891 MHz. Fix: devices in rows with the supplies and buses on metal 1 outside
+   the bank's footprint, the out wire on one short track. k2 fell to 10.8 fF, a tap to
+   7.5 fF, and the line reaches 837.5 MHz at ss. The half grew from 11.6 x 15.3 to
+   12.0 x 17.4 um.
+
+Smaller buffer tried for speed
+   Halving the buffer after x (4/0.5 and 2/0.5) in the first extracted netlist to lighten x
+   gave 748.2 MHz at ss against 770.1 MHz for the same netlist unchanged, both line benches
+   run by hand, since the buffer then drives the tap more slowly than x gains. The buffer stays at 8/0.5 and 4/0.5.
+
+Extracted line twice as slow to simulate
+   The first drawing had 606 transistors in its extracted netlist against the schematic's
+   318, since each finger extracts as its own device. A line run took 77 s against 30 s for
+   the schematic, and the 200 MHz loop at ff took 1428 CPU s with a 212 s fit, over the
+   20 minute limit for one run. Dropping the 1691 coupling capacitors saved only 8%. Fix:
+   one finger for every device but the 21/0.3 starving PMOS, drawn as two, so 346
+   transistors.
+
+Slow acquisition at the top of band 0
+   On the extracted line the loop bench at ss needed 57 cycles from arming to within 50 ps,
+   past the bench's clear at 47, where the schematic had needed 33. Cause: the extracted
+   band 0 reaches only 201.7 MHz at the top of the acceptance window at ss, so 200 MHz
+   locks at 0.575 vdd, where the fitted alpha is 0.038 and the error falls by about 3.4% a
+   cycle. The slew boost above the window does not help there, since the last 46 cycles
+   run inside the window. Not yet fixed. A faster band 0 at ss needs more line current,
+   which the bias pole row (2.23 ns against 2.3 at ss) and the bandwidth row (9.0% against
+   10 at ff) leave no room for as they stand. First attempt, pending.
+
+Model off at the top of band 0
+   In the same ss run the model's response to the 120 ps step ran 26 ps from the
+   transistors', 21.7% of the step against the row's 20. The transistors settle to -20 ps
+   and the model to +10 ps. Cause: the model takes one pump offset a band, fitted at
+   0.49 vdd, and at ss the loop locks at 0.575 vdd. What moves the transistors' offset
+   there was not traced. Not yet fixed. An offset fitted across the window is the likely
+   repair. First attempt, pending.

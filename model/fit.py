@@ -368,14 +368,14 @@ LINE_PLAN = (
 WEIGHT_PATH = (1, 2, 4)              # from band 0 at vdd, the bands with one bit set
 
 # Line delay tap0 to tap8 in ns at the point shares 0.28, 0.40, 0.49, 0.58 and 1.0, bands
-# 0 and 7, from schematic runs of this fit, a few percent up. Only the schedule uses them:
-# every measured edge is checked to arrive inside its window, and a miss reruns the line
-# with longer windows.
+# 0 and 7, from runs of this fit on the extracted line, a few percent up. Only the schedule
+# uses them: every measured edge is checked to arrive inside its window, and a miss reruns
+# the line with longer windows.
 LINE_PRIOR_SHARES = (0.28, 0.40, 0.49, 0.58, 1.0)
 LINE_PRIOR_NS = {
-    "tt": {0: (8.2, 4.8, 3.8, 3.35, 3.2), 7: (26.5, 14.3, 10.4, 8.6, 7.8)},
-    "ss": {0: (8.0, 5.4, 4.6, 4.25, 4.05), 7: (28.2, 17.0, 13.2, 11.6, 10.7)},
-    "ff": {0: (7.4, 4.0, 3.1, 2.65, 2.5), 7: (22.0, 10.9, 7.8, 6.35, 5.7)},
+    "tt": {0: (10.1, 6.16, 5.11, 4.06, 3.81), 7: (28.1, 15.2, 11.0, 9.1, 8.3)},
+    "ss": {0: (9.94, 6.83, 5.98, 5.14, 4.88), 7: (30.0, 18.1, 14.0, 12.3, 11.4)},
+    "ff": {0: (9.2, 5.16, 4.17, 3.18, 2.96), 7: (23.3, 11.6, 8.3, 6.7, 6.0)},
 }
 LINE_RETRY_SCALE = 1.4
 

@@ -98,10 +98,31 @@ NEAR_START = loop.Start(2, 0.75, 10, 120, 140, 230)
 
 
 def test_start_table_fits():
-    for corner in ("tt", "ss", "ff"):
-        loop.check_start(loop.NEAR_100MHZ[corner], 100)
     for band in range(8):
+        loop.check_start(loop.Start(band, 0.79, *loop.NEAR_TIMES_NS), 100)
         loop.check_start(loop.preset_start(band), 200)
+
+
+class LinearLine:
+    """A line whose delay falls by 1 ns a volt from 10.6 ns at 0.5 V, in every band."""
+    vctl = [0.5, 0.7, 0.9, 1.1]
+    delay_ns = [[10.6, 10.4, 10.2, 10.0]] * 8
+
+
+def test_near_start_puts_the_line_long_by_its_error():
+    start = loop.near_start(LinearLine, 3, 100)
+    assert start.band == 3
+    # 10.2 ns wanted, at 0.9 V on a delay falling with vctl
+    assert abs(start.vctl - 0.9) < 1e-3
+    loop.check_start(start, 100)
+
+
+def test_near_start_refuses_a_band_short_of_the_period():
+    class Short(LinearLine):
+        delay_ns = [[5.0, 4.9, 4.8, 4.7]] * 8
+
+    with pytest.raises(ValueError):
+        loop.near_start(Short, 0, 100)
 
 
 def test_preset_start_leaves_preset_in_its_band():
@@ -483,7 +504,7 @@ def test_analyse_record_marks_step():
 
 
 def test_analyse_100mhz():
-    start = loop.NEAR_100MHZ["tt"]
+    start = loop.Start(5, 0.79, *loop.NEAR_TIMES_NS)
     t, wave = run_waves(numpy.full(39, 15.0), start=start, f_mhz=100, on_fb_until_ns=190.0)
     figures, _ = loop.analyse(t, wave, VDD, 100, start)
     assert figures["locked"] == 1
@@ -577,7 +598,7 @@ def test_deck_runs_to_the_planned_stop(tmp_path):
     text = loop.deck("loop", 200, loop.preset_start(1), "tt", VDD, "h.spice", "n.spice",
                      tmp_path / "out.txt")
     assert f" {loop.STOP_NS[200]}n " in text and ".ic v(vctl)=1.8000" in text
-    near = loop.deck("loop100", 100, loop.NEAR_100MHZ["tt"], "tt", VDD, "h.spice", "n.spice",
+    near = loop.deck("loop100", 100, loop.Start(5, 0.79, *loop.NEAR_TIMES_NS), "tt", VDD, "h.spice", "n.spice",
                      tmp_path / "out.txt")
     assert f" {loop.STOP_NS[100]}n " in near and ".ic v(vctl)=0.7900" in near
 

@@ -11,10 +11,10 @@ Every stage carries the same detector tap buffer, the
 outputs of S2 to S7 only load it.} 300 -420 0 0 0.2 0.2 {}
 T {kit dlxtp latches, transparent while band_en is high,
 hold the band while the pump runs on the locked code} -400 -80 0 0 0.2 0.2 {}
+T {Drawn in layout/kaomul_vcdl.tcl. Wire loads come from its extraction.} 800 -160 0 0 0.2 0.2 {}
 T {No decoupling on vbn and vbp. The bias diodes alone
 hold the starving-gate kickback, and a capacitor here
 would put a pole inside the loop bandwidth.} 800 -80 0 0 0.2 0.2 {}
-T {wire est.} 1200 -160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -640 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -620 0 0 {name=p2 lab=in_n}
 C {opin.sym} -250 -640 0 0 {name=p3 lab=tap_p[0]}
@@ -72,15 +72,6 @@ C {sky130_stdcells/dlxtp_1.sym} -200 -80 0 0 {name=xlat2 VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} -290 -90 0 0 {name=l19 lab=band[2]}
 C {lab_pin.sym} -290 -70 0 0 {name=l20 lab=band_en}
 C {lab_pin.sym} -110 -90 0 1 {name=l21 lab=bl[2]}
-C {capa.sym} 1200 -150 0 0 {name=CWN m=1 value=20f}
-C {lab_pin.sym} 1200 -180 0 0 {name=l26 lab=vbn}
-C {lab_pin.sym} 1200 -120 0 0 {name=l27 lab=vss}
-C {capa.sym} 1300 -150 0 0 {name=CWP m=1 value=20f}
-C {lab_pin.sym} 1300 -180 0 0 {name=l28 lab=vbp}
-C {lab_pin.sym} 1300 -120 0 0 {name=l29 lab=vss}
-C {capa.sym} 1400 -150 0 0 {name=CWB[2:0] m=1 value=30f}
-C {lab_pin.sym} 1400 -180 0 0 {name=l30 lab=bl[2:0]}
-C {lab_pin.sym} 1400 -120 0 0 {name=l31 lab=vss}
 T {Dummy combiner input on tap_p[8]. kaomul_comb gives each of tap_p[0] to tap_p[7]
 one splitter and one pulse gate input, so S8 drives the same load as S1 to S7.
 The gate's partner input rests low, as for an even tap at its rising edge.} 1500 -720 0 0 0.2 0.2 {}
@@ -90,11 +81,6 @@ C {lab_pin.sym} 1680 -590 0 1 {name=l102 lab=dm_n}
 C {lab_pin.sym} 1680 -570 0 1 {name=l103 lab=dm_p}
 C {lab_pin.sym} 1520 -550 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1520 -530 0 0 {name=l105 lab=vss}
-C {capa.sym} 1600 -430 0 0 {name=CDW[1:0] m=1 value=0.5f}
-C {lab_pin.sym} 1600 -460 0 0 {name=l106 lab=dm_n,dm_p}
-C {lab_pin.sym} 1600 -400 0 0 {name=l107 lab=vss}
-T {wire est. 0.5 fF
-as in the combiner} 1630 -440 0 0 0.2 0.2 {}
 C {kaomul_comb_pgate.sym} 1900 -560 0 0 {name=xdpg}
 C {lab_pin.sym} 1820 -640 0 0 {name=l108 lab=dm_p}
 C {lab_pin.sym} 1820 -620 0 0 {name=l109 lab=dm_n}
@@ -104,8 +90,3 @@ C {lab_pin.sym} 1980 -640 0 1 {name=l112 lab=dm_q}
 C {lab_pin.sym} 1980 -620 0 1 {name=l113 lab=dm_qn}
 C {lab_pin.sym} 1820 -500 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1820 -480 0 0 {name=l115 lab=vss}
-C {capa.sym} 2100 -430 0 0 {name=CDQ[1:0] m=1 value=1f}
-C {lab_pin.sym} 2100 -460 0 0 {name=l116 lab=dm_q,dm_qn}
-C {lab_pin.sym} 2100 -400 0 0 {name=l117 lab=vss}
-T {wire est. 1 fF
-as in the combiner} 2130 -440 0 0 0.2 0.2 {}

@@ -19,7 +19,6 @@ under 3 kohm so RC stays below 50 ps} 260 20 0 0 0.2 0.2 {}
 T {buffer 8/0.5 p and 4/0.5 n, over the 2/0.5 and 1/0.5
 trip point floor, strong enough that the tap
 load adds little fixed delay} 860 -260 0 0 0.2 0.2 {}
-T {wire est.} 1120 -160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -380 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -380 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=sel0}
@@ -146,6 +145,3 @@ C {lab_pin.sym} 920 -130 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 880 -100 0 0 {name=l40 lab=x}
 C {lab_pin.sym} 920 -70 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 920 -100 0 1 {name=l42 lab=vss}
-C {capa.sym} 1100 -150 0 0 {name=Cx m=1 value=2f}
-C {lab_pin.sym} 1100 -180 0 0 {name=l43 lab=x}
-C {lab_pin.sym} 1100 -120 0 0 {name=l44 lab=vss}

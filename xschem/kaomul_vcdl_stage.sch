@@ -11,7 +11,6 @@ tap buffer drive, align the halves only} 600 -260 0 0 0.2 0.2 {}
 T {tap buffer 0.84/0.42 then 1.68/0.84 at min L,
 drives one flop clock pin plus wire and
 loads every tap the same} 600 140 0 0 0.2 0.2 {}
-T {wire est.} 1220 -10 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -260 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -240 0 0 {name=p2 lab=in_n}
 C {opin.sym} -250 -260 0 0 {name=p3 lab=out_p}
@@ -140,12 +139,3 @@ C {lab_pin.sym} 820 70 0 0 {name=l47 lab=pd}
 C {lab_pin.sym} 780 100 0 0 {name=l48 lab=pm}
 C {lab_pin.sym} 820 130 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l50 lab=vss}
-C {capa.sym} 1000 0 0 0 {name=Cwp m=1 value=3f}
-C {lab_pin.sym} 1000 -30 0 0 {name=l51 lab=out_p}
-C {lab_pin.sym} 1000 30 0 0 {name=l52 lab=vss}
-C {capa.sym} 1100 0 0 0 {name=Cwn m=1 value=3f}
-C {lab_pin.sym} 1100 -30 0 0 {name=l53 lab=out_n}
-C {lab_pin.sym} 1100 30 0 0 {name=l54 lab=vss}
-C {capa.sym} 1200 0 0 0 {name=Cwd m=1 value=2f}
-C {lab_pin.sym} 1200 -30 0 0 {name=l55 lab=pd}
-C {lab_pin.sym} 1200 30 0 0 {name=l56 lab=vss}

@@ -27,8 +27,8 @@ SystemVerilog in `rtl/`, clocked by the ring, and `doc/logic.rst` describes it w
 registers and clock-domain crossings. A sampled loop model in `model/` steps once a reference
 cycle and is fitted afresh at each corner from short block runs. The logic bench closes the
 RTL around that model in cocotb and Icarus, and the loop bench replays the monitor's RTL in
-Icarus on the clock edges that the transistor run recorded. The line's layout is not built yet
-(see `signoff/pending`).
+Icarus on the clock edges that the transistor run recorded. The line is drawn in Magic, and
+every bench that simulates it takes its extracted netlist.
 
 The loop is first order. Each reference cycle the pump moves vctl by the phase error times
 I_cp / C_loop, so the error shrinks by a factor of 1 - alpha with alpha = K_DL I_cp / C_loop.
@@ -60,6 +60,36 @@ reference stopped, and up to 10 of 20 samples gave an edge after the stop (doc/f
 One edge after a stop on mismatched parts). The first stage is now biased at its own trip
 point, which departs from the specification's wording. It stands in `signoff/pending` as
 `rx_replica_bias` until the specification settles it.
+
+## Line layout
+
+![kaomul_vcdl layout](doc/kaomul_vcdl_layout.png)
+
+The line is drawn by `layout/kaomul_vcdl.tcl` in Magic on the kit's own device generators
+and cells, and `make layout` writes it to `build/layout/`. One half (12.0 x 17.4 um) holds
+its devices in rows with the supplies and buses on metal 1 at its edges, and its seven MIM
+units over them in two columns. A stage is the p half over the n half mirrored, with the
+keepers and the tap buffer between them, and the ten stages sit in a row with the band
+latches and straps at the left and the dummy combiner input at the right. Every device is
+one finger but the 21/0.3 starving PMOS, drawn as two, so the extracted line has 346
+transistors against the schematic's 318. The picture is drawn
+by KLayout from the build with `make png` (`tools/layout_png.py`).
+
+| figure | value | run |
+|---|---|---|
+| size | 155.9 x 39.7 um, 6188.8 um2 | signoff run on kaomul_vcdl |
+| DRC, kit KLayout deck and Magic full rules | no violation | signoff run on kaomul_vcdl |
+| LVS | 386 devices and 32 ports match | signoff run on kaomul_vcdl |
+| extracted wiring, capacitance only | 1393.6 fF | signoff run on kaomul_vcdl |
+| wiring on one half's x, k0, k1, k2 | 11.7, 3.8, 6.5, 10.8 fF | extracted netlist |
+| wiring on tap_p[0..7], tap_n[0..8], tap_p[8] | 7.45, 7.22, 14.39 fF | extracted netlist |
+
+Every bench that lists kaomul_vcdl simulates this extracted netlist, through the layout key
+in `signoff/kaomul.toml`, and `signoff/kaomul_vcdl.toml` (kind analog) signs off the drawn
+line with the line bench on its range row. tap_p[8] carries the dummy combiner's own
+tracks, about twice the wiring of the other taps, and the p line's taps carry 3% more than
+the n line's. The tap ports are labelled on metal 1 inside the row, as the MIM bank takes
+metal 3 and 4 above the halves.
 
 ## Results
 
@@ -215,8 +245,9 @@ Calibration failure cases).
 
 ## Running it
 
-The project needs ngspice, xschem, Icarus Verilog, Verilator with a C++ compiler, the
-sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. cocotb
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator with a
+C++ compiler, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
+workplace. cocotb
 and numpy come from `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 
@@ -227,9 +258,9 @@ bash .ci/run          # installs the Python packages, then runs make test
 make                  # netlists the leaves and runs the closed loop at the typical corner
 ```
 
-`make test` runs the short tests of the project's measurement code, then `signoff run
-signoff/kaomul.toml` whole, prints `signoff/pending`, and last the CPU and wall time of all of
-it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall time, with no bench
+`make test` draws the line, runs the short tests of the project's measurement code, then
+`signoff run` whole on `signoff/kaomul_vcdl.toml` (the drawn line) and `signoff/kaomul.toml`
+(every row), prints `signoff/pending`, and last the CPU and wall time of all of it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall time, with no bench
 above 20 CPU-minutes at one corner, so that CI also passes within its 120 minutes on a
 machine half as fast. `make sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves
 out, and `make cases` the loop cases at ss and ff. Their results are given under Results.
@@ -240,12 +271,13 @@ The logic bench fits the model afresh at tt from the netlists, as the model benc
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics and their local symbols |
+| layout/ | the Magic script that draws the line |
 | spice/ | the hand-written top |
 | bench/ | ngspice decks, the bench scripts and the measurement module. `bench/behavioural/` is a design aid kept out of the signed-off decks |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | rtl/ | the bring-up and supervision logic, one module a file |
 | tb/ | the logic's reset test, its cocotb cases and runner, the monitor's replay bench |
 | model/ | the loop model, its parameters, the fit and the step comparison |
-| doc/ | design review, failure notes, the logic's description |
-| tools/ | the CPU-time wrapper that `make test` runs under |
+| doc/ | design review, failure notes, the logic's description, the layout picture |
+| tools/ | the CPU-time wrapper that `make test` runs under, the layout picture's generator |
 | tests/ | short tests, cases/ and fixtures/ |
