@@ -36,9 +36,9 @@ The pump units fall as the band rises (21 at band 0 to 7 at band 7) because the 
 slope grows with the band capacitance, and the logic accepts a band only with vctl inside an
 acceptance window of 0.38 to 0.58 vdd, away from the steep bottom of the control window.
 Adjacent acceptance windows overlap by at least 10% at every corner, so every reference in
-range has a band that accepts it. The model bench's fit puts alpha between 0.029 and 0.39
-across the acceptance window of every band at every corner, a bandwidth of at most 8.0% of the
-reference.
+range has a band that accepts it. The model bench's fit on the extracted line puts alpha
+between 0.038 and 0.425 across the acceptance window of every band at every corner, a
+bandwidth of at most 9.0% of the reference.
 
 ## Blocks
 
@@ -93,96 +93,99 @@ metal 3 and 4 above the halves.
 
 ## Results
 
-Every figure comes from the schematic, as no layout is drawn yet, from the fresh-clone
-`.ci/run` of the commit "Loop from preset at every corner with the monitor replayed after the
-run...", unless the text names another run. It ended in `SIGNOFF OPEN` with 55 of 60 spec
-items passed, every failing one pending (the comb, jitter and flow benches are not built),
-and both planted faults of that commit caught. `make test` printed 120.6 core-minutes of CPU
-and 21.4 minutes of wall time on 8 cores, within the budget of 150 and 45. A third planted
-fault, `preset_clamp_gate` (the gate of the preset's clamp switch wired to vdd), came after
-that run. In a pdcp run at tt it stopped preset at 0.84 vdd, against the row's 0.95. Model figures come from the loop
-model fitted at each corner by the model bench. Where a row has several values at a corner
-(both references, both window ends, every switch case) the table gives the worst.
+Two sets of runs give the figures, each named in the table's last column.
 
-| row | bench | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|---|
-| range_low | line | at most 400 MHz | 207.5 | 186.3 | 261.7 | schematic |
-| range_high | line | at least 800 MHz | 1281 | 1002 | 1634 | schematic |
-| band_overlap | line | at least 10 % | 72.13 | 52.48 | 79.85 | schematic |
-| lock_typical | loop | at least 1 | 1 |  |  | schematic |
-| lock_corners | loop | at least 1 | 1 | 1 | 1 | schematic |
-| static_phase_error | loop | at most 50 ps | 9.97 | 24.33 | 27.05 | schematic |
-| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | schematic |
-| power | loop | at most 6 mW | 2.815 |  |  | schematic |
-| model_agreement | loop | at most 20 % | 9.1 | 7 | 9.8 | model against schematic |
-| lock_time | model | at most 20 us | 5.8 | 5.17 | 6.4 | model |
-| ref_loss_flag | model | at most 1 us | 0.261 | 0.268 | 0.22 | model |
-| switchover_pulse | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6005 | schematic |
-| logic_failures | logic | at most 0 | 0 |  |  | RTL around the tt model |
-| logic_false_lock | logic | at least 1 | 1 |  |  | RTL around the tt model |
-| logic_cal_fail | logic | at least 1 | 1 |  |  | RTL around the tt model |
-| logic_reset | logic | at most 0 | 0 |  |  | RTL in Icarus |
-| acquire_from_preset | loop | at least 1 | 1 | 1 | 1 | schematic |
-| lock_100mhz | loop100 | at least 1 |  |  | 1 | schematic |
-| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 17.88 | schematic |
-| pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | schematic |
-| loop_case_phase | cases_edge | at least 0.55 ns | 0.5973 |  |  | schematic |
-| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | schematic |
-| reset_while_locked | cases_reset | at least 0.55 ns | 0.5969 |  |  | schematic |
-| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | schematic |
-| slip_near_line_rise | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6011 | schematic |
-| pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | schematic |
-| pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | schematic |
-| preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | schematic |
-| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
-| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
-| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 | schematic, 20 mismatch samples |
-| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  | schematic |
-| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  | schematic |
-| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  | schematic |
-| rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | schematic |
-| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | schematic |
-| comb_high_phase_800 | combiner | at least 596 ps | 611.1 | 623.7 | 610.9 | schematic |
-| comb_low_phase_800 | combiner | at least 596 ps | 631.3 | 615.5 | 633.3 | schematic |
-| presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | schematic |
-| presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | schematic |
-| two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | schematic |
-| one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | schematic |
-| one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | schematic |
-| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | schematic |
-| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | schematic |
-| bias_pole_vbp | bias | at most 2.3 ns | 1.746 | 2.079 | 1.425 | schematic |
-| bias_pole_vbn | bias | at most 2.3 ns | 0.7683 | 0.9451 | 0.6072 | schematic |
-| loop_bandwidth | model | at most 10 % | 4.023 | 5.273 | 7.981 | model |
-| acceptance_overlap | model | at least 10 % | 50.74 | 15.15 | 63.63 | model |
-| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | model |
+| run | what | commit |
+|---|---|---|
+| E | `signoff sim` of each bench that lists kaomul_vcdl, one bench at one corner, on the extracted line | "Line drawn in Magic, extracted and simulated in every bench that lists it..." |
+| S | the fresh-clone `.ci/run` of the schematic loop, for the blocks that did not change since | "Loop from preset at every corner with the monitor replayed after the run..." |
 
-The loop bench runs the whole transistor deck (1332 transistors, kit cells from their
-extracted layout) at 200 MHz from preset. The band is the one the logic accepts in a cold
-start of the model fitted at that corner. Preset is held until the detector is armed at
-15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the reference steps
-by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap integration,
-KLU and a 25 ps step limit. Lock also requires slip low after the clear, the output on the
-line clock and 64 output rises over the last 16 cycles. The monitor's RTL is replayed in
-Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset released 50
-reference cycles before the end.
+Source says what was simulated. "extracted" is the line from its layout with every other
+block from its schematic, "schematic" is blocks that no layout touches, and "model" is the
+loop model fitted at the corner by its bench, through the extracted line where the bench
+lists it. Where a row has several values at a corner (both references, both window ends,
+every switch case) the table gives the worst. The column "schematic before" is run S's
+figure for the same row, before the line was drawn, to show how far each row moved.
 
-| loop bench, 200 MHz from preset | tt | ss | ff |
+| row | bench | limit | tt | ss | ff | schematic before, tt / ss / ff | source, run |
+|---|---|---|---|---|---|---|---|
+| range_low | line | at most 400 MHz | 195.3 | 175.9 | 244.8 | 207.5 / 186.3 / 261.7 | extracted, E |
+| range_high | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | 1281 / 1002 / 1634 | extracted, E |
+| band_overlap | line | at least 10 % | 78.87 | 63.67 | 84.8 | 72.13 / 52.48 / 79.85 | extracted, E |
+| range_high (kaomul_vcdl) | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | | extracted, E |
+| lock_typical | loop | at least 1 | 1 |  |  | 1 | extracted, E |
+| lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted, E |
+| static_phase_error | loop | at most 50 ps | 1.34 | 19.98 | 21.7 | 9.97 / 24.33 / 27.05 | extracted, E |
+| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted, E |
+| power | loop | at most 6 mW | 3.205 |  |  | 2.815 | extracted, E |
+| model_agreement | loop | at most 20 % | 11.6 | **21.7, missed** | 16 | 9.1 / 7.0 / 9.8 | model against extracted, E |
+| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / 1 / 1 | extracted, E |
+| lock_100mhz | loop100 | at least 1 |  |  | 1 | 1 at ff | extracted, E |
+| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 9.23 | 17.88 at ff | extracted, E |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.5958 |  |  | 0.5973 | extracted, E |
+| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 | extracted, E |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.5957 |  |  | 0.5969 | extracted, E |
+| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 | extracted, E |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.865 | 2.228 | 1.518 | 1.746 / 2.079 / 1.425 | extracted, E |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.8495 | 1.048 | 0.67 | 0.7683 / 0.9451 / 0.6072 | extracted, E |
+| lock_time | model | at most 20 us | 4.84 | 4.19 | 5.44 | 5.8 / 5.17 / 6.4 | model, E |
+| ref_loss_flag | model | at most 1 us | 0.262 | 0.275 | 0.211 | 0.261 / 0.268 / 0.22 | model, E |
+| loop_bandwidth | model | at most 10 % | 4.406 | 5.796 | 9.033 | 4.023 / 5.273 / 7.981 | model, E |
+| acceptance_overlap | model | at least 10 % | 62.31 | 34.43 | 72.95 | 50.74 / 15.15 / 63.63 | model, E |
+| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model, E |
+| logic_failures | logic | at most 0 | 0 |  |  | 0 | RTL around the tt model, E |
+| logic_false_lock | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, E |
+| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, E |
+| logic_reset | logic | at most 0 | 0 |  |  | 0 | RTL in Icarus, E |
+| switchover_pulse | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6005 | | schematic, S |
+| slip_near_line_rise | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6011 | | schematic, S |
+| pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | | schematic, S |
+| pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | | schematic, S |
+| pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | | schematic, S |
+| preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | | schematic, S |
+| rx_stopped_high, _low, _mid | rx_stop | at most 0 |  | 0 | 0 | | schematic, 20 mismatch samples, S |
+| rx_stopped_high_tt, _low_tt, _mid_tt | rx_stop | at most 0 | 0 |  |  | | schematic, S |
+| rx_every_cycle, six inputs | rx | at most 0 edges | 0 | 0 | 0 | | schematic, S |
+| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | | schematic, S |
+| comb_high_phase_800 | combiner | at least 596 ps | 611.1 | 623.7 | 610.9 | | schematic, S |
+| comb_low_phase_800 | combiner | at least 596 ps | 631.3 | 615.5 | 633.3 | | schematic, S |
+| presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | | schematic, S |
+| presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | | schematic, S |
+| two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | | schematic, S |
+| one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | | schematic, S |
+| one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | | schematic, S |
+| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
+| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
+
+The two misses are at ss, and both stand in `signoff/pending` with their figures. On the
+extracted line band 0 reaches only 201.7 MHz at the top of the acceptance window at ss, so
+200 MHz locks at 0.575 vdd, where alpha is 0.038. From preset the loop needs 57 cycles from
+arming to within 50 ps, against the bench's clear at 47. There the transistors also settle to
+-20 ps and the model, whose pump offset is fitted at 0.49 vdd, to +10 ps, so its response to
+the step runs 26 ps from theirs (doc/failures.rst, Slow acquisition at the top of band 0 and
+Model off at the top of band 0). Both rows held on the schematic.
+
+The loop bench runs the whole transistor deck (1352 transistors with the extracted line, kit
+cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
+accepts in a cold start of the model fitted at that corner. Preset is held until the detector
+is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
+reference steps by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap
+integration, KLU and a 25 ps step limit. Lock also requires slip low after the clear, the
+output on the line clock and 64 output rises over the last 16 cycles. The monitor's RTL is
+replayed in Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset
+released 50 reference cycles before the end.
+
+| loop bench, 200 MHz from preset, run E | tt | ss | ff |
 |---|---|---|---|
-| band from the model's cold start | 0 | 0 | 1 |
-| cycles from arming to within 50 ps | 32 | 33 | 25 |
-| phase_error_ps | 9.97 | 24.33 | 27.05 |
-| step_error_pct | 9.1 | 7.0 | 9.8 |
+| band from the model's cold start | 0 | 0 | 0 |
+| cycles from arming to within 50 ps | 24 | 57 | 24 |
+| phase_error_ps | 1.34 | 19.98 | 21.7 |
+| step_error_pct | 11.6 | 21.7 | 16.0 |
 | monitor_count | 16 | 16 | 16 |
-| power_mw | 2.815 | 2.653 | 3.361 |
-| shortest clk_out high / low, ns | 0.596 / 0.620 | 0.584 / 0.621 | 0.608 / 0.607 |
-| CPU s of the transistor run + fit | 878 + 47 | 821 + 41 | 1011 + 45 |
-| wall s of the bench | 1040 | 985 | 1158 |
+| power_mw | 3.205 | 3.126 | 3.459 |
+| shortest clk_out high / low, ns | 0.597 / 0.627 | 0.583 / 0.639 | 0.601 / 0.622 |
+| CPU s of the transistor run + fit | 874 + 64 | 794 + 69 | 1067 + 75 |
+| wall s of the bench | 940 | 864 | 1144 |
 
 The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
 after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
@@ -190,34 +193,39 @@ slowest ring before the power and lock windows (doc/failures.rst, Output still o
 fallback clock in the lock window).
 
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
-gain is highest. It locked in band 7 with 17.88 ps of phase error in 747 CPU s. The same
-signoff sim runs that `make sweep` makes, started by hand side by side on the committed tree
-after that CI run, locked at tt in band 5 with -20.6 ps and at ss in band 3 with +21.9 ps, in
-635 and 586 CPU s.
+gain is highest. It starts in the band of the model's cold start at 100 MHz, with vctl where
+the fitted line is 200 ps longer than the period. In run E it locked in band 5 with -9.23 ps
+of phase error, in 797 CPU s plus 79 s of fit. `make sweep` runs tt and ss, and `make cases`
+the loop cases at ss and ff. Their runs on the extracted line have not been made yet. On the
+schematic (after run S) the sweep locked at tt in band 5 with -20.6 ps and at ss in band 3
+with +21.9 ps, and the cases at ss and ff gave shortest phases of 0.5872 and 0.6048 ns for
+the edge cases and 0.5858 and 0.6026 ns for reset and band write.
 
-| model bench | tt | ss | ff |
+| model bench, run E | tt | ss | ff |
 |---|---|---|---|
-| lock time at 100 / 200 MHz, us | 5.80 / 1.885 | 5.17 / 2.06 | 6.40 / 2.33 |
-| reference-loss flag from the pin at 100 / 200 MHz, us | 0.239 / 0.261 | 0.268 / 0.267 | 0.194 / 0.220 |
-| alpha over every band and window end | 0.041 to 0.222 | 0.029 to 0.280 | 0.048 to 0.388 |
-| largest bandwidth, % of the reference | 4.02 | 5.27 | 7.98 |
-| least overlap of adjacent acceptance windows, % | 50.7 | 15.2 | 63.6 |
-| cold start at the tightest overlap | 225.7 MHz, band 0 | 187.1 MHz, band 0 | 282.2 MHz, band 0 |
+| lock time at 100 / 200 MHz, us | 4.84 / 1.885 | 4.19 / 2.55 | 5.44 / 1.685 |
+| reference-loss flag from the pin at 100 / 200 MHz, us | 0.241 / 0.260 | 0.268 / 0.274 | 0.196 / 0.210 |
+| alpha over every band and window end | 0.054 to 0.241 | 0.038 to 0.303 | 0.062 to 0.425 |
+| largest bandwidth, % of the reference | 4.41 | 5.80 | 9.03 |
+| least overlap of adjacent acceptance windows, % | 62.3 | 34.4 | 73.0 |
+| band 0's accepted span, MHz | 163.7 to 256.8 | 149.2 to 201.7 | 194.5 to 328.2 |
+| cold start at the tightest overlap | 190.1 MHz, band 0 | 157.5 MHz, band 0 | 238.9 MHz, band 0 |
 | fitted preset level, V | 1.800 | 1.710 | 1.890 |
-| least two-period margin, ns | 1.23 | 0.56 | 1.33 |
+| least two-period margin, ns | 1.35 | 0.32 | 1.87 |
 | fitted time-out delay UP / DN, ps | 396 / 375 | 548 / 525 | 327 / 299 |
 | model's capped DN pulse at 200 MHz, ps | 1000 | 1150 | 924 |
-| pdcp bench's capped DN pulse, ps | 785 | 880 | 740 |
 | receiver's last edge after a stop, ns | 1.25 | 1.53 | 0.97 |
+| CPU s of the bench, fit included | 86.5 | 69.6 | 93.7 |
 
 The overlap is the common part of two adjacent bands' accepted reference spans as a share of
 the narrower span, as the line bench measures band_overlap. The two-period margin is the
 period less the line delay at the preset level, taken in band 0 at 200 MHz, in each band at
 its lowest accepted reference and in each band at the lowest reference the band below
-accepts. The model's capped pulse is longer than the pdcp bench's because the fit simulates
-every kit cell in the pump from its extracted layout, while the pdcp deck keeps the pump's
-gates and delay cells on the kit's SPICE (doc/failures.rst, Pump time-out longer with
-extracted cells).
+accepts. At ss it is 0.32 ns, in band 0 at 200 MHz, down from 1.08 ns on the schematic. The
+model's capped pulse is longer than the pdcp bench's (785, 880 and 740 ps in run S) because
+the fit simulates every kit cell in the pump from its extracted layout, while the pdcp deck
+keeps the pump's gates and delay cells on the kit's SPICE (doc/failures.rst, Pump time-out
+longer with extracted cells).
 
 The rx_stop bench stops the reference high, low and at mid level and counts receiver edges
 for 500 ns from the stop. No sample gave an edge. The receiver's last edge after the stop
@@ -226,22 +234,19 @@ ff. The rx bench saw both edges on ref_p and ref_n in every input cycle at 0.4, 
 1.8 Vpp, at 100 and 200 MHz, with at most 8.2 ps of skew between them.
 
 The loop cases start the whole deck in lock on the line clock at 200 MHz, in a band that
-accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In CI at
-tt a missing reference edge and a 50 ns pause reached the fallback clock with no output phase
-under 0.5973 ns, and vctl stepped by -17.7 mV against the model's -19.6 mV. A reset and a band
-write while locked gave no phase under 0.5969 ns. The runs that `make cases` makes at ss and
-ff, started the same way, gave shortest phases of 0.5872 and 0.6048 ns for the edge cases and
-0.5858 and 0.6026 ns for reset and band write, with vctl steps of -14.3 and -20.9 mV against
-the model's -20.5 and -23.4 mV. The switch bench steps slip across a line period and in 10 ps
-steps over the 0.3 ns before a line rise. Its shortest output pulse is 0.5939, 0.5636 and
-0.6011 ns at tt, ss and ff, since slip is retimed on clk_line's rising edge (doc/failures.rst,
-Slip edge close to a line rise).
+accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In run E
+at tt a missing reference edge and a 50 ns pause reached the fallback clock with no output
+phase under 0.5958 ns, and vctl stepped by -22.2 mV against the model's -23.8 mV. A reset
+and a band write while locked gave no phase under 0.5957 ns. The switch bench steps slip
+across a line period and in 10 ps steps over the 0.3 ns before a line rise. Its shortest
+output pulse is 0.5939, 0.5636 and 0.6011 ns at tt, ss and ff, since slip is retimed on
+clk_line's rising edge (doc/failures.rst, Slip edge close to a line rise).
 
 The logic bench fits the typical model afresh and passes every counted case around it. Two
 cases are listed misses that the count leaves out. They expect cal_fail at 90 and 215 MHz,
-but the typical line locks there correctly in bands 5 and 0, because its bands reach about 45
-to 360 MHz and the logic has no clock that tells 90 from 100 MHz (doc/failures.rst,
-Calibration failure cases).
+but the typical line locks there correctly in bands 4 and 0, because its bands reach about
+62 to 257 MHz inside the acceptance window and the logic has no clock that tells 90 from
+100 MHz (doc/failures.rst, Calibration failure cases).
 
 ## Running it
 
