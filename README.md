@@ -85,8 +85,12 @@ by KLayout from the build with `make png` (`tools/layout_png.py`).
 | wiring on tap_p[0..7], tap_n[0..8], tap_p[8] | 7.45, 7.22, 14.39 fF | extracted netlist |
 
 Every bench that lists kaomul_vcdl simulates this extracted netlist, through the layout key
-in `signoff/kaomul.toml`, and `signoff/kaomul_vcdl.toml` (kind analog) signs off the drawn
-line with the line bench on its range row. tap_p[8] carries the dummy combiner's own
+in `signoff/kaomul.toml`. `signoff/kaomul_vcdl.toml` (kind analog) checks the drawn line's
+DRC, LVS and extraction and runs the line bench on its range row. signoff counts that row
+met after extraction only when every block in the bench is drawn, and the bench also holds
+the bias block, which stays a schematic there, and the combiner's tap loads. The row's
+figure passes on the extracted line, and it stands open as a `tool:` row in
+`signoff/pending`, with the same bench's row in `signoff/kaomul.toml` in its place. tap_p[8] carries the dummy combiner's own
 tracks, about twice the wiring of the other taps, and the p line's taps carry 3% more than
 the n line's. The tap ports are labelled on metal 1 inside the row, as the MIM bank takes
 metal 3 and 4 above the halves.
