@@ -577,3 +577,11 @@ Model off at the top of band 0
    0.49 vdd, and at ss the loop locks at 0.575 vdd. What moves the transistors' offset
    there was not traced. Not yet fixed. An offset fitted across the window is the likely
    repair. First attempt, pending.
+
+Loop at ff over its CPU limit
+   In the fresh-clone CI run on the extracted line the 200 MHz loop bench at ff took 1230
+   CPU s, 1148 for the transistor run and 82 for the fit, against the 1200 s limit for one
+   bench at one corner. The same bench took 1142 s in a signoff sim run beside six others,
+   and 1056 s on the schematic. Cause: the extracted line's 346 transistors and 1691
+   coupling capacitors against the schematic's 318 and none, and a fit whose line run is
+   about twice as long. make test took 149.6 core-minutes against its 150. Not yet fixed.
