@@ -578,10 +578,12 @@ Model off at the top of band 0
    there was not traced. Not yet fixed. An offset fitted across the window is the likely
    repair. First attempt, pending.
 
-Loop at ff over its CPU limit
-   In the fresh-clone CI run on the extracted line the 200 MHz loop bench at ff took 1230
-   CPU s, 1148 for the transistor run and 82 for the fit, against the 1200 s limit for one
-   bench at one corner. The same bench took 1142 s in a signoff sim run beside six others,
-   and 1056 s on the schematic. Cause: the extracted line's 346 transistors and 1691
-   coupling capacitors against the schematic's 318 and none, and a fit whose line run is
-   about twice as long. make test took 149.6 core-minutes against its 150. Not yet fixed.
+Loop benches over their CPU limits
+   Two fresh-clone CI runs of the same code on the extracted line took 1230 and 1349 CPU s
+   for the 200 MHz loop bench at ff (1148 and 1262 for the transistor run, 82 and 87 for
+   the fit), against the 1200 s limit for one bench at one corner, and make test took 149.6
+   and 163.6 core-minutes against its 150. The same bench took 1142 s in a signoff sim run
+   beside six others, and 1056 s on the schematic. Cause: the extracted line's 346
+   transistors and 1665 coupling capacitors against the schematic's 318 and none, and a fit
+   of 70 to 95 s against 41 to 47 s, with about 10% between runs of the same code on this
+   machine. Not yet fixed.
