@@ -585,5 +585,5 @@ Loop benches over their CPU limits
    and 163.6 core-minutes against its 150. The same bench took 1142 s in a signoff sim run
    beside six others, and 1056 s on the schematic. Cause: the extracted line's 346
    transistors and 1665 coupling capacitors against the schematic's 318 and none, and a fit
-   of 70 to 95 s against 41 to 47 s, with about 10% between runs of the same code on this
+   of 54 to 97 s against 41 to 47 s, with about 10% between runs of the same code on this
    machine. Not yet fixed.
