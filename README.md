@@ -161,6 +161,13 @@ figure for the same row, before the line was drawn, to show how far each row mov
 | ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 | ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 
+Two fresh-clone `.ci/run` runs on the extracted line, of the commits "The drawn line's range
+row stands open as a tool row..." and "Loop at ff over its CPU limit...", gave every figure in
+the table again, runs E and S alike, and ended in `SIGNOFF OPEN` for both configurations.
+`make test` printed 149.6 and 163.6 core-minutes and 28.0 and 30.7 minutes of wall time. The
+second is over the 150 core-minute budget, and the 200 MHz loop at ff took 1230 and 1349 CPU s
+against 1200 for one bench at one corner. Both stand in `signoff/pending` as `cpu_budget`.
+
 The two misses are at ss, and both stand in `signoff/pending` with their figures. On the
 extracted line band 0 reaches only 201.7 MHz at the top of the acceptance window at ss, so
 200 MHz locks at 0.575 vdd, where alpha is 0.038. From preset the loop needs 57 cycles from
