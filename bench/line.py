@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import corner as corner_check  # noqa: E402
 import measure  # noqa: E402
+import spiceinit  # noqa: E402
 
 STAGES = 8
 KIT_CELLS = ("inv_2",)
@@ -350,6 +351,7 @@ wrdata {out} {' '.join(waves)}
 def run(text, workdir, name="line"):
     path = workdir / f"{name}.spice"
     path.write_text(text)
+    spiceinit.write(workdir)
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)

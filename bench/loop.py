@@ -24,6 +24,7 @@ import corner as corner_check
 import measure
 import monitor_replay
 import netlist_count
+import spiceinit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit as model_fit  # noqa: E402
@@ -47,9 +48,9 @@ class Start:
 
 
 # 200 MHz from preset, in the band the logic accepts at this corner. Preset is held and vctl
-# sits at vdd until arming. The line comes within 50 ps 25 to 33 cycles after arming, so the
-# logic's clear comes 47 cycles after it, still before the logic's own 16 ring cycles inside
-# the acceptance window would. Times in ns.
+# sits at vdd until arming. The line comes within 50 ps 24 cycles after arming at tt and ff,
+# so the logic's clear comes 47 cycles after it, still before the logic's own 16 ring cycles
+# inside the acceptance window would. Times in ns.
 #   arm    detector armed, after three clean reference cycles
 #   clear  slip_clr and false_clr pulsed, once the loop has settled
 #   sel    sel_fb falls and the output moves to the line clock
@@ -87,6 +88,8 @@ LOGIC_EDGE_NS = 0.1
 
 TRAN_STEP_PS = 5
 TRAN_MAX_STEP_PS = 25
+# No device bypass here, which moved the static error by 3 to 6 ps.
+OPTIONS = "method=trap klu"
 TOLERANCE_PS = 50.0
 LEAST_TRANSISTORS = 400
 
@@ -257,7 +260,7 @@ def deck(name, f_mhz, start, corner, vdd, header, netlist, out, stop_ns=None):
     return f"""* kaomul closed loop {name}, {f_mhz} MHz at {corner}
 {circuit(header, netlist, vdd, reference, controls(start, vdd))}
 .ic v(vctl)={vctl0:.4f}
-.options method=trap klu
+.options {OPTIONS}
 .control
 set num_threads=1
 set norefvalue
@@ -401,6 +404,7 @@ def run_ngspice(deck_path, work, log):
     The child's own usage is read at its exit, so runs started side by side from threads
     each count only their own CPU.
     """
+    spiceinit.write(work)
     with open(log, "w") as stream:
         run = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work,
                                stdout=stream, stderr=subprocess.STDOUT)

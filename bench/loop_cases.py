@@ -54,7 +54,12 @@ FB_HOLD_NS = 5
 RING_PERIODS_MAX = 5.5
 
 TRAN_STEP_PS = loop.TRAN_STEP_PS
-TRAN_MAX_STEP_PS = loop.TRAN_MAX_STEP_PS
+# These cases read output phases, whose edges set their own steps, so they take twice the
+# loop bench's step limit. That limit is for the pump's charge in the static error.
+TRAN_MAX_STEP_PS = 2 * loop.TRAN_MAX_STEP_PS
+# Devices whose terminals have not moved skip their evaluation, as in the fit's runs, which
+# took 14% off the first 40 ns of a loop run at tt.
+OPTIONS = "method=trap klu bypass=1"
 WORKERS = 2
 LEAST_TRANSISTORS = loop.LEAST_TRANSISTORS
 MIN_PHASE_NS = 0.55
@@ -208,7 +213,7 @@ def deck(case, corner, vdd, band, vctl0, f_ring_mhz, header, netlist, out):
     return f"""* kaomul loop case {case.name}, {F_MHZ} MHz at {corner}
 {loop.circuit(header, netlist, vdd, reference_sources(F_MHZ), controls(case, band, vdd))}
 .ic v(vctl)={vctl0:.4f} v(on_fb)={vdd}
-.options method=trap klu
+.options {OPTIONS}
 .control
 set num_threads=1
 set norefvalue

@@ -30,6 +30,7 @@ two adjacent bands as a share of the narrower one, negative for a gap.
 | two_period_margin_b0_200mhz_ns, _bB_ns, _entry_bB_ns, _min_ns | period less the line delay at the preset level: band 0 at 200 MHz, band B at its lowest accepted reference, band B at the lowest reference band B-1 accepts, the least |
 | timeout_delay_up_ps, timeout_delay_dn_ps | a pulse without its partner lasts D/8 plus this (design review, LR9) |
 | capped_dn_ps_model | the model's capped DN pulse at 200 MHz, D/8 plus timeout_delay_dn_ps, beside the pdcp bench's capped_dn_ps |
+| detector_skew_ps | pd_fb after tap8 less pd_ref after tap0 in the fit's line run, so the detector sees the taps' error plus this |
 | overlap_case_f_ref_mhz | reference of the cold start in the tightest overlap |
 | overlap_case_locked, overlap_case_band, overlap_case_lock_time_us | its lock, band and lock time |
 """
@@ -193,6 +194,7 @@ def main():
     print(f"timeout_delay_dn_ps = {params.timeout_dn_ns * 1e3:.1f}")
     print(f"capped_dn_ps_model = {625.0 + params.timeout_dn_ns * 1e3:.1f}")
     print(f"rx_stop_delay_ns = {params.rx_stop_delay_ns:.3f}")
+    print(f"detector_skew_ps = {params.detector_skew_ps:.2f}")
 
     try:
         from tb import runner

@@ -14,6 +14,7 @@ import numpy
 import corner as corner_check
 import measure
 import netlist_count
+import spiceinit
 
 # Line clock at the combiner's shortest phase
 T_LINE = 1.25e-9
@@ -556,6 +557,7 @@ def run_case(case, vdd, header, netlist, work):
     path = work / f"{case['name']}.spice"
     path.write_text(deck(case, vdd, header, netlist, out))
     log = work / f"{case['name']}.log"
+    spiceinit.write(work)
     with open(log, "w") as stream:
         run = subprocess.Popen(["ngspice", "-b", str(path)], cwd=work,
                                stdout=stream, stderr=subprocess.STDOUT)

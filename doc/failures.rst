@@ -566,17 +566,33 @@ Slow acquisition at the top of band 0
    band 0 reaches only 201.7 MHz at the top of the acceptance window at ss, so 200 MHz
    locks at 0.575 vdd, where the fitted alpha is 0.038 and the error falls by about 3.4% a
    cycle. The slew boost above the window does not help there, since the last 46 cycles
-   run inside the window. Not yet fixed. A faster band 0 at ss needs more line current,
-   which the bias pole row (2.23 ns against 2.3 at ss) and the bandwidth row (9.0% against
-   10 at ff) leave no room for as they stand. First attempt, pending.
+   run inside the window. First attempt, analysis: a faster band 0 at ss needs more line
+   current, which the bias pole row (2.23 ns against 2.3 at ss) and the bandwidth row (9.0%
+   against 10 at ff) leave no room for as they stand.
+   Second attempt: band 0 got a pump leg of its own, 10 units on top of its 21, enabled by a
+   kit nor3 of the band bits, since band 0's alpha is the lowest of all bands at every
+   corner. At ss the loop then came within 50 ps 34 cycles after arming. But the static
+   error rose to 22.95 ps at tt and 43.6 ps at ff, against 1.34 and 21.7, and the model's
+   response to the step ran 20.5% from the transistors' at ff (signoff sim of the loop
+   bench at every corner). The shared source switches were sized for 21 units, and with 31
+   their drop left band 0 DN-heavy, at a fitted offset of 43.6 ps at tt against 13.1.
+   Third attempt: the leg with both source switches and their replicas 1.5 times wider, the
+   drop of before at band 0. The fitted band 0 offset fell to 0.4 ps at tt, but band 7's
+   moved from -36.6 to -55.8 ps. The loop at ss settled to -26 ps, so it came within 50 ps
+   only 49 cycles after arming, and the 100 MHz loop at ff lost lock in band 5, its mean
+   error -41 ps against the tolerance of 50 on every cycle.
+   Both attempts were taken out. The row stays open with 57 cycles.
 
 Model off at the top of band 0
    In the same ss run the model's response to the 120 ps step ran 26 ps from the
    transistors', 21.7% of the step against the row's 20. The transistors settle to -20 ps
    and the model to +10 ps. Cause: the model takes one pump offset a band, fitted at
    0.49 vdd, and at ss the loop locks at 0.575 vdd. What moves the transistors' offset
-   there was not traced. Not yet fixed. An offset fitted across the window is the likely
-   repair. First attempt, pending.
+   there was not traced. First attempt, an offset fitted across the window, was not needed.
+   Repaired by the detector's skew and the bend of the tuning curve (Model's offset missed
+   the detector's skew, Model's tuning curve straight across its bend). With both, and with
+   the line timed at seven points, the loop bench read 7.5, 3.3 and 12.4% at tt, ss and ff
+   (signoff sim of the loop bench at each corner).
 
 Loop benches over their CPU limits
    Two fresh-clone CI runs of the same code on the extracted line took 1230 and 1349 CPU s
@@ -586,4 +602,52 @@ Loop benches over their CPU limits
    beside six others, and 1056 s on the schematic. Cause: the extracted line's 346
    transistors and 1665 coupling capacitors against the schematic's 318 and none, and a fit
    of 54 to 97 s against 41 to 47 s, with about 10% between runs of the same code on this
-   machine. Not yet fixed.
+   machine. Fixes: the command benches' runs read signoff's ngspice settings (Command
+   benches without signoff's ngspice settings), and the loop cases take a 50 ps step limit,
+   since they read output phases and not the pump's charge. At tt the cases then took 270 to
+   304 CPU s a run against 378 to 385 at 25 ps, with the same settings otherwise. Their
+   shortest phases moved by up to 7.3 ps, 0.5885 against 0.5958 ns for the band write,
+   against the rows' 0.55 (signoff sim of cases_edge and cases_reset at tt, both step
+   limits). The cases also let devices whose terminals have not moved skip their
+   evaluation (bypass), which took 14% off the analysis of the first 40 ns of a loop run at
+   tt and 222 to 255 CPU s a case run. In the loop benches bypass moved the static error by
+   3 to 6 ps (-2.97 against 1.34 ps at tt, -23.3 against -20.0 at ss, -15.8 against -9.2 for
+   100 MHz at ff), so they run without it. A 200 MHz run that cleared at 200 ns and stopped
+   at 440 ns took 10% off the run, but at ss the loop had not settled by then and lost lock,
+   with 26 ps of mean error and some of the last 16 cycles past 50 ps (signoff sim of the
+   loop bench at ss), so the run keeps its length.
+
+Command benches without signoff's ngspice settings
+   The loop, loop cases, line and switch benches started ngspice in their own folders without
+   the .spiceinit that signoff gives its deck benches and the fit gives its runs. Without
+   ngbehavior=hsa this ngspice took 57 s to reach an operating point of the whole deck at tt,
+   against 5 s with it, before every loop run. The loop's figures at all three corners and
+   the line bench's at ss came out the same to the last digit printed. Fix: every run a
+   command bench starts reads the same settings (bench/spiceinit.py).
+
+Model's offset missed the detector's skew
+   On the extracted line the model settled 12 to 22 ps above the transistors at every corner
+   (runs E). Cause: the model took the pump's offset, which the fit measures at the
+   detector's inputs, as an error at the taps. In the loop deck at tt the detector tap of S8
+   lags tap8 by 152 ps and that of D0 lags tap0 by 141 ps, so the detector sees the taps'
+   error plus 11 ps. Fix: the fit's line run times pd_ref and pd_fb as well, and the model
+   takes the pump's offset less this skew. The fit reads 10.9 ps at tt, 17.2 at ss and 6.8
+   at ff.
+
+Model's tuning curve straight across its bend
+   In the same ss run the model's error fell by about 8% a cycle after the step against 4%
+   for the transistors. Cause: band 0 was timed at 0.28, 0.38 and 0.58 vdd and at vdd, and
+   the model ran straight between grid points at 0.49 and 0.58 vdd, across the bend of the
+   extracted line's curve. There it gave 3.0 ns/V where eleven measured points give 1.9 to
+   2.1 ns/V at 0.56 vdd, the lock point at 200 MHz. Fix: band 0 is also timed at 0.49 and
+   0.64 vdd, and the grid holds points from 0.43 to 0.85 vdd between. Against the eleven
+   points the fitted band 0 is within 1.1% at tt and ss, against 2.3% before, and its slope
+   at 0.56 vdd is 2.0 ns/V at ss. Each point adds about 7 s to the fit's line run.
+
+Upper pump level under the boost's trip at ss
+   With band 0's own leg (second attempt in Slow acquisition at the top of band 0) the fit
+   stopped at ss with no pump gain above the boost's trip. Cause: near vdd the UP legs conduct backwards from vctl,
+   and through the 100 kohm hold that pulled the upper level's DC point from 1.197 to
+   1.135 V, under the trip. Without the leg it stood at 1.145 V, close to it. Fix: the upper
+   level is set at 0.80 vdd, whose DC point stood at 1.183 V at ss even with the leg (model
+   bench at ss).

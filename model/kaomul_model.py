@@ -129,8 +129,9 @@ class Loop:
     comparison that the interval's last edge makes:
 
         e = t(tap8) - t(ref)          tap8 and ref paired in order by the detector's flops
-        w = min(|e - offset|, D/8 + t_to)   time-out clocked by pd_end or pd_first, sets slip
-        vctl += up(vctl) w   (e > offset)   or   vctl -= dn(vctl) w   (e < offset)
+        o = offset - skew             the pump's offset at the taps
+        w = min(|e - o|, D/8 + t_to)   time-out clocked by pd_end or pd_first, sets slip
+        vctl += up(vctl) w   (e > o)   or   vctl -= dn(vctl) w   (e < o)
         v_line += (vctl - v_line) (1 - exp(-interval / bias_tau))
         D = delay(band, v_line),  tap_i = t(ref) + i D / 8
         clk_line = p0 ^ p1 ^ p2 ^ p3,  p_k = tap_2k & !tap_2k+1,  false_2t on p0 & p2
@@ -148,7 +149,8 @@ class Loop:
             raise ValueError("reference frequency must be positive")
         self.period = 1000.0 / f_ref_mhz
         self.ring_half = ring_half_ns if ring_half_ns else 500.0 / params.f_ring_mhz
-        self.offsets = [value / 1000.0 for value in params.offset_ps]
+        # errors are the taps', and the detector sees them plus its skew
+        self.offsets = [(value - params.detector_skew_ps) / 1000.0 for value in params.offset_ps]
         self.line_shift = 0.0
 
         self.t = first_edge_ns

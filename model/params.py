@@ -19,7 +19,7 @@ class Params:
     delay_ns: list          # line delay tap0 to tap8, [band][vctl]
     up_v_per_ns: list       # vctl rise per ns of UP pulse, [band][vctl]
     dn_v_per_ns: list       # vctl fall per ns of DN pulse, [band][vctl]
-    offset_ps: list         # error at which the pump's net charge is zero, [band]
+    offset_ps: list         # detector error at which the pump's net charge is zero, [band]
 
     # window comparators, trip points with vctl rising, and their hysteresis
     win_hi: float
@@ -36,6 +36,8 @@ class Params:
     timeout_up_ns: float    # an UP pulse without its partner lasts D/8 plus this
     timeout_dn_ns: float    # the same for DN
     rx_stop_delay_ns: float  # pin's last rise to the receiver's last rise after a stop
+    # pd_fb after tap8 less pd_ref after tap0, so the detector sees the taps' error plus this
+    detector_skew_ps: float = 0.0
     source: str = ""        # the runs that made the fit
 
     def check(self):

@@ -15,6 +15,7 @@ from model import fit  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 import line  # noqa: E402
+import measure  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
 model_bench = importlib.util.module_from_spec(_spec)
@@ -289,6 +290,46 @@ def test_line_delays_missing_wave_fails():
     del waves["v(tap_p1)"]
     with pytest.raises(FitError):
         fit.line_delays(t, waves, edges, VDD)
+
+
+def detector_waves(t, waves, edges, ref_ns, fb_ns, drop_fb=False):
+    """pd_ref ref_ns after every tap0 rise and pd_fb fb_ns after every tap8 rise."""
+    half = VDD / 2
+    for tap, name, lag in (("v(tap_p0)", "v(pd_ref)", ref_ns), ("v(tap_p8)", "v(pd_fb)", fb_ns)):
+        rises = measure.crossings(t, waves[tap], half, "rise")
+        falls = measure.crossings(t, waves[tap], half, "fall")
+        if drop_fb and name == "v(pd_fb)":
+            rises, falls = rises[:-1], falls[:-1]
+        waves[name] = square(t, list(rises + lag * NS), list(falls + lag * NS))
+    return waves
+
+
+@pytest.mark.parametrize("ref_ns, fb_ns, skew_ps", [(0.14, 0.152, 12.0), (0.152, 0.14, -12.0),
+                                                    (0.1, 0.3, 200.0)])
+def test_detector_skew_known_both_signs(ref_ns, fb_ns, skew_ps):
+    t, waves, edges = line_run({0: 0.4, 3: 0.6})
+    found = fit.line_delays(t, waves, edges, VDD)
+    detector_waves(t, waves, edges, ref_ns, fb_ns)
+    assert fit.detector_skew_ps(t, waves, edges, found, VDD) == pytest.approx(skew_ps, abs=0.5)
+
+
+def test_detector_skew_missing_edge_or_wave_fails():
+    t, waves, edges = line_run({0: 0.4, 3: 0.6})
+    found = fit.line_delays(t, waves, edges, VDD)
+    detector_waves(t, waves, edges, 0.14, 0.15, drop_fb=True)
+    with pytest.raises(FitError):
+        fit.detector_skew_ps(t, waves, edges, found, VDD)
+    del waves["v(pd_fb)"]
+    with pytest.raises(FitError):
+        fit.detector_skew_ps(t, waves, edges, found, VDD)
+
+
+def test_detector_skew_late_edge_fails():
+    t, waves, edges = line_run({0: 0.4, 3: 0.6})
+    found = fit.line_delays(t, waves, edges, VDD)
+    detector_waves(t, waves, edges, 0.14, fit.DETECTOR_AFTER_NS + 0.1)
+    with pytest.raises(FitError):
+        fit.detector_skew_ps(t, waves, edges, found, VDD)
 
 
 def first_order(t, t_step, v0, v1, tau):

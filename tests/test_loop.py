@@ -692,3 +692,17 @@ def test_model_step_needs_cycles_around_the_step():
         loop.model_step(step_record([0.0] * 10, 0), params, 200, 1)
     with pytest.raises(ValueError):
         loop.model_step(step_record([0.0] * 10, 8), params, 200, 1)
+
+
+# ngspice settings
+
+def test_run_gets_signoff_settings(tmp_path):
+    """A run reads the settings signoff gives its deck benches, from its own folder."""
+    deck = tmp_path / "hsa.spice"
+    deck.write_text("hsa\nv1 a 0 1\nr1 a 0 1k\n.control\necho \"behaviour $ngbehavior\"\n"
+                    "quit 0\n.endc\n.end\n")
+    log = tmp_path / "hsa.log"
+    code, cpu = loop.run_ngspice(deck, tmp_path, log)
+    assert code == 0 and cpu >= 0
+    assert "behaviour hsa" in log.read_text()
+    assert [p.name for p in tmp_path.glob(".spiceinit*")] == [".spiceinit"]

@@ -179,7 +179,7 @@ def test_deck_is_the_loop_deck_without_monitor(tmp_path):
         assert load in text
     assert ".ic v(vctl)=0.8900 v(on_fb)=1.8" in text
     assert "set num_threads=1" in text and "method=trap klu" in text
-    assert f"tran 5p {loop_cases.longest_ns(25.0):.1f}n 0 25p" in text
+    assert f"tran 5p {loop_cases.longest_ns(25.0):.1f}n 0 50p" in text
     assert 'echo "event_ns = $&ev"' in text
     assert text.index("stop when v(on_fb) < 0.9") < text.index("alter @vgap")
     assert text.index("alter @vgap") < text.index("stop when v(on_fb) > 0.9")

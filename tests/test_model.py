@@ -88,6 +88,14 @@ def test_offset_sets_the_static_error():
     assert errors(run(loop, 120))[-1] == pytest.approx(0.010, abs=1e-4)
 
 
+@pytest.mark.parametrize("skew_ps", [4.0, -7.0])
+def test_detector_skew_moves_the_static_error_against_it(skew_ps):
+    """The detector sees the taps' error plus its skew, so the taps settle the skew short."""
+    loop = Loop(nominal(detector_skew_ps=skew_ps), F_REF)
+    loop.settle(lock_vctl(loop.params, 1, T), 1)
+    assert errors(run(loop, 120))[-1] == pytest.approx(0.010 - skew_ps / 1000, abs=1e-4)
+
+
 # unequal time-outs, so a swapped side shows
 TIMEOUTS = {"timeout_up_ns": 0.1, "timeout_dn_ns": 0.4}
 

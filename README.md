@@ -181,7 +181,8 @@ cells from their extracted layout) at 200 MHz from preset. The band is the one t
 accepts in a cold start of the model fitted at that corner. Preset is held until the detector
 is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
 reference steps by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap
-integration, KLU and a 25 ps step limit. Lock also requires slip low after the clear, the
+integration, KLU and a 25 ps step limit, with the ngspice settings signoff gives its deck
+benches. Lock also requires slip low after the clear, the
 output on the line clock and 64 output rises over the last 16 cycles. The monitor's RTL is
 replayed in Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset
 released 50 reference cycles before the end.
