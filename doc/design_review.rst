@@ -139,7 +139,8 @@ Second review
      - ``pdcp`` bench missing-edge part (partner cycle charge about 0 fC). The model's cold
        start, since a whole-deck run from preset does not fit CI.
      - fixed in the pump. The loop bench runs from preset at every corner in CI and settles
-       within 50 ps 25 to 33 cycles after arming (row ``acquire_from_preset``).
+       within 50 ps 24 cycles after arming at tt and ff. On the extracted line at ss it needs
+       57, past the bench's clear, and row ``acquire_from_preset`` stays open there.
    * - SR2
      - Normal acquisition sets slip, and nothing clears it before lock is declared, so the
        logic would drop lock and search forever.

@@ -590,9 +590,9 @@ Model off at the top of band 0
    0.49 vdd, and at ss the loop locks at 0.575 vdd. What moves the transistors' offset
    there was not traced. First attempt, an offset fitted across the window, was not needed.
    Repaired by the detector's skew and the bend of the tuning curve (Model's offset missed
-   the detector's skew, Model's tuning curve straight across its bend). With both, and with
-   the line timed at seven points, the loop bench read 7.5, 3.3 and 12.4% at tt, ss and ff
-   (signoff sim of the loop bench at each corner).
+   the detector's skew, Model's tuning curve straight across its bend). With both the loop
+   bench read 7.7, 4.1 and 12.8% at tt, ss and ff (fresh-clone CI of "Model takes the
+   detector's skew...").
 
 Loop benches over their CPU limits
    Two fresh-clone CI runs of the same code on the extracted line took 1230 and 1349 CPU s
@@ -615,7 +615,12 @@ Loop benches over their CPU limits
    100 MHz at ff), so they run without it. A 200 MHz run that cleared at 200 ns and stopped
    at 440 ns took 10% off the run, but at ss the loop had not settled by then and lost lock,
    with 26 ps of mean error and some of the last 16 cycles past 50 ps (signoff sim of the
-   loop bench at ss), so the run keeps its length.
+   loop bench at ss), so the run keeps its length. The fresh-clone CI of "Model takes the
+   detector's skew..." then printed 140.9 core-minutes for make test, within the 150, but
+   the 200 MHz loop at ff took 1211 CPU s (1119 for the transistor run, 92 for the fit),
+   still over the 1200 for one bench at one corner. The loop cases took 566 and 544 CPU s
+   against 960 and 905. Not yet fixed for the loop at ff. Its cost is the run's length,
+   which the slow settling at ss sets (Slow acquisition at the top of band 0).
 
 Command benches without signoff's ngspice settings
    The loop, loop cases, line and switch benches started ngspice in their own folders without
@@ -631,8 +636,8 @@ Model's offset missed the detector's skew
    detector's inputs, as an error at the taps. In the loop deck at tt the detector tap of S8
    lags tap8 by 152 ps and that of D0 lags tap0 by 141 ps, so the detector sees the taps'
    error plus 11 ps. Fix: the fit's line run times pd_ref and pd_fb as well, and the model
-   takes the pump's offset less this skew. The fit reads 10.9 ps at tt, 17.2 at ss and 6.8
-   at ff.
+   takes the pump's offset less this skew. The fit reads 11.3 ps at tt, 17.4 at ss and 5.6
+   at ff (fresh-clone CI of "Model takes the detector's skew...").
 
 Model's tuning curve straight across its bend
    In the same ss run the model's error fell by about 8% a cycle after the step against 4%

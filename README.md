@@ -37,8 +37,8 @@ slope grows with the band capacitance, and the logic accepts a band only with vc
 acceptance window of 0.38 to 0.58 vdd, away from the steep bottom of the control window.
 Adjacent acceptance windows overlap by at least 10% at every corner, so every reference in
 range has a band that accepts it. The model bench's fit on the extracted line puts alpha
-between 0.038 and 0.425 across the acceptance window of every band at every corner, a
-bandwidth of at most 9.0% of the reference.
+between 0.041 and 0.420 across the acceptance window of every band at every corner, a
+bandwidth of at most 8.9% of the reference (run C).
 
 ## Blocks
 
@@ -97,11 +97,12 @@ metal 3 and 4 above the halves.
 
 ## Results
 
-Two sets of runs give the figures, each named in the table's last column.
+Three sets of runs give the figures, each named where it is quoted.
 
 | run | what | commit |
 |---|---|---|
-| E | `signoff sim` of each bench that lists kaomul_vcdl, one bench at one corner, on the extracted line | "Line drawn in Magic, extracted and simulated in every bench that lists it..." |
+| C | the fresh-clone `.ci/run` of this revision, on the extracted line | "Model takes the detector's skew and the tuning curve's bend..." |
+| F | `signoff sim` of benches outside CI, one bench at one corner, on the code of run C | the same |
 | S | the fresh-clone `.ci/run` of the schematic loop, for the blocks that did not change since | "Loop from preset at every corner with the monitor replayed after the run..." |
 
 Source says what was simulated. "extracted" is the line from its layout with every other
@@ -113,34 +114,34 @@ figure for the same row, before the line was drawn, to show how far each row mov
 
 | row | bench | limit | tt | ss | ff | schematic before, tt / ss / ff | source, run |
 |---|---|---|---|---|---|---|---|
-| range_low | line | at most 400 MHz | 195.3 | 175.9 | 244.8 | 207.5 / 186.3 / 261.7 | extracted, E |
-| range_high | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | 1281 / 1002 / 1634 | extracted, E |
-| band_overlap | line | at least 10 % | 78.87 | 63.67 | 84.8 | 72.13 / 52.48 / 79.85 | extracted, E |
-| range_high (kaomul_vcdl) | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | | extracted, E |
-| lock_typical | loop | at least 1 | 1 |  |  | 1 | extracted, E |
-| lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted, E |
-| static_phase_error | loop | at most 50 ps | 1.34 | 19.98 | 21.7 | 9.97 / 24.33 / 27.05 | extracted, E |
-| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted, E |
-| power | loop | at most 6 mW | 3.205 |  |  | 2.815 | extracted, E |
-| model_agreement | loop | at most 20 % | 11.6 | **21.7, missed** | 16 | 9.1 / 7.0 / 9.8 | model against extracted, E |
-| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / 1 / 1 | extracted, E |
-| lock_100mhz | loop100 | at least 1 |  |  | 1 | 1 at ff | extracted, E |
-| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 9.23 | 17.88 at ff | extracted, E |
-| loop_case_phase | cases_edge | at least 0.55 ns | 0.5958 |  |  | 0.5973 | extracted, E |
-| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 | extracted, E |
-| reset_while_locked | cases_reset | at least 0.55 ns | 0.5957 |  |  | 0.5969 | extracted, E |
-| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 | extracted, E |
-| bias_pole_vbp | bias | at most 2.3 ns | 1.865 | 2.228 | 1.518 | 1.746 / 2.079 / 1.425 | extracted, E |
-| bias_pole_vbn | bias | at most 2.3 ns | 0.8495 | 1.048 | 0.67 | 0.7683 / 0.9451 / 0.6072 | extracted, E |
-| lock_time | model | at most 20 us | 4.84 | 4.19 | 5.44 | 5.8 / 5.17 / 6.4 | model, E |
-| ref_loss_flag | model | at most 1 us | 0.262 | 0.275 | 0.211 | 0.261 / 0.268 / 0.22 | model, E |
-| loop_bandwidth | model | at most 10 % | 4.406 | 5.796 | 9.033 | 4.023 / 5.273 / 7.981 | model, E |
-| acceptance_overlap | model | at least 10 % | 62.31 | 34.43 | 72.95 | 50.74 / 15.15 / 63.63 | model, E |
-| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model, E |
-| logic_failures | logic | at most 0 | 0 |  |  | 0 | RTL around the tt model, E |
-| logic_false_lock | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, E |
-| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, E |
-| logic_reset | logic | at most 0 | 0 |  |  | 0 | RTL in Icarus, E |
+| range_low | line | at most 400 MHz | 195.3 | 175.9 | 244.8 | 207.5 / 186.3 / 261.7 | extracted, C |
+| range_high | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | 1281 / 1002 / 1634 | extracted, C |
+| band_overlap | line | at least 10 % | 78.87 | 63.67 | 84.8 | 72.13 / 52.48 / 79.85 | extracted, C |
+| range_high (kaomul_vcdl) | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | | extracted, C |
+| lock_typical | loop | at least 1 | 1 |  |  | 1 | extracted, C |
+| lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted, C |
+| static_phase_error | loop | at most 50 ps | 1.34 | 19.98 | 21.7 | 9.97 / 24.33 / 27.05 | extracted, C |
+| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted, C |
+| power | loop | at most 6 mW | 3.205 |  |  | 2.815 | extracted, C |
+| model_agreement | loop | at most 20 % | 7.7 | 4.1 | 12.8 | 9.1 / 7.0 / 9.8 | model against extracted, C |
+| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / 1 / 1 | extracted, C |
+| lock_100mhz | loop100 | at least 1 |  |  | 1 | 1 at ff | extracted, C |
+| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 8.79 | 17.88 at ff | extracted, C |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.5882 |  |  | 0.5973 | extracted, C |
+| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 | extracted, C |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.5877 |  |  | 0.5969 | extracted, C |
+| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 | extracted, C |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.865 | 2.228 | 1.518 | 1.746 / 2.079 / 1.425 | extracted, C |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.8495 | 1.048 | 0.67 | 0.7683 / 0.9451 / 0.6072 | extracted, C |
+| lock_time | model | at most 20 us | 4.84 | 4.19 | 5.44 | 5.8 / 5.17 / 6.4 | model, C |
+| ref_loss_flag | model | at most 1 us | 0.262 | 0.278 | 0.211 | 0.261 / 0.268 / 0.22 | model, C |
+| loop_bandwidth | model | at most 10 % | 4.443 | 6.002 | 8.893 | 4.023 / 5.273 / 7.981 | model, C |
+| acceptance_overlap | model | at least 10 % | 62.21 | 34.47 | 72.92 | 50.74 / 15.15 / 63.63 | model, C |
+| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model, C |
+| logic_failures | logic | at most 0 | 0 |  |  | 0 | RTL around the tt model, C |
+| logic_false_lock | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, C |
+| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, C |
+| logic_reset | logic | at most 0 | 0 |  |  | 0 | RTL in Icarus, C |
 | switchover_pulse | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6005 | | schematic, S |
 | slip_near_line_rise | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6011 | | schematic, S |
 | pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | | schematic, S |
@@ -161,20 +162,20 @@ figure for the same row, before the line was drawn, to show how far each row mov
 | ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 | ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 
-Two fresh-clone `.ci/run` runs on the extracted line, of the commits "The drawn line's range
-row stands open as a tool row..." and "Loop at ff over its CPU limit...", gave every figure in
-the table again, runs E and S alike, and ended in `SIGNOFF OPEN` for both configurations.
-`make test` printed 149.6 and 163.6 core-minutes and 28.0 and 30.7 minutes of wall time. The
-second is over the 150 core-minute budget, and the 200 MHz loop at ff took 1230 and 1349 CPU s
-against 1200 for one bench at one corner. Both stand in `signoff/pending` as `cpu_budget`.
+Run C ended in `SIGNOFF OPEN` for both configurations, with 54 of 60 specification items and
+every fault caught. Its rows for the schematic blocks gave run S's figures again. `make test`
+printed 140.9 core-minutes and 27.5 minutes of wall time, within both budgets, but the
+200 MHz loop at ff took 1211 CPU s against 1200 for one bench at one corner, so `cpu_budget`
+stays in `signoff/pending`.
 
-The two misses are at ss, and both stand in `signoff/pending` with their figures. On the
-extracted line band 0 reaches only 201.7 MHz at the top of the acceptance window at ss, so
-200 MHz locks at 0.575 vdd, where alpha is 0.038. From preset the loop needs 57 cycles from
-arming to within 50 ps, against the bench's clear at 47. There the transistors also settle to
--20 ps and the model, whose pump offset is fitted at 0.49 vdd, to +10 ps, so its response to
-the step runs 26 ps from theirs (doc/failures.rst, Slow acquisition at the top of band 0 and
-Model off at the top of band 0). Both rows held on the schematic.
+The one miss is at ss and stands in `signoff/pending` with its figure. On the extracted line
+band 0 reaches only 202.1 MHz at the top of the acceptance window at ss, so 200 MHz locks
+near that top, where alpha is 0.041. From preset the loop needs 57 cycles from arming to
+within 50 ps, against the bench's clear at 47. Three attempts are recorded and none was kept
+(doc/failures.rst, Slow acquisition at the top of band 0). The model's miss at ss on the
+first extracted runs, 21.7%, is repaired. The model now takes the detector's skew over the
+taps and a finer tuning curve at the top of the window (doc/failures.rst, Model off at the
+top of band 0).
 
 The loop bench runs the whole transistor deck (1352 transistors with the extracted line, kit
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
@@ -182,22 +183,22 @@ accepts in a cold start of the model fitted at that corner. Preset is held until
 is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
 reference steps by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap
 integration, KLU and a 25 ps step limit, with the ngspice settings signoff gives its deck
-benches. Lock also requires slip low after the clear, the
-output on the line clock and 64 output rises over the last 16 cycles. The monitor's RTL is
+benches. Lock also requires slip low after the clear, the output on the line clock and 64
+output rises over the last 16 cycles. The monitor's RTL is
 replayed in Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset
 released 50 reference cycles before the end.
 
-| loop bench, 200 MHz from preset, run E | tt | ss | ff |
+| loop bench, 200 MHz from preset, run C | tt | ss | ff |
 |---|---|---|---|
 | band from the model's cold start | 0 | 0 | 0 |
 | cycles from arming to within 50 ps | 24 | 57 | 24 |
 | phase_error_ps | 1.34 | 19.98 | 21.7 |
-| step_error_pct | 11.6 | 21.7 | 16.0 |
+| step_error_pct | 7.7 | 4.1 | 12.8 |
 | monitor_count | 16 | 16 | 16 |
 | power_mw | 3.205 | 3.126 | 3.459 |
 | shortest clk_out high / low, ns | 0.597 / 0.627 | 0.583 / 0.639 | 0.601 / 0.622 |
-| CPU s of the transistor run + fit | 874 + 64 | 794 + 69 | 1067 + 75 |
-| wall s of the bench | 940 | 864 | 1144 |
+| CPU s of the transistor run + fit | 1023 + 69 | 932 + 83 | 1119 + 92 |
+| wall s of the bench | 1172 | 1122 | 1307 |
 
 The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
 after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
@@ -206,28 +207,30 @@ fallback clock in the lock window).
 
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
 gain is highest. It starts in the band of the model's cold start at 100 MHz, with vctl where
-the fitted line is 200 ps longer than the period. In run E it locked in band 5 with -9.23 ps
-of phase error, in 797 CPU s plus 79 s of fit. `make sweep` runs tt and ss, and `make cases`
-the loop cases at ss and ff. Their runs on the extracted line have not been made yet. On the
-schematic (after run S) the sweep locked at tt in band 5 with -20.6 ps and at ss in band 3
-with +21.9 ps, and the cases at ss and ff gave shortest phases of 0.5872 and 0.6048 ns for
-the edge cases and 0.5858 and 0.6026 ns for reset and band write.
+the fitted line is 200 ps longer than the period. In run C it locked in band 5 with -8.79 ps
+of phase error, in 828 CPU s plus 107 s of fit. `make sweep` runs tt and ss, and `make cases`
+the loop cases at ss and ff. In runs F the sweep's benches locked at tt in band 3 with
+-15.1 ps and at ss in band 2 with +10.3 ps, and the cases at ss gave shortest phases of
+0.5842 ns for the edge cases and 0.5814 ns for reset and band write. The cases at ff have not
+been run on the extracted line. On the schematic (after run S) they gave 0.6048 and
+0.6026 ns.
 
-| model bench, run E | tt | ss | ff |
+| model bench, run C | tt | ss | ff |
 |---|---|---|---|
-| lock time at 100 / 200 MHz, us | 4.84 / 1.885 | 4.19 / 2.55 | 5.44 / 1.685 |
-| reference-loss flag from the pin at 100 / 200 MHz, us | 0.241 / 0.260 | 0.268 / 0.274 | 0.196 / 0.210 |
-| alpha over every band and window end | 0.054 to 0.241 | 0.038 to 0.303 | 0.062 to 0.425 |
-| largest bandwidth, % of the reference | 4.41 | 5.80 | 9.03 |
-| least overlap of adjacent acceptance windows, % | 62.3 | 34.4 | 73.0 |
-| band 0's accepted span, MHz | 163.7 to 256.8 | 149.2 to 201.7 | 194.5 to 328.2 |
-| cold start at the tightest overlap | 190.1 MHz, band 0 | 157.5 MHz, band 0 | 238.9 MHz, band 0 |
+| lock time at 100 / 200 MHz, us | 4.84 / 1.885 | 4.19 / 2.37 | 5.44 / 1.685 |
+| reference-loss flag from the pin at 100 / 200 MHz, us | 0.243 / 0.262 | 0.270 / 0.278 | 0.197 / 0.211 |
+| alpha over every band and window end | 0.063 to 0.242 | 0.041 to 0.311 | 0.074 to 0.420 |
+| largest bandwidth, % of the reference | 4.44 | 6.00 | 8.89 |
+| least overlap of adjacent acceptance windows, % | 62.2 | 34.5 | 72.9 |
+| band 0's accepted span, MHz | 163.8 to 256.8 | 149.5 to 202.1 | 194.6 to 328.2 |
+| cold start at the tightest overlap | 190.2 MHz, band 0 | 157.8 MHz, band 0 | 238.9 MHz, band 0 |
+| detector skew over the taps, ps | 11.3 | 17.4 | 5.6 |
 | fitted preset level, V | 1.800 | 1.710 | 1.890 |
 | least two-period margin, ns | 1.35 | 0.32 | 1.87 |
 | fitted time-out delay UP / DN, ps | 396 / 375 | 548 / 525 | 327 / 299 |
 | model's capped DN pulse at 200 MHz, ps | 1000 | 1150 | 924 |
 | receiver's last edge after a stop, ns | 1.25 | 1.53 | 0.97 |
-| CPU s of the bench, fit included | 86.5 | 69.6 | 93.7 |
+| CPU s of the bench, fit included | 83.8 | 89.5 | 102.1 |
 
 The overlap is the common part of two adjacent bands' accepted reference spans as a share of
 the narrower span, as the line bench measures band_overlap. The two-period margin is the
@@ -246,10 +249,12 @@ ff. The rx bench saw both edges on ref_p and ref_n in every input cycle at 0.4, 
 1.8 Vpp, at 100 and 200 MHz, with at most 8.2 ps of skew between them.
 
 The loop cases start the whole deck in lock on the line clock at 200 MHz, in a band that
-accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In run E
+accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In run C
 at tt a missing reference edge and a 50 ns pause reached the fallback clock with no output
-phase under 0.5958 ns, and vctl stepped by -22.2 mV against the model's -23.8 mV. A reset
-and a band write while locked gave no phase under 0.5957 ns. The switch bench steps slip
+phase under 0.5882 ns, and vctl stepped by -22.6 mV against the model's -23.2 mV. A reset
+and a band write while locked gave no phase under 0.5877 ns. These runs take a 50 ps step
+limit, which moved their shortest phases by up to 7.3 ps (doc/failures.rst, Loop benches over
+their CPU limits). The switch bench steps slip
 across a line period and in 10 ps steps over the 0.3 ns before a line rise. Its shortest
 output pulse is 0.5939, 0.5636 and 0.6011 ns at tt, ss and ff, since slip is retimed on
 clk_line's rising edge (doc/failures.rst, Slip edge close to a line rise).
