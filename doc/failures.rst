@@ -651,8 +651,11 @@ Model's tuning curve straight across its bend
 
 Upper pump level under the boost's trip at ss
    With band 0's own leg (second attempt in Slow acquisition at the top of band 0) the fit
-   stopped at ss with no pump gain above the boost's trip. Cause: near vdd the UP legs conduct backwards from vctl,
-   and through the 100 kohm hold that pulled the upper level's DC point from 1.197 to
-   1.135 V, under the trip. Without the leg it stood at 1.145 V, close to it. Fix: the upper
-   level is set at 0.80 vdd, whose DC point stood at 1.183 V at ss even with the leg (model
-   bench at ss).
+   stopped at ss with no pump gain above the boost's trip. Cause: near vdd the UP legs
+   conduct backwards from vctl, and through the 100 kohm hold that pulled the upper level's
+   DC point from 1.197 to 1.135 V, under the trip. Without the leg it stands at 1.145 V.
+   The level was raised to 0.80 vdd, 1.183 V at ss with the leg, and the fresh-clone CI of
+   "Model takes the detector's skew..." took that fit. But in the one-band fit of the loop
+   cases at ff, band 2, the 0.80 vdd level held vctl only at 1.0 V and read a negative UP
+   gain (signoff sim of cases_edge and cases_reset at ff). With the leg taken out the level
+   is back at 0.70 vdd.

@@ -741,9 +741,8 @@ def line_measure(runner, corner, vdd, header, netlist, plan=LINE_PLAN, weights=W
 # the gains run nearly straight in vctl (within 2% from 0.28 to 0.64 vdd at tt). Above it the
 # pump's boost doubles them, so one level there stands for the span up to vdd; above about
 # 0.85 vdd the UP sources conduct backwards from vctl, and the pump cannot hold vctl there.
-# That leakage through the hold resistor already pulls the upper level's DC point down by
-# 60 to 130 mV at ss, so it is set at 0.80 vdd to stay above the boost's trip.
-PUMP_LEVELS = (0.28, 0.80)
+# Through the hold resistor that leakage pulls the upper level's DC point 50 mV down at ss.
+PUMP_LEVELS = (0.28, 0.70)
 PUMP_BAND_LEVEL = 0.49
 
 # bands run at the band level; the others follow from the forms in pump_fit
