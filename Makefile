@@ -39,10 +39,15 @@ sanity:
 test: netlist layout
 	@python3 tools/cpu_time.py $(MAKE) --no-print-directory checks
 
+# Four benches at a time. With eight, each whole-deck run took about twice the CPU time it
+# takes beside few others (the 100 MHz loop at tt 809 against 366 s), and the 200 MHz loop at
+# ff passed its 20 CPU-minute limit.
+SIGNOFF_JOBS ?= 4
+
 checks:
 	python3 -m pytest -q tests
-	signoff run signoff/kaomul_vcdl.toml
-	signoff run signoff/kaomul.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/kaomul_vcdl.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/kaomul.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -210,10 +210,9 @@ gain is highest. It starts in the band of the model's cold start at 100 MHz, wit
 the fitted line is 200 ps longer than the period. In run C it locked in band 5 with -8.79 ps
 of phase error, in 828 CPU s plus 107 s of fit. `make sweep` runs tt and ss, and `make cases`
 the loop cases at ss and ff. In runs F the sweep's benches locked at tt in band 3 with
--15.1 ps and at ss in band 2 with +10.3 ps, and the cases at ss gave shortest phases of
-0.5842 ns for the edge cases and 0.5814 ns for reset and band write. The cases at ff have not
-been run on the extracted line. On the schematic (after run S) they gave 0.6048 and
-0.6026 ns.
+-15.1 ps and at ss in band 2 with +10.3 ps. The cases gave shortest phases of 0.5842 ns at
+ss and 0.5999 ns at ff for the edge cases, and 0.5814 and 0.5999 ns for reset and band
+write.
 
 | model bench, run C | tt | ss | ff |
 |---|---|---|---|
