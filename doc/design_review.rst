@@ -457,7 +457,10 @@ run. The loop itself settled at every corner. The findings lie between the parts
        replay with a prescaler at the right rate, at twice it and at half it.
      - repaired. The CI run of the commit "Loop from preset at every corner..." printed
        120.6 core-minutes and 21.4 minutes of wall time. The longest bench run was the
-       200 MHz loop at ff, 1055 CPU s with its fit.
+       200 MHz loop at ff, 1055 CPU s with its fit. With the extracted line the same benches, eight
+       at a time, passed that limit at ff (1211 CPU s). Run four at a time, the CI run of
+       "CI runs four benches at a time..." printed 78.2 core-minutes and 21.7 minutes, and
+       the loop at ff took 657 CPU s.
    * - logic set
      - The logic bench closed the RTL around a typical parameter set committed from one
        earlier fit, which went stale as the pump and the bands changed.

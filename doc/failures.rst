@@ -619,8 +619,12 @@ Loop benches over their CPU limits
    detector's skew..." then printed 140.9 core-minutes for make test, within the 150, but
    the 200 MHz loop at ff took 1211 CPU s (1119 for the transistor run, 92 for the fit),
    still over the 1200 for one bench at one corner. The loop cases took 566 and 544 CPU s
-   against 960 and 905. Not yet fixed for the loop at ff. Its cost is the run's length,
-   which the slow settling at ss sets (Slow acquisition at the top of band 0).
+   against 960 and 905. With eight benches at a time every whole-deck run took about twice
+   the CPU time it takes beside few others: the 100 MHz loop at tt took 809 s beside eight
+   other runs and 366 s beside five. Fix: CI runs four benches at a time. Its fresh-clone
+   run of "CI runs four benches at a time..." printed 78.2 core-minutes and 21.7 minutes of
+   wall time, and the loop at ff took 657 CPU s (598 for the transistor run, 59 for the
+   fit).
 
 Command benches without signoff's ngspice settings
    The loop, loop cases, line and switch benches started ngspice in their own folders without

@@ -101,8 +101,8 @@ Three sets of runs give the figures, each named where it is quoted.
 
 | run | what | commit |
 |---|---|---|
-| C | the fresh-clone `.ci/run` of this revision, on the extracted line | "Model takes the detector's skew and the tuning curve's bend..." |
-| F | `signoff sim` of benches outside CI, one bench at one corner, on the code of run C | the same |
+| C | the fresh-clone `.ci/run` of this revision, on the extracted line | "CI runs four benches at a time..." |
+| F | `signoff sim` of benches outside CI, one bench at one corner, on the benches and model of run C | "Upper pump level back at 0.70 vdd..." |
 | S | the fresh-clone `.ci/run` of the schematic loop, for the blocks that did not change since | "Loop from preset at every corner with the monitor replayed after the run..." |
 
 Source says what was simulated. "extracted" is the line from its layout with every other
@@ -164,9 +164,11 @@ figure for the same row, before the line was drawn, to show how far each row mov
 
 Run C ended in `SIGNOFF OPEN` for both configurations, with 54 of 60 specification items and
 every fault caught. Its rows for the schematic blocks gave run S's figures again. `make test`
-printed 140.9 core-minutes and 27.5 minutes of wall time, within both budgets, but the
-200 MHz loop at ff took 1211 CPU s against 1200 for one bench at one corner, so `cpu_budget`
-stays in `signoff/pending`.
+printed 78.2 core-minutes and 21.7 minutes of wall time, and the longest bench, the 200 MHz
+loop at ff, took 657 CPU s against 1200 for one bench at one corner. CI runs four benches at a
+time. With eight, the same benches took 140.9 core-minutes and the loop at ff 1211 CPU s, since
+each whole-deck run then took about twice the CPU time (doc/failures.rst, Loop benches over
+their CPU limits).
 
 The one miss is at ss and stands in `signoff/pending` with its figure. On the extracted line
 band 0 reaches only 202.1 MHz at the top of the acceptance window at ss, so 200 MHz locks
@@ -197,8 +199,8 @@ released 50 reference cycles before the end.
 | monitor_count | 16 | 16 | 16 |
 | power_mw | 3.205 | 3.126 | 3.459 |
 | shortest clk_out high / low, ns | 0.597 / 0.627 | 0.583 / 0.639 | 0.601 / 0.622 |
-| CPU s of the transistor run + fit | 1023 + 69 | 932 + 83 | 1119 + 92 |
-| wall s of the bench | 1172 | 1122 | 1307 |
+| CPU s of the transistor run + fit | 480 + 49 | 481 + 44 | 598 + 59 |
+| wall s of the bench | 531 | 526 | 658 |
 
 The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
 after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
@@ -208,7 +210,7 @@ fallback clock in the lock window).
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
 gain is highest. It starts in the band of the model's cold start at 100 MHz, with vctl where
 the fitted line is 200 ps longer than the period. In run C it locked in band 5 with -8.79 ps
-of phase error, in 828 CPU s plus 107 s of fit. `make sweep` runs tt and ss, and `make cases`
+of phase error, in 480 CPU s plus 51 s of fit. `make sweep` runs tt and ss, and `make cases`
 the loop cases at ss and ff. In runs F the sweep's benches locked at tt in band 3 with
 -15.1 ps and at ss in band 2 with +10.3 ps. The cases gave shortest phases of 0.5842 ns at
 ss and 0.5999 ns at ff for the edge cases, and 0.5814 and 0.5999 ns for reset and band
@@ -229,7 +231,7 @@ write.
 | fitted time-out delay UP / DN, ps | 396 / 375 | 548 / 525 | 327 / 299 |
 | model's capped DN pulse at 200 MHz, ps | 1000 | 1150 | 924 |
 | receiver's last edge after a stop, ns | 1.25 | 1.53 | 0.97 |
-| CPU s of the bench, fit included | 83.8 | 89.5 | 102.1 |
+| CPU s of the bench, fit included | 47.0 | 42.6 | 54.8 |
 
 The overlap is the common part of two adjacent bands' accepted reference spans as a share of
 the narrower span, as the line bench measures band_overlap. The two-period margin is the
@@ -281,8 +283,9 @@ make                  # netlists the leaves and runs the closed loop at the typi
 
 `make test` draws the line, runs the short tests of the project's measurement code, then
 `signoff run` whole on `signoff/kaomul_vcdl.toml` (the drawn line) and `signoff/kaomul.toml`
-(every row), prints `signoff/pending`, and last the CPU and wall time of all of it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall time, with no bench
-above 20 CPU-minutes at one corner, so that CI also passes within its 120 minutes on a
+(every row), four benches at a time, prints `signoff/pending`, and last the CPU and wall time
+of all of it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall time, with no
+bench above 20 CPU-minutes at one corner, so that CI also passes within its 120 minutes on a
 machine half as fast. `make sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves
 out, and `make cases` the loop cases at ss and ff. Their results are given under Results.
 The logic bench fits the model afresh at tt from the netlists, as the model bench does.
