@@ -76,9 +76,6 @@ class FitError(RuntimeError):
 
 # ngspice
 
-# the settings signoff gives its deck benches
-SPICEINIT = spiceinit.SETTINGS
-
 
 @dataclass
 class Runner:

@@ -16,6 +16,7 @@ from model.fit import FitError  # noqa: E402
 
 import line  # noqa: E402
 import measure  # noqa: E402
+import spiceinit  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
 model_bench = importlib.util.module_from_spec(_spec)
@@ -76,7 +77,7 @@ def test_runner_counts_and_catches_errors(tmp_path):
         pytest.fail("ngspice is not installed")
     runner = fit.Runner(tmp_path)
     runner.run("ok", "ok\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n")
-    assert (tmp_path / ".spiceinit").read_text() == fit.SPICEINIT
+    assert (tmp_path / ".spiceinit").read_text() == spiceinit.SETTINGS
     assert "ok" in runner.runs and runner.cpu_s >= 0
     with pytest.raises(FitError):
         runner.run("bad", "bad\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
