@@ -27,6 +27,7 @@ vs4 s4 0 pulse({vdd} 0 {t0+4*tsk} {tedge} {tedge} {duty*tref-tedge} {tref})
 vs5 s5 0 pulse({vdd} 0 {t0+5*tsk} {tedge} {tedge} {duty*tref-tedge} {tref})
 vs6 s6 0 pulse({vdd} 0 {t0+6*tsk} {tedge} {tedge} {duty*tref-tedge} {tref})
 vs7 s7 0 pulse({vdd} 0 {t0+7*tsk} {tedge} {tedge} {duty*tref-tedge} {tref})
+vs8 s8 0 pulse({vdd} 0 {t0+8*tsk} {tedge} {tedge} {duty*tref-tedge} {tref})
 rs0 s0 g0 100
 rs1 s1 g1 100
 rs2 s2 g2 100
@@ -35,6 +36,7 @@ rs4 s4 g4 100
 rs5 s5 g5 100
 rs6 s6 g6 100
 rs7 s7 g7 100
+rs8 s8 g8 100
 xd0 g0 0 0 vddd vddd t0 sky130_fd_sc_hd__inv_2
 xd1 g1 0 0 vddd vddd t1 sky130_fd_sc_hd__inv_2
 xd2 g2 0 0 vddd vddd t2 sky130_fd_sc_hd__inv_2
@@ -43,13 +45,14 @@ xd4 g4 0 0 vddd vddd t4 sky130_fd_sc_hd__inv_2
 xd5 g5 0 0 vddd vddd t5 sky130_fd_sc_hd__inv_2
 xd6 g6 0 0 vddd vddd t6 sky130_fd_sc_hd__inv_2
 xd7 g7 0 0 vddd vddd t7 sky130_fd_sc_hd__inv_2
+xd8 g8 0 0 vddd vddd t8 sky130_fd_sc_hd__inv_2
 
 * flag clear, high for the first nanosecond, the source is low then
 vclr sc 0 pulse(0 {vdd} 1n {tedge} {tedge} 1u 2u)
 rclr sc gc 100
 xdc gc 0 0 vddd vddd clr sky130_fd_sc_hd__inv_1
 
-xdut t0 t1 t2 t3 t4 t5 t6 t7 clr clk_line false_2t vdd 0 kaomul_comb
+xdut t0 t1 t2 t3 t4 t5 t6 t7 t8 clr clk_line false_2t vdd 0 kaomul_comb
 xpre clk_line clk_div8 vddp 0 kaomul_presc
 
 * Next stages. The switch's line side as in kaomul_clksw when locked, the

@@ -1,11 +1,14 @@
-"""Stage delay of kaomul_vcdl with kaomul_bias per band at the two ends of the control window.
+"""Stage delay of kaomul_vcdl with kaomul_bias per band at the two ends of the control window,
+then each stage's delay at the lock points of 200 and 100 MHz.
 
-One transient per corner. The reference reaches in_p and in_n in anti-phase through kit
-inverters, as the receiver's ref_p and ref_n. vctl sits behind a source resistance and the
-1 pF loop capacitor at the window's low end, vdd/3, and steps once to its high end, 2 vdd/3.
-At each end the band walks all eight codes. The start and the step are each followed by
-edges at the lock period until the bias has settled. Each measured rising edge follows
-edges at its own vctl with every band capacitor pumped, so its history is that of a lock.
+The range takes one transient per corner. The reference reaches in_p and in_n in anti-phase
+through kit inverters, as the receiver's ref_p and ref_n. vctl sits behind a source
+resistance and the 1 pF loop capacitor at the window's low end, vdd/3, and steps once to its
+high end, 2 vdd/3. At each end the band walks all eight codes. The start and the step are
+each followed by edges at the lock period until the bias has settled. Each measured rising
+edge follows edges at its own vctl with every band capacitor pumped, so its history is that
+of a lock. The lock points follow in a few more transients, driven at each reference's own
+period and duty, unless the argument range is given.
 """
 
 import os
@@ -66,6 +69,8 @@ R_LOGIC = 1000
 R_CTL = 1000
 C_LOOP = 1e-12
 C_IN = 4e-15
+# wire estimates of kaomul_comb: line edge to splitter, splitter to gate, gate to XOR
+C_TAP = 0.5e-15
 C_SPLIT = 0.5e-15
 C_GATE = 1e-15
 C_PD_REF = 2 * 1.788e-15 + 5e-15
@@ -276,14 +281,14 @@ def deck(edges, vdd, header, netlist, cells, waves=WAVES, out="line.txt"):
     )
     splits = "\n".join(
         f"Xsp{k} tap_p{k} tn{k} tp{k} vdd vss kaomul_comb_split\n"
-        f"Cwn{k} tn{k} vss {C_SPLIT}\nCwp{k} tp{k} vss {C_SPLIT}"
-        for k in range(8)
+        f"Cwt{k} tap_p{k} vss {C_TAP}\nCwn{k} tn{k} vss {C_SPLIT}\nCwp{k} tp{k} vss {C_SPLIT}"
+        for k in range(STAGES + 1)
     )
     gates = "\n".join(
         f"Xpg{k} tp{2 * k} tn{2 * k} tp{2 * k + 1} tn{2 * k + 1} p{k} pn{k} vdd vss kaomul_comb_pgate\n"
         f"Cwq{k} p{k} vss {C_GATE}\nCwr{k} pn{k} vss {C_GATE}"
-        for k in range(4)
-    )
+        for k in range(STAGES // 2)
+    ) + f"\nXpgd tp{STAGES} tn{STAGES} vss vdd pd_q pd_qn vdd vss kaomul_comb_pgate"
     return f"""line bench, all bands
 .include {header}
 .include {netlist}
@@ -324,7 +329,9 @@ Xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
 Xdn icp_n icp_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 Xdp icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
 
-* combiner inputs on taps 0 to 7, one splitter and pulse gate input each as in kaomul_comb
+* the combiner's loads on all nine taps as in kaomul_comb, a splitter and its wires each, the
+* pulse gates, and the dummy gate on tap 8 with its partner at rest. The XOR tree behind the
+* gates loads no tap and is left out, which takes a third off each run.
 {splits}
 {gates}
 
@@ -380,6 +387,234 @@ def measure_edges(t, waves, edges, vdd):
     return list(zip(edges, delays))
 
 
+# lock points
+
+REFS_MHZ = (200, 100)
+
+# acceptance window's low end, as a share of vdd
+ACCEPT_LO = 0.38
+
+# per lock point: settling at least this long and this many edges, then the edges timed and
+# one more
+LOCK_SETTLE_NS = 40.0
+LOCK_SETTLE_EDGES = 4
+LOCK_EDGES = 3
+# the last two timed edges' line delays agree this well, or the point has not settled
+SETTLED_PS = 5.0
+
+LOCK_WAVES = tuple(f"v(tap_p{k})" for k in range(STAGES + 1)) + (
+    "v(tap_n0)", f"v(tap_n{STAGES})", "v(pd_ref)", "v(pd_fb)", "v(vctl)")
+
+
+def lock_vctl(v_lo, v_hi, line_lo, line_hi, target):
+    """vctl where the line delay is target, with 1/delay linear in vctl between the ends."""
+    if not (line_lo > 0 and line_hi > 0 and target > 0):
+        raise ValueError(f"delays {line_lo}, {line_hi} and target {target} must be positive")
+    if not line_hi < line_lo:
+        raise ValueError(f"the line is not faster at the high end ({line_hi} against {line_lo})")
+    g_lo, g_hi = 1.0 / line_lo, 1.0 / line_hi
+    return v_lo + (1.0 / target - g_lo) / (g_hi - g_lo) * (v_hi - v_lo)
+
+
+def lock_point(tau, vdd, period):
+    """(band, vctl) at which a line of tau locks to period, as the band search picks it.
+
+    The search leaves a band whose vctl falls below the window, so it takes the lowest band
+    that reaches the period with vctl at or above the acceptance window's low end. A period
+    that band 0 reaches only above the window's high end is out of range.
+    """
+    ends = window_points(vdd)
+    for band in sorted(tau):
+        vctl = lock_vctl(ends["lo"], ends["hi"], STAGES * tau[band]["lo"],
+                         STAGES * tau[band]["hi"], period)
+        if vctl > ends["hi"]:
+            if band == min(tau):
+                raise ValueError(f"band {band} reaches {period * 1e9:.3f} ns only at {vctl:.3f} V, "
+                                 "above the window")
+            continue
+        if vctl >= ACCEPT_LO * vdd:
+            return band, vctl
+    raise ValueError(f"no band reaches {period * 1e9:.3f} ns inside the acceptance window")
+
+
+def lock_schedule(points):
+    """Drive edges at each point's period, [(ref, band, vctl)] in order, 50% duty."""
+    edges = []
+    t = T_START_NS
+    for k, (ref, band, vctl) in enumerate(points):
+        period = 1e3 / ref
+        high = FIRST_HIGH * period if k == 0 else period / 2.0
+        n = max(LOCK_SETTLE_EDGES, int(LOCK_SETTLE_NS // period) + 1)
+        # One more edge follows the timed ones, as at lock the next edge enters D0 while
+        # the last leaves S8, and the two disturb each other through the bias lines.
+        for j in range(n + LOCK_EDGES + 1):
+            measured = n <= j < n + LOCK_EDGES
+            end = t + (1.5 * period if j == n + LOCK_EDGES else period)
+            edges.append(Edge(band, str(ref), vctl, t, high, end, measured))
+            t += high + period / 2.0
+            high = period / 2.0
+        t = edges[-1].end + GAP_NS
+    return edges
+
+
+def tap_times(t, waves, count, vdd):
+    """Crossing times of each of count edges: tap_p rises, tap_n falls, detector taps rise."""
+    level = vdd / 2.0
+    times = {}
+    for name, edge in [(f"tap_p{k}", "rise") for k in range(STAGES + 1)] + [
+            ("tap_n0", "fall"), (f"tap_n{STAGES}", "fall"), ("pd_ref", "rise"), ("pd_fb", "rise")]:
+        found = measure.crossings(t, waves[f"v({name})"], level, edge)
+        if len(found) != count:
+            raise ValueError(f"{len(found)} {edge} edges on {name} for {count} drive edges")
+        times[name] = found
+    return times
+
+
+def stage_delays(times, k):
+    """Delays of S1 to S8 on edge k, from the rising tap_p crossings."""
+    taps = [times[f"tap_p{i}"][k] for i in range(STAGES + 1)]
+    delays = [b - a for a, b in zip(taps, taps[1:])]
+    if not all(d > 0 for d in delays):
+        raise ValueError(f"edge {k}: a tap rises before the one ahead of it")
+    return delays
+
+
+def detector_skew(times, k):
+    """How much more pd_fb lags tap8 than pd_ref lags tap0, on edge k."""
+    return ((times["pd_fb"][k] - times[f"tap_p{STAGES}"][k])
+            - (times["pd_ref"][k] - times["tap_p0"][k]))
+
+
+def locked_periods(delays, skew, period):
+    """The four output periods at lock, P0 to P3, from the stage delays and detector skew.
+
+    Locked, the line plus the skew is one period, so the stage delays are scaled to that.
+    P0 to P2 each span two stages, and P3 spans S7, S8 and the skew.
+    """
+    if len(delays) != STAGES:
+        raise ValueError(f"{len(delays)} stage delays, not {STAGES}")
+    line = sum(delays)
+    if not 0 < period - skew:
+        raise ValueError(f"skew {skew} is not shorter than the period {period}")
+    scale = (period - skew) / line
+    periods = [scale * (delays[2 * j] + delays[2 * j + 1]) for j in range(3)]
+    return periods + [period - sum(periods)]
+
+
+def spread(periods):
+    return max(periods) - min(periods)
+
+
+def lock_figures(times, edges):
+    """{ref: figures} from the last timed edge of each point, checking it has settled."""
+    out = {}
+    for ref in sorted({e.point for e in edges if e.measured}, key=float, reverse=True):
+        index = [k for k, e in enumerate(edges) if e.measured and e.point == ref]
+        last, before = index[-1], index[-2]
+        lines = [times[f"tap_p{STAGES}"][k] - times["tap_p0"][k] for k in (before, last)]
+        if abs(lines[1] - lines[0]) > SETTLED_PS * 1e-12:
+            raise ValueError(f"{ref} MHz: line delay moved {1e12 * (lines[1] - lines[0]):.2f} ps "
+                             "between the last two edges")
+        delays = stage_delays(times, last)
+        skew = detector_skew(times, last)
+        periods = locked_periods(delays, skew, 1e-6 / float(ref))
+        out[ref] = {
+            "band": edges[last].band,
+            "vctl": edges[last].vctl,
+            "delays": delays,
+            "skew": skew,
+            "offset0": times["tap_p0"][last] - times["tap_n0"][last],
+            "offset8": times[f"tap_p{STAGES}"][last] - times[f"tap_n{STAGES}"][last],
+            "periods": periods,
+            "spread": spread(periods),
+        }
+    return out
+
+
+def bracket_vctl(ends, runs, target):
+    """vctl where the line is target, from [(vctl, line delay)] at the window ends and from
+    the lock runs so far, in order.
+
+    The secant through the last two lock runs is taken when it falls inside the bracket of
+    the nearest points on either side of the target. Otherwise 1/delay is taken linear across
+    that bracket, so the tuning curve's flat top cannot throw the estimate past the window.
+    """
+    points = list(ends) + list(runs)
+    slower = [(v, d) for v, d in points if d >= target]
+    faster = [(v, d) for v, d in points if d < target]
+    if not slower or not faster:
+        raise ValueError(f"{target * 1e9:.3f} ns is not between the delays measured, {points}")
+    v_a, d_a = min(slower, key=lambda p: p[1])
+    v_b, d_b = max(faster, key=lambda p: p[1])
+    if not v_a < v_b:
+        raise ValueError(f"the line is not faster at higher vctl, {points}")
+    if len(runs) >= 2:
+        (v_1, d_1), (v_2, d_2) = runs[-2:]
+        if v_1 != v_2 and d_1 != d_2:
+            secant = v_2 + (target - d_2) * (v_2 - v_1) / (d_2 - d_1)
+            if v_a < secant < v_b:
+                return secant
+    return lock_vctl(v_a, v_b, d_a, d_b, target)
+
+
+# lock point runs, the last one's figures kept
+LOCK_RUNS = 4
+# a run whose line is within this share of the period less the skew ends the search, as
+# a percent moves the spread by a fraction of a ps
+LOCK_TOLERANCE = 0.01
+
+
+def run_lock_points(tau, vdd, header, netlist, cells, workdir):
+    """Stage delays at each reference's lock point.
+
+    The first run times the line at vctl from the window ends' delays. Each further run
+    moves vctl by the bracket of the delays measured so far around the period less the
+    skew, until the line is within LOCK_TOLERANCE of it.
+    """
+    ends = window_points(vdd)
+    points, at_ends, measured = [], {}, {}
+    for ref in REFS_MHZ:
+        band, vctl = lock_point(tau, vdd, 1e-6 / ref)
+        points.append((ref, band, vctl))
+        at_ends[ref] = [(ends[end], STAGES * tau[band][end]) for end in POINTS]
+        measured[ref] = []
+    figures = None
+    for attempt in range(LOCK_RUNS):
+        edges = lock_schedule(points)
+        run(deck(edges, vdd, header, netlist, cells, waves=LOCK_WAVES, out="lock.txt"), workdir, "lock")
+        t, waves = measure.read_wrdata(str(workdir / "lock.txt"), LOCK_WAVES)
+        figures = lock_figures(tap_times(t, waves, len(edges), vdd), edges)
+        moved, done = [], True
+        for ref, band, vctl in points:
+            f = figures[str(ref)]
+            line, target = sum(f["delays"]), 1e-6 / ref - f["skew"]
+            f["line_error"] = line / target - 1.0
+            measured[ref].append((vctl, line))
+            print(f"lock run {attempt + 1}: {ref} MHz band {band} vctl {vctl:.4f} V, line "
+                  f"{line * 1e9:.4f} ns for {target * 1e9:.4f} ns", file=sys.stderr)
+            done = done and abs(f["line_error"]) < LOCK_TOLERANCE
+            moved.append((ref, band, bracket_vctl(at_ends[ref], measured[ref], target)))
+        if done:
+            break
+        points = moved
+    return figures
+
+
+def print_lock(figures):
+    for ref, f in figures.items():
+        print(f"lock_band_{ref} = {f['band']}")
+        print(f"lock_vctl_v_{ref} = {f['vctl']:.4f}")
+        print(f"lock_line_error_pct_{ref} = {100 * f['line_error']:.2f}")
+        for i, d in enumerate(f["delays"], 1):
+            print(f"stage_s{i}_ps_{ref} = {d * 1e12:.2f}")
+        print(f"skew_ps_{ref} = {f['skew'] * 1e12:.2f}")
+        print(f"offset_tap0_ps_{ref} = {f['offset0'] * 1e12:.2f}")
+        print(f"offset_tap8_ps_{ref} = {f['offset8'] * 1e12:.2f}")
+        for j, period in enumerate(f["periods"]):
+            print(f"period_p{j}_ps_{ref} = {period * 1e12:.2f}")
+        print(f"period_spread_ps = {f['spread'] * 1e12:.2f}")
+
+
 def main():
     corner, vdd = corner_check.corner_from_env()
     header = os.environ["SIGNOFF_HEADER"]
@@ -423,6 +658,9 @@ def main():
     print(f"f_min_mhz = {f_min(spans):.2f}")
     print(f"f_max_mhz = {f_max(spans):.2f}")
     print(f"band_overlap_pct = {least_overlap(spans):.2f}")
+
+    if "range" not in sys.argv[1:]:
+        print_lock(run_lock_points(tau, vdd, header, netlist, cells, workdir))
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ PRESET_STEP_NS = 330
 NEAR_ERROR_PS = 200
 NEAR_TIMES_NS = (30, 80, 100, 180)
 
-STOP_NS = {200: 490, 100: 410}
+STOP_NS = {200: 560, 100: 490}
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
 POWER_WINDOW_NS = 60
@@ -91,6 +91,9 @@ TRAN_MAX_STEP_PS = 25
 # No device bypass here, which moved the static error by 3 to 6 ps.
 OPTIONS = "method=trap klu"
 TOLERANCE_PS = 50.0
+# The static error is quoted only where the error drifts less than this over the last 16
+# cycles, so a figure is never read on the tail of the step.
+DRIFT_PS_PER_CYCLE = 0.1
 LEAST_TRANSISTORS = 400
 
 VECTORS = ["v(xtop.tap_p0)", "v(xtop.tap_p8)", "v(vctl)", "v(clk_out)", "v(on_fb)",
@@ -323,6 +326,7 @@ def analyse(t, wave, vdd, f_mhz, start):
     vctl_at = numpy.interp(compared_at, t, wave["v(vctl)"])
     taps_locked, error_abs = measure.locked_check(errors, vctl_at, tol_ps=TOLERANCE_PS)
     error_signed = measure.signed_mean(errors)
+    drift = measure.drift_per_cycle(errors)
 
     # last 16 cycles, from the launching reference edge to the end of the run
     window = (compared_at[-measure.LOCK_CYCLES] - period, t_end)
@@ -343,14 +347,16 @@ def analyse(t, wave, vdd, f_mhz, start):
     figures = {
         "locked": int(taps_locked and line_to_end and output_ok
                       and not slip_after_clear and not fallback_in_window),
-        "phase_error_ps": error_abs * 1e12,
-        "phase_error_signed_ps": error_signed * 1e12,
+        "phase_error_drift_ps_per_cycle": drift * 1e12,
         "taps_locked": int(taps_locked),
         "slip_after_clear": int(slip_after_clear),
         "fallback_in_window": int(fallback_in_window),
         "clk_out_rises": out_rises,
         "vctl_span_mv": float(numpy.ptp(vctl_at[-measure.LOCK_CYCLES:])) * 1e3,
     }
+    if abs(drift) * 1e12 < DRIFT_PS_PER_CYCLE:
+        figures["phase_error_ps"] = error_abs * 1e12
+        figures["phase_error_signed_ps"] = error_signed * 1e12
     if min_high is not None:
         figures["clk_out_min_high_ns"] = min_high * 1e9
         figures["clk_out_min_low_ns"] = min_low * 1e9
@@ -385,6 +391,7 @@ def analyse(t, wave, vdd, f_mhz, start):
 FORMATS = {"locked": "d", "taps_locked": "d", "slip_after_clear": "d",
            "fallback_in_window": "d", "clk_out_rises": "d", "acquired": "d",
            "acquire_cycles": "d", "phase_error_ps": ".2f", "phase_error_signed_ps": ".2f",
+           "phase_error_drift_ps_per_cycle": ".3f",
            "vctl_span_mv": ".2f", "clk_out_min_high_ns": ".4f", "clk_out_min_low_ns": ".4f",
            "power_mw": ".3f", "monitor_count": "d", "monitor_count_ring": "d",
            "step_error_pct": ".1f"}
@@ -470,6 +477,10 @@ def print_figures(figures, f_mhz):
               f"{POWER_WINDOW_NS} ns")
     if f_mhz == 200 and "monitor_count" not in figures:
         print("the monitor published no count")
+    if "phase_error_ps" not in figures:
+        print(f"static error not quoted: the error drifts "
+              f"{figures['phase_error_drift_ps_per_cycle']:.3f} ps a cycle over the last "
+              f"{measure.LOCK_CYCLES} cycles, over the {DRIFT_PS_PER_CYCLE} allowed")
     if "acquire_cycles" not in figures:
         print("acquisition did not settle within 50 ps before the step")
 

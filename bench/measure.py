@@ -200,14 +200,24 @@ def locked_check(errors, vctl_values, tol_ps=50.0, tol_v=5e-3):
     return locked, float(np.mean(e))
 
 
-def signed_mean(errors):
-    """Mean of the last 16 errors with their sign, in the unit given."""
+def _last_errors(errors, what):
+    """The last 16 errors, or ValueError naming what needed them."""
     e = np.asarray(errors, dtype=float)
     if e.ndim != 1 or len(e) < LOCK_CYCLES:
-        raise ValueError(f"{e.shape} errors, the mean needs {LOCK_CYCLES}")
+        raise ValueError(f"{e.shape} errors, the {what} needs {LOCK_CYCLES}")
     if not np.all(np.isfinite(e)):
         raise ValueError("non-finite error")
-    return float(np.mean(e[-LOCK_CYCLES:]))
+    return e[-LOCK_CYCLES:]
+
+
+def signed_mean(errors):
+    """Mean of the last 16 errors with their sign, in the unit given."""
+    return float(np.mean(_last_errors(errors, "mean")))
+
+
+def drift_per_cycle(errors):
+    """Least-squares slope of the last 16 errors, in their unit a cycle."""
+    return float(np.polyfit(np.arange(LOCK_CYCLES), _last_errors(errors, "drift"), 1)[0])
 
 
 def _window(t, v, t0, t1):

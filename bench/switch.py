@@ -16,9 +16,11 @@ import measure
 import netlist_count
 import spiceinit
 
-# Line clock at the combiner's shortest phase
+# Line clock at the combiner's shortest phase. 0.59 ns is the shortest clk_out phase of the
+# comb bench's closed run at ss and 800 MHz with nominal devices, which has already passed
+# the switch and the buffer once, so the switch's distortion is counted twice here.
 T_LINE = 1.25e-9
-HIGH_LINE = 0.60e-9
+HIGH_LINE = 0.59e-9
 EDGE_LINE = 60e-12
 LINE_T0 = 1e-9
 R_LINE = 100

@@ -506,3 +506,89 @@ run. The loop itself settled at every corner. The findings lie between the parts
      - partly. The flop inside kaomul_comb now comes from its layout, as its inverter did. Its and2
        and nor2 and the clkbuf and dfxbp inside kaomul_ring have no next stage in a deck
        (pending, ``kit_cells_in_decks``).
+
+Review of the drawn line
+------------------------
+
+The drawn line, its extraction and its place in the loop were read against the schematics
+and run with the bench's drive, bias and combiner loads, with nominal devices. The line
+bench now times every stage at the lock points of 200 and 100 MHz and gives the four
+locked output periods from the stage delays and the detector's skew. Figures below are
+from ``signoff sim`` of the line, model and loop benches on the extracted line, one corner
+each, unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 20 16
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - LR13
+     - tap_p8 carries 14.39 fF of wire against 7.45 fF on the other taps, from the dummy
+       combiner input and its tracks at the line's right end. S8 is slow and the four
+       periods spread 56 ps with no mismatch.
+     - high
+     - The dummy moves into kaomul_comb as a ninth splitter with a dummy pulse gate. Every
+       tap leaves the line on the same metal 2 riser drawn inside its half, so every tap_p
+       carries 8.73 fF and every tap_n 8.50 fF.
+     - ``line`` bench at ss, each stage's delay at 100 and 200 MHz, row
+       ``line_period_spread``. Tap wiring in the README.
+     - repaired. At ss and 200 MHz S8 took 650.7 ps against 611.9 to 621.4 for S2 to S7
+       before, and 618.8 against 615.6 to 622.1 for S1 to S7 after. The spread fell from
+       53.4 to 7.98 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz.
+   * - LR14
+     - The wiring from the taps to the combiner has no budget, and matched long routes would
+       cost range_high at ss.
+     - high
+     - A floor plan with the combiner in a row along the line's p side, each splitter over
+       its tap. The riser to the line's edge is drawn and extracted, the 4 um hop to the
+       splitter is estimated at 0.5 fF in kaomul_comb, the same on every tap.
+     - ``line`` bench on the wired taps, every corner (rows ``range_high``,
+       ``line_period_spread``).
+     - repaired. range_high at ss 880.4 MHz on the wired taps, against 837.7 MHz with the
+       old line.
+   * - LR15
+     - The two halves drift apart along the line, tap_n falling 104 ps before tap_p rises at
+       tap 0 and about 1 ns before at tap 8, so S1 sees a condition the later stages do not.
+     - medium
+     - Each half's rising and falling edges balanced. The tap buffer's n at 1.8/0.5 lifts
+       its trip point, and the starving p (20.5/0.3) and n (11.15/0.3) are sized against
+       it. Stronger keepers were tried and made the spread worse.
+     - ``line`` bench prints the tap_p to tap_n offset at tap 0 and tap 8 and every stage's
+       delay at 100 and 200 MHz.
+     - repaired at ss. Offsets -45 and -127 ps at 200 MHz, -68 and -141 ps at 100 MHz.
+       At tt and 100 MHz the halves still drift 357 ps and the spread is 77.2 ps, which no
+       row holds (Design failures, Systematic spread at tt and 100 MHz).
+   * - LR16
+     - The pending row of the drawn line's range blames signoff for blocks that are not
+       drawn.
+     - low
+     - The row's reason says it stays open, with its figure, until the bias generator and
+       the combiner are drawn or leave the bench.
+     - The pending list.
+     - repaired.
+   * - LR17
+     - At ss 200 MHz locks at 0.575 vdd on the flat top of band 0, where alpha is about
+       0.04, so acquisition from preset misses the bench's clear and the static error is
+       read on a drifting tail.
+     - medium
+     - A faster band 0 at ss from the same sizes as LR15, and the loop bench prints the
+       error's drift over its last 16 cycles and quotes the static error only where it is
+       under 0.1 ps a cycle, on runs of 560 ns at 200 MHz and 490 ns at 100 MHz.
+     - ``loop`` bench at ss (row ``acquire_from_preset``), ``line`` and ``model`` benches at
+       ss.
+     - partly. 200 MHz locks at 0.49 vdd with a fitted alpha of 0.072. The loop at ss comes
+       within 50 ps 50 cycles after arming, against 57, still past the clear at 47, since
+       it now spends most of them on the flat top coming down from preset. The row stays
+       pending (Design failures, Slow acquisition at the top of band 0).
+
+Of the lesser notes, the supplies and biases now enter the line at both ends through their
+own straps, and the starving PMOS is two fingers in the schematic as in the drawing. The
+detector's tap buffers stay at minimum length, so their mismatch still lands whole in the
+last output period, and the comb bench's mismatch samples carry it. The planted fault
+``comb_tap_load_doubled`` leaves a second splitter on tap 3, and row ``line_period_spread``
+catches it at ss (23.3 and 29.0 ps against 15).

@@ -581,7 +581,15 @@ Slow acquisition at the top of band 0
    moved from -36.6 to -55.8 ps. The loop at ss settled to -26 ps, so it came within 50 ps
    only 49 cycles after arming, and the 100 MHz loop at ff lost lock in band 5, its mean
    error -41 ps against the tolerance of 50 on every cycle.
-   Both attempts were taken out. The row stays open with 57 cycles.
+   Both attempts were taken out.
+   Fourth attempt, kept: the faster line at ss of Faster line at ss, which puts the 200 MHz
+   lock at 0.49 vdd with a fitted alpha of 0.072 (model bench at ss). The loop at ss then
+   came within 50 ps 50 cycles after arming, against 57, still past the clear at 47
+   (signoff sim of the loop bench at ss, 490 and 620 ns runs alike). The record shows why:
+   preset now leaves the line 520 ps short of the period, against 310 ps, and vctl spends
+   cycles 7 to 40 on the flat top between 1.14 and 0.87 V, where the error falls by only 2
+   to 6% a cycle. alpha at the lock point no longer sets the time. The row stays open with
+   50 cycles.
 
 Model off at the top of band 0
    In the same ss run the model's response to the 120 ps step ran 26 ps from the
@@ -663,3 +671,113 @@ Upper pump level under the boost's trip at ss
    cases at ff, band 2, the 0.80 vdd level held vctl only at 1.0 V and read a negative UP
    gain (signoff sim of cases_edge and cases_reset at ff). With the leg taken out the level
    is back at 0.70 vdd.
+Equal taps and aligned halves
+-----------------------------
+
+These runs are ``signoff sim`` of the line bench on the extracted line, one corner each, or
+the same bench script on copies of that netlist with device sizes edited, as named. The
+line bench times every stage at the lock points of 200 and 100 MHz, and the periods are
+those that the stage delays and the detector's skew give there.
+
+Tap 8 carried twice the wiring
+   The dummy combiner input on tap_p[8] stood at the right end of the line with its own
+   feed and tracks, so tap_p[8] carried 14.39 fF of wire against 7.45 fF on the other taps.
+   At ss and 200 MHz S8 took 650.7 ps against 611.9 to 621.4 ps for S2 to S7, the detector
+   saw 15.7 ps of skew, and the four periods spread 53.4 ps with no mismatch (78.8 ps at
+   100 MHz). Fix: the dummy moved into kaomul_comb as a ninth splitter with a dummy pulse
+   gate, every tap leaves the line on the same metal 2 riser drawn inside its half, and
+   the supply and bias straps stand at both ends. Every tap_p now carries 8.73 fF and every
+   tap_n 8.50 fF. With the old sizes S8 then took 606.9 ps against 607.1 to 609.7 ps for
+   S3 to S7, and the skew fell to 1.8 ps.
+
+Halves drift apart along the line
+   With the equal taps the spread at ss was still 26.4 ps at 200 MHz and 47.5 ps at
+   100 MHz, S1 taking 627.4 ps against 607 to 609 ps for S4 to S8. tap_n fell 104 ps before
+   tap_p rose at tap 0 and 1041 ps before at tap 8. Cause: the tap buffer's trip point
+   sat low (8/0.5 p over 4/0.5 n), so x rising through the starved p edge reached it sooner
+   than x falling through the starved n edge, and the keepers drag each stage by an amount
+   that grows with the offset until it saturates after three stages. First attempt,
+   keepers of 0.84/0.5, 0.42/0.5 and 1.26/0.5 instead of 0.42/1: the offset at tap 8 fell
+   from 238 to 122 ps at tt and 200 MHz with the strongest, but the spread grew from 29.5 to
+   45.6 ps at tt and from 7.7 to 29.4 ps at ss, so none was kept. Second attempt, the n
+   buffer at 2/0.5: 7.7 ps at ss and 200 MHz, and 34.5 ps at 100 MHz, where the line runs
+   at 0.38 vdd and the starved p edge is still faster. Third attempt, kept: the n buffer at
+   1.8/0.5, the starving p at 20.5/0.3 and the starving n at 11.15/0.3, the widest one finger
+   fits in the half (11.4 failed poly spacing to the next half). At ss the offset runs from
+   -45 to -127 ps at 200 MHz and from -68 to -141 ps at 100 MHz, and the spread is 7.98 and
+   9.14 ps. Between these, a sweep of the starving p from 18 to 21 um at each n buffer was
+   run on netlist copies at ss and tt, and showed that the balance moves with temperature
+   and vctl, so one size cannot hold both corners (next entry).
+
+Systematic spread at tt and 100 MHz
+   With the kept sizes the line bench at tt gives 14.1 ps at 200 MHz but 77.2 ps at
+   100 MHz, where band 3 locks at 0.40 vdd and the halves drift 357 ps from tap 0 to tap 8.
+   At 27 C the starved p edge is faster against the n edge than at 125 C. Sizes that halve
+   the tt figure (starving p at 18 um) put the ss figures at 16 to 25 ps. The specification
+   reads the period deviation at ss, where the row ``line_period_spread`` holds, and nothing
+   holds the tt figure. It is printed by the line bench and written under Results in the
+   README. Aligning the halves over temperature needs a starved edge pair whose balance
+   does not move with it, and is not done.
+
+Bias lines carry a four-stage pattern
+   With the halves aligned the stage delays at 100 MHz still follow a pattern that repeats
+   every four stages, about 30 ps from S1 to S2 at ss. Cause: at 50% duty a rising edge
+   at stage k has a falling edge four stages away, and both kick vbn and vbp through their
+   starving devices. vbn and vbp carry no decoupling, since the bias pole row holds their
+   time constants. With 50 pF on each (a diagnostic on a netlist copy) the pattern went
+   away, and with 0.7 pF on vbn the ss spread at 100 MHz fell from 17.8 to 12.0 ps on the
+   sizes of the second attempt above. Each output period spans two stages, so most of the
+   pattern cancels in the periods, and nothing was changed.
+
+Faster line at ss
+   The kept sizes also make band 0 faster at ss, where 200 MHz had locked at 0.575 vdd on
+   the flat top of the tuning curve with a fitted alpha of 0.041. The narrow n buffer lifts
+   the trip point, so x falls to it sooner on the locked edge, and the wider starving n adds
+   current to that edge. range_high at ss rose from 837.7 to 880.4 MHz with the risers in
+   place, and the model bench at ss puts the 200 MHz lock at 0.49 vdd, where the fitted
+   alpha is 0.072 (signoff sim of the line and model benches at ss). A buffer scaled to
+   6/0.5 and 1.5/0.5 was slower, 863.3 MHz, as in Smaller buffer tried for speed.
+
+Static error read on a drifting tail
+   The 200 MHz loop at ss read its static error over the last 16 cycles of a 490 ns run,
+   where the error still rose by 0.2 ps a cycle towards about 7.6 ps. Cause: after the
+   120 ps step the error comes back within 5 ps in three cycles and then creeps, at about
+   4% a cycle. Fix: the bench prints the error's least-squares drift over the last 16
+   cycles and quotes the static error only where that drift is under 0.1 ps a cycle, and
+   the runs are longer, 560 ns at 200 MHz and 490 ns at 100 MHz. The ss run's record
+   gives 0.064 ps a cycle at 560 ns. A 620 ns run at ss read 0.025 ps a cycle and 7.33 ps,
+   but took 943 CPU s for its transistor run. The step 30 ns earlier, with the run 30 ns
+   shorter, read 0.144 ps a cycle at ss, since the step then lands on the last of the
+   acquisition, and was not kept.
+
+Period deviation with mismatch
+------------------------------
+
+Static error under mismatch
+   The comb bench at ss (20 samples, signoff sim outside CI, run M) gave a peak-to-peak of
+   the four periods of 79.6 ps mean and 232 ps at 3 sigma at 200 MHz, and 110 ps and 273 ps
+   at 100 MHz, against the row's 100 ps at 3 sigma. The worst sample spread 193 and 216 ps.
+   With nominal devices the same bench gives 24 and 32 ps. Cause: the loop's static error,
+   which lands whole in one output period, runs from -100 to +162 ps across the samples at
+   200 MHz, 16 ps mean and 67 ps sigma. The pdcp bench at ss with 10 samples gives the
+   pump's own static error at zero skew from -123 to +36 ps, so most of it is the pump's
+   UP against DN current under mismatch across the detector's 0.7 ns reset overlap. Its
+   replica branch is one 1/0.5 unit on each side, and the servo matches UP to DN only
+   through it. First attempt, kept: the line repaired for equal taps and aligned halves
+   (Equal taps and aligned halves), which took the systematic spread at ss from 53.4 to
+   7.98 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz. Second attempt: both replica
+   units four times as wide in parallel, their switches too. The pdcp bench's static error
+   at ss fell from 50 to 37 ps sigma over the same 10 samples, not enough for the row, and
+   the change moves every loop row, so it was taken out. Third attempt, analysis: the row
+   needs the static error's sigma under about 15 ps, since the line's own share takes about
+   half the budget, so the pump's offset must fall to under a third. That takes the replica
+   and the servo pair near ten times their area, or a trim of the UP current at lock, and
+   the row stays open. The same samples put the shortest clk_out phase at 800 MHz at
+   0.452 ns (sample 6), under the 0.55 ns that the shortest-phase budget holds.
+
+Comb bench over its CPU share
+   The 20 samples took 99.7 CPU-minutes (65 minutes of wall time two runs at a time), about
+   5 minutes a sample, against the 40 planned. Cause: every run is nearly the whole deck
+   (1261 transistors), and the samples' lock points lie up to 160 ps of error from the
+   nominal one, so the closed run at 200 MHz, where alpha is about 0.07, needs 24 cycles to
+   settle to 0.5 ps a cycle. A smaller static error under mismatch would shorten it as well.

@@ -145,26 +145,25 @@ proc half {} {
     r nwell 0 5.82 $W $H
 
     # starving pair, input pair, buffer, band switches
-    set ns [hmos mns nfet_01v8 11 0.3 1 r 0.3 0.74]
+    set ns [hmos mns nfet_01v8 11.15 0.3 1 r 0.3 0.74]
     set w0 [hmos mw0 nfet_01v8 1 0.15 1 r 1.3 3.4]
     set w1 [hmos mw1 nfet_01v8 2 0.15 1 l 3.48 3.4]
     set w2 [hmos mw2 nfet_01v8 4 0.15 1 r 6.0 3.4]
     set ni [hmos mni nfet_01v8 1 0.15 1 l 0.65 4.4]
-    set bn [hmos mbn nfet_01v8 4 0.5 1 l 2.52 4.4]
+    set bn [hmos mbn nfet_01v8 1.8 0.5 1 l 2.52 4.4]
     set bp [hmos mbp pfet_01v8 8 0.5 1 l 2.52 6.0]
     set pi [hmos mpi pfet_01v8 2 0.15 1 l 0.65 7.35]
-    set ps [hmos mps pfet_01v8 10.5 0.3 2 r 0.5 8.56]
+    set ps [hmos mps pfet_01v8 10.25 0.3 2 r 0.5 8.56]
 
     # MNS: source on the vss rail, gate up to vbn
     r m1 0.3 0.45 11.3 0.8
     set xp [px $ns]
     r m1 [expr {$xp-0.115}] [expr {[gy $ns 0]-0.145}] [expr {$xp+0.115}] [expr {[dict get $YB vbn]+0.085}]
     # MPS: outer source on the vdd rail, inner source by straps, gates down to vbp
-    r m1 0.5 9.77 11.0 9.88
+    r m1 0.5 9.77 10.75 9.88
     set xp [px $ps]
     r m1 [expr {$xp-0.115}] [expr {[dict get $YB vbp]-0.085}] [expr {$xp+0.115}] [expr {[gy $ps 1]+0.145}]
-    r m1 10.4 [expr {[sy $bp 1]-0.115}] 11.0 [expr {[sy $bp 1]+0.115}]
-    foreach x {5.33 10.85} {
+    foreach x {5.33 9.9} {
         v1 $x [sy $bp 1]; v1 $x [sy $ps 0]; v1 $x [sy $ps 2]
         r m2 [expr {$x-0.1}] [sy $bp 1] [expr {$x+0.1}] [sy $ps 2]
     }
@@ -186,9 +185,14 @@ proc half {} {
     r m2 [expr {$xv-0.1}] 7.3 [expr {$xv+0.1}] 8.0
 
     # out: buffer drains, drop to the stage middle, run on to the next half's input
+    r m1 4.1 [expr {[sy $bn 1]-0.115}] 5.49 [expr {[sy $bn 1]+0.115}]
     v1 5.33 [sy $bn 1]; v1 5.33 [sy $bp 0]
     r m2 5.23 0 5.43 [sy $bp 0]
     r m1 10.4 [expr {[sy $bp 0]-0.115}] [expr {$W + [px $ni] + 0.115}] [expr {[sy $bp 0]+0.115}]
+    # tap riser on m2 beside the bank to the half's outer edge, the same in every half, so
+    # each tap leaves the line with one wire drawn one way
+    v1 11.55 [sy $bp 0]
+    r m2 11.45 [sy $bp 0] 11.65 $H
     # MBN source to the switch sources
     r m1 3.9 [sy $w1 1] 4.2 [sy $bn 0]
 
@@ -312,67 +316,10 @@ proc stage {} {
 }
 
 
-# ---------------------------------------------------------------- dummy combiner input
-# kaomul_comb_split and kaomul_comb_pgate on tap_p[8], in one row of single gate
-# devices: source and drain stripes rise to m2 tracks above the row, gates fall to m2
-# tracks below it, five nets cross at the left end. The four devices on tap_p[8] come
-# first, its crossing next to them and its tracks only over them, so tap 8 carries
-# little more wire than the others.
-proc comb {x0} {
-    # tracks above: vdd and vss continue the band's vdd line and, through a via at
-    # the line's end, the p half's vss rail
-    set up {t8 -1.2 dm_n -0.7 dm_p -0.2 dm_q 0.3 dm_qn 0.8 nd 1.3 nu 1.8 vdd -1.875 vss 2.7}
-    set dn {t8 -4.85 vdd -5.35 vss -5.85 dm_n -6.35 dm_p -6.85}
-    set a [expr {$x0 + 3.0}]
-    set end [expr {$a + 15.8}]
-    foreach {n y} $up {
-        if {$n ni {vdd vss}} {r m2 [expr {$n eq "t8" ? $x0 + 2.0 : $x0}] [expr {$y-0.15}] [expr {$n eq "t8" ? $a + 4.0 : $end}] [expr {$y+0.15}]}
-    }
-    r m2 [expr {$x0-1.3}] -2.1 $end -1.65
-    r m2 [expr {$x0-1.3}] 2.45 $end 2.95
-    foreach {n y} $dn {r m2 [expr {$n eq "t8" ? $x0 + 2.0 : $x0}] [expr {$y-0.15}] [expr {$n eq "t8" ? $a + 2.7 : $end}] [expr {$y+0.15}]}
-    # crossings from the gate tracks to the stripe tracks
-    set x [expr {$x0 + 0.2}]
-    foreach n {vdd vss dm_n dm_p t8} {
-        set y1 [dict get $dn $n]; set y2 [dict get $up $n]
-        v1 $x $y1; v1 $x $y2; r m1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2
-        set x [expr {$x + 0.5}]
-    }
-    # nfets on tap_p[8], the pfets in one well with its tie, the other nfets, substrate tie
-    r nwell [expr {$a + 1.85}] -4.7 [expr {$a + 9.1}] -2.2
-    set x $a
-    foreach {name kind w g s d} {
-        xs2 nfet_01v8 0.5 t8 dm_n vss   xs3 nfet_01v8 0.42 vdd t8 dm_p
-        xs1 pfet_01v8 1.0 t8 dm_n vdd   xs4 pfet_01v8 0.42 vss dm_p t8
-        xp1 pfet_01v8 1.6 vss nu vdd    xp2 pfet_01v8 1.6 dm_n dm_q nu
-        xp5 pfet_01v8 1.1 dm_p dm_qn vdd  xp6 pfet_01v8 1.1 vdd dm_qn vdd
-        xp3 nfet_01v8 0.6 dm_n dm_q vss  xp4 nfet_01v8 0.6 vss dm_q vss
-        xp7 nfet_01v8 1.1 dm_p dm_qn nd  xp8 nfet_01v8 1.1 vdd nd vss
-    } {
-        if {$name eq "xs1"} {set x [expr {$x + 0.4}]}
-        if {$name eq "xp3"} {
-            tap n [expr {$x + 0.1}] -3.0
-            r m1 [expr {$x-0.015}] -3.0 [expr {$x+0.215}] -1.875; v1 [expr {$x + 0.1}] -1.875
-            set x [expr {$x + 1.7}]
-        }
-        set dv [mos $name $kind $w 0.15 1 bot [expr {$x - 0.365}] [expr {-2.4 - $w}]]
-        foreach k {0 1} n [list $s $d] {
-            set y [dict get $up $n]
-            r m1 [expr {[sx $dv $k]-0.115}] -2.4 [expr {[sx $dv $k]+0.115}] [expr {$y+0.16}]
-            v1 [sx $dv $k] $y
-        }
-        set y [dict get $dn $g]
-        r m1 [expr {$x-0.145}] [expr {$y-0.16}] [expr {$x+0.145}] [dict get $dv p1]
-        v1 $x $y
-        set x [expr {$x + 1.0}]
-    }
-    tap p [expr {$x + 0.1}] -3.0
-    r m1 [expr {$x-0.015}] -3.0 [expr {$x+0.215}] 2.7; v1 [expr {$x+0.1}] 2.7
-}
-
 # ---------------------------------------------------------------- line
-# Ten stages in a row (D0, S1 to S8, D9), band latches and bus straps at the left
-# end, dummy combiner input at the right end. Ports are labelled on metal here.
+# Ten stages in a row (D0, S1 to S8, D9), band latches and bus straps at the left end,
+# supply and bias straps at both ends. Ports are labelled on metal here, the taps at
+# the line's top and bottom edges where the combiner row meets them.
 proc lab {name layer x y {h 0.1}} {
     sq $layer $x $y $h
     box values [um $x] [um $y] [um $x] [um $y]
@@ -435,27 +382,33 @@ proc line {} {
         v1 $sx($n) $y; v2 $sx($n) $y
     }
 
-    # dummy combiner input on tap_p[8], fed along the band on m3
-    set xt [expr {8 * $W + 7.235}]
-    v1 $xt 0.32; v2 $xt 0.32
-    set xf [expr {$xe + 3.5}]
-    r m3 [expr {$xt - 0.25}] 0.17 [expr {$xf + 0.25}] 0.47
-    r m3 [expr {$xf - 0.25}] -1.45 [expr {$xf + 0.25}] 0.47
-    v2 $xf -1.2
-    comb [expr {$xe + 1.3}]
-    # combiner vss track onto the last p half's rail
-    r m1 [expr {$xe - 1.5}] $YT [expr {$xe + 0.6}] [expr {$YT + 0.45}]
-    v1 [expr {$xe + 0.3}] [expr {$YT + 0.225}]
+    # supply and bias straps at the right end, so both ends feed the rails
+    set xr [expr {10 * $W + $DX}]
+    foreach {n x} {vss 2 vdd 3 vbn 4 vbp 5} {
+        set x [expr {$xr + $x}]
+        r m3 [expr {$x-0.25}] [expr {-$ht}] [expr {$x+0.25}] $ht
+        set rx($n) $x
+    }
+    foreach sgn {1 -1} {
+        foreach {n b} {vss vss vdd vdd vbn vbn vbp vbp} {
+            set y [expr {$sgn * ($YT + [dict get $YB $b])}]
+            set h [expr {$n in {vss vdd} ? 0.2 : 0.085}]
+            r m1 [expr {$xr - 1.0}] [expr {$y-$h}] [expr {$rx($n) + 0.16}] [expr {$y+$h}]
+            v1 $rx($n) $y; v2 $rx($n) $y
+        }
+    }
+    r m2 [expr {$xr - 1.0}] -2.1 [expr {$rx(vdd) + 0.19}] -1.65
+    v2 $rx(vdd) -1.875
 
     # ports
     lab in_p m1 [expr {$DX + 0.33}] [expr {$YT + 6.6}]
     lab in_n m1 [expr {$DX + 0.33}] [expr {-$YT - 6.6}]
     for {set k 0} {$k < 9} {incr k} {
-        lab tap_p\[$k\] m1 [expr {$k * $W + $DX + 11.2}] [expr {$YT + 6.145}]
-        lab tap_n\[$k\] m1 [expr {$k * $W + $DX + 11.2}] [expr {-$YT - 6.145}]
+        lab tap_p\[$k\] m2 [expr {$k * $W + $DX + 11.55}] [expr {$ht - 0.1}]
+        lab tap_n\[$k\] m2 [expr {$k * $W + $DX + 11.55}] [expr {0.1 - $ht}]
     }
     foreach k {0 1 8 9} n {pd_ref pd_first pd_fb pd_end} {lab $n m2 [expr {$k * $W + 9.82}] 0}
-    foreach n {vss vdd vbn vbp} {lab $n m3 $sx($n) 0}
+    foreach n {vss vdd vbn vbp} {lab $n m3 $sx($n) 0; lab $n m3 $rx($n) 0}
 }
 
 # ---------------------------------------------------------------- main

@@ -25,7 +25,7 @@ xpdcp pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band0 band1 band2
 xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
 
 * combiner and prescaler
-xcomb tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7
+xcomb tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8
 + false_clr clk_line false_2t vdd vss kaomul_comb
 xpresc clk_line clk_div8 vdd vss kaomul_presc
 

@@ -338,3 +338,167 @@ def test_bench_without_corner_fails():
     result = subprocess.run([sys.executable, str(BENCH / "line.py")], env={"PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# lock points
+
+def test_lock_vctl_known():
+    # 1/delay linear: 1/8 at 0.6 V, 1/4 at 1.2 V, so 1/5 at 0.96 V
+    assert line.lock_vctl(0.6, 1.2, 8e-9, 4e-9, 5e-9) == pytest.approx(0.96)
+    assert line.lock_vctl(0.6, 1.2, 8e-9, 4e-9, 8e-9) == pytest.approx(0.6)
+
+
+def test_lock_vctl_slower_at_top_fails():
+    with pytest.raises(ValueError):
+        line.lock_vctl(0.6, 1.2, 4e-9, 8e-9, 5e-9)
+    with pytest.raises(ValueError):
+        line.lock_vctl(0.6, 1.2, 8e-9, 4e-9, -5e-9)
+
+
+def test_bracket_takes_nearest_points_either_side():
+    # the flat top at 1.0 to 1.2 V would throw a secant through the window end far down
+    ends = [(0.6, 8e-9), (1.2, 4.6e-9)]
+    assert line.bracket_vctl(ends, [(1.0, 4.7e-9)], 5e-9) == pytest.approx(
+        line.lock_vctl(0.6, 1.0, 8e-9, 4.7e-9, 5e-9))
+    assert line.bracket_vctl(list(reversed(ends)), [(1.0, 4.7e-9)], 5e-9) == pytest.approx(
+        line.lock_vctl(0.6, 1.0, 8e-9, 4.7e-9, 5e-9))
+
+
+def test_bracket_takes_secant_of_two_runs_inside_bracket():
+    ends = [(0.6, 8e-9), (1.2, 4.6e-9)]
+    runs = [(0.9, 4.9e-9), (0.85, 5.2e-9)]
+    expected = 0.85 + (5e-9 - 5.2e-9) * (0.85 - 0.9) / (5.2e-9 - 4.9e-9)
+    assert line.bracket_vctl(ends, runs, 5e-9) == pytest.approx(expected)
+    assert 0.85 < expected < 0.9
+    # a secant outside the bracket falls back to it
+    runs = [(0.7, 6.0e-9), (0.75, 5.99e-9), (1.0, 4.8e-9)]
+    assert line.bracket_vctl(ends, runs[:2], 5e-9) == pytest.approx(
+        line.lock_vctl(0.75, 1.2, 5.99e-9, 4.6e-9, 5e-9))
+
+
+def test_bracket_outside_or_backwards_fails():
+    with pytest.raises(ValueError):
+        line.bracket_vctl([(0.6, 8e-9), (1.2, 6e-9)], [], 5e-9)
+    with pytest.raises(ValueError):
+        line.bracket_vctl([(0.6, 4e-9), (1.2, 8e-9)], [], 5e-9)
+
+
+def taus(lo_hi):
+    return {band: {"lo": lo / 8, "hi": hi / 8} for band, (lo, hi) in enumerate(lo_hi)}
+
+
+def test_lock_point_takes_lowest_band_above_acceptance():
+    # band 0 reaches 10 ns only below the acceptance window, band 1 inside it
+    tau = taus([(9e-9, 4e-9), (14e-9, 6e-9), (20e-9, 9e-9)])
+    band, vctl = line.lock_point(tau, VDD, 10e-9)
+    assert band == 1
+    assert line.ACCEPT_LO * VDD <= vctl <= 2 * VDD / 3
+    band, vctl = line.lock_point(tau, VDD, 5e-9)
+    assert band == 0 and vctl == pytest.approx(line.lock_vctl(0.6, 1.2, 9e-9, 4e-9, 5e-9))
+
+
+def test_lock_point_out_of_range_fails():
+    with pytest.raises(ValueError):
+        line.lock_point(taus([(9e-9, 6e-9), (14e-9, 8e-9)]), VDD, 5e-9)
+    with pytest.raises(ValueError):
+        line.lock_point(taus([(9e-9, 4e-9), (10e-9, 5e-9)]), VDD, 30e-9)
+
+
+def test_lock_schedule_periods_and_trailing_edge():
+    edges = line.lock_schedule([(200, 0, 1.0), (100, 2, 0.7)])
+    for ref, period in (("200", 5.0), ("100", 10.0)):
+        own = [e for e in edges if e.point == ref]
+        timed = [e for e in own if e.measured]
+        assert len(timed) == line.LOCK_EDGES
+        # at least the settling time before the first timed edge, and one edge after the last
+        assert timed[0].edge - own[0].edge >= line.LOCK_SETTLE_NS - period
+        assert own[-1].edge > timed[-1].edge and not own[-1].measured
+        starts = [e.edge for e in own[1:]]
+        assert np.diff(starts) == pytest.approx(period)
+        assert all(e.high == pytest.approx(period / 2) for e in own[1:])
+    assert all(b.edge > a.edge for a, b in zip(edges, edges[1:]))
+
+
+def test_locked_periods_known():
+    delays = [600e-12, 620e-12, 610e-12, 610e-12, 615e-12, 605e-12, 630e-12, 610e-12]
+    periods = line.locked_periods(delays, 0.0, sum(delays))
+    assert periods == pytest.approx([1220e-12, 1220e-12, 1220e-12, 1240e-12])
+    assert line.spread(periods) == pytest.approx(20e-12)
+
+
+def test_locked_periods_skew_lands_in_last_period():
+    delays = [625e-12] * 8
+    periods = line.locked_periods(delays, 20e-12, 5e-9)
+    scale = (5e-9 - 20e-12) / 5e-9
+    assert periods[:3] == pytest.approx([1250e-12 * scale] * 3)
+    assert periods[3] == pytest.approx(1250e-12 * scale + 20e-12)
+    flipped = line.locked_periods(delays, -20e-12, 5e-9)
+    assert flipped[3] < flipped[0]
+
+
+def test_locked_periods_garbled_fails():
+    with pytest.raises(ValueError):
+        line.locked_periods([625e-12] * 7, 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        line.locked_periods([625e-12] * 8, 6e-9, 5e-9)
+
+
+def lock_times(delays_per_edge, starts, skew=0.0, offset=0.0):
+    times = {f"tap_p{k}": [] for k in range(9)}
+    times.update({"tap_n0": [], "tap_n8": [], "pd_ref": [], "pd_fb": []})
+    for start, delays in zip(starts, delays_per_edge):
+        t = start
+        times["tap_p0"].append(t)
+        for k, d in enumerate(delays, 1):
+            t += d
+            times[f"tap_p{k}"].append(t)
+        times["tap_n0"].append(start - offset)
+        times["tap_n8"].append(t - 2 * offset)
+        times["pd_ref"].append(start + 100e-12)
+        times["pd_fb"].append(t + 100e-12 + skew)
+    return times
+
+
+def test_lock_figures_known():
+    e = line.Edge
+    edges = [e(0, "200", 1.0, 10.0 + 5 * k, 2.5, 15.0 + 5 * k, 1 <= k <= 3) for k in range(5)]
+    delays = [615e-12, 625e-12, 620e-12, 620e-12, 625e-12, 615e-12, 620e-12, 620e-12]
+    times = lock_times([delays] * 5, [(10.2 + 5 * k) * 1e-9 for k in range(5)], skew=10e-12,
+                       offset=30e-12)
+    f = line.lock_figures(times, edges)["200"]
+    assert f["delays"] == pytest.approx(delays)
+    assert f["skew"] == pytest.approx(10e-12)
+    assert f["offset0"] == pytest.approx(30e-12) and f["offset8"] == pytest.approx(60e-12)
+    assert sum(f["periods"]) == pytest.approx(5e-9)
+    assert f["spread"] == pytest.approx(line.spread(line.locked_periods(delays, 10e-12, 5e-9)))
+
+
+def test_lock_figures_unsettled_fails():
+    e = line.Edge
+    edges = [e(0, "200", 1.0, 10.0 + 5 * k, 2.5, 15.0 + 5 * k, 1 <= k <= 3) for k in range(5)]
+    base = [620e-12] * 8
+    drifting = [[d + k * 1e-12 for d in base] for k in range(5)]
+    times = lock_times(drifting, [(10.2 + 5 * k) * 1e-9 for k in range(5)])
+    with pytest.raises(ValueError):
+        line.lock_figures(times, edges)
+
+
+def test_stage_delays_out_of_order_fails():
+    times = lock_times([[620e-12] * 8], [10e-9])
+    times["tap_p3"][0], times["tap_p4"][0] = times["tap_p4"][0], times["tap_p3"][0]
+    with pytest.raises(ValueError):
+        line.stage_delays(times, 0)
+
+
+def test_tap_times_missing_edge_fails():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    rises = [5e-9, 15e-9, 25e-9]
+    waves = {f"v(tap_p{k})": ramp_wave(t, rises, VDD) for k in range(9)}
+    waves.update({"v(tap_n0)": VDD - ramp_wave(t, rises, VDD), "v(tap_n8)": VDD - ramp_wave(t, rises, VDD),
+                  "v(pd_ref)": ramp_wave(t, rises, VDD), "v(pd_fb)": ramp_wave(t, rises, VDD),
+                  "v(vctl)": np.full_like(t, 1.0)})
+    found = line.tap_times(t, waves, 3, VDD)
+    assert found["tap_p8"] == pytest.approx(rises, abs=1e-12)
+    waves["v(tap_p5)"] = ramp_wave(t, rises[:2], VDD)
+    with pytest.raises(ValueError):
+        line.tap_times(t, waves, 3, VDD)

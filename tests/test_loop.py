@@ -138,11 +138,11 @@ def test_preset_start_leaves_preset_in_its_band():
     (loop.Start(1, loop.PRESET, 40, 200, 210, 230), 200),
     (loop.Start(1, loop.PRESET, 40, 190, 240, 230), 200),
     # on the fallback clock in the power window, step too late, 100 MHz step too late
-    (loop.Start(1, loop.PRESET, 40, 190, 360, 370), 200),
-    (loop.Start(1, loop.PRESET, 40, 190, 210, 400), 200),
-    (loop.Start(4, 0.8, 10, 80, 100, 210), 100),
+    (loop.Start(1, loop.PRESET, 40, 190, loop.STOP_NS[200] - 185, loop.STOP_NS[200] - 180), 200),
+    (loop.Start(1, loop.PRESET, 40, 190, 210, loop.STOP_NS[200] - 100), 200),
+    (loop.Start(4, 0.8, 10, 80, 100, loop.STOP_NS[100] - 200), 100),
     # on the fallback clock in the lock window, though past the power window's start
-    (loop.Start(4, 0.8, 10, 80, 110, 200), 100),
+    (loop.Start(4, 0.8, 10, 80, loop.STOP_NS[100] - 295, loop.STOP_NS[100] - 290), 100),
 ])
 def test_start_out_of_sequence_fails(start, f_mhz):
     with pytest.raises(ValueError):

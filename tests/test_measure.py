@@ -436,6 +436,30 @@ def test_signed_mean_garbled():
         measure.signed_mean(np.zeros((16, 2)))
 
 
+def test_drift_known_slope_both_signs():
+    ramp = np.r_[[-500.0, 300.0], 20.0 + 0.5 * np.arange(16)] * PS
+    assert measure.drift_per_cycle(ramp) == pytest.approx(0.5 * PS, rel=1e-9)
+    assert measure.drift_per_cycle(-ramp) == pytest.approx(-0.5 * PS, rel=1e-9)
+    # alternating +-10 ps: the least-squares slope is -80/340 ps a cycle
+    assert measure.drift_per_cycle(np.tile([10.0, -10.0], 8) * PS) == pytest.approx(
+        -80.0 / 340.0 * PS, rel=1e-9)
+
+
+def test_drift_of_a_decay_reads_its_slope():
+    # e[n] = 120 ps (1 - 0.1)^n: the last 16 of 40 cycles fall by about a tenth of the error
+    e = 120.0 * 0.9 ** np.arange(40) * PS
+    tail = e[-16:]
+    assert measure.drift_per_cycle(e) == pytest.approx(-0.1 * np.mean(tail) / 0.9 ** 0.5, rel=0.15)
+    assert abs(measure.drift_per_cycle(np.full(16, 7.0 * PS))) < 1e-6 * PS
+
+
+def test_drift_garbled():
+    with pytest.raises(ValueError, match="needs 16"):
+        measure.drift_per_cycle(np.zeros(15))
+    with pytest.raises(ValueError):
+        measure.drift_per_cycle(np.r_[np.zeros(15), np.inf])
+
+
 PULSE_T = np.array([0.0, 10.0, 10.1, 12.0, 12.1, 30.0]) * NS
 PULSE_V = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
 

@@ -16,23 +16,24 @@ C {devices/ipin.sym} 0 -780 0 0 {name=p5 lab=tap_p[4]}
 C {devices/ipin.sym} 0 -750 0 0 {name=p6 lab=tap_p[5]}
 C {devices/ipin.sym} 0 -720 0 0 {name=p7 lab=tap_p[6]}
 C {devices/ipin.sym} 0 -690 0 0 {name=p8 lab=tap_p[7]}
+C {devices/ipin.sym} 0 -570 0 0 {name=p14 lab=tap_p[8]}
 C {devices/ipin.sym} 0 -660 0 0 {name=p9 lab=false_clr}
 C {devices/opin.sym} 160 -900 0 0 {name=p10 lab=clk_line}
 C {devices/opin.sym} 160 -870 0 0 {name=p11 lab=false_2t}
 C {devices/iopin.sym} 0 -630 0 1 {name=p12 lab=vdd}
 C {devices/iopin.sym} 0 -600 0 1 {name=p13 lab=vss}
-T {Splitters, one per tap} 0 -480 0 0 0.3 0.3 {}
-C {kaomul_comb_split.sym} 100 -400 0 0 {name=xs[7:0]}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=tap_p[7:0]}
-C {devices/lab_pin.sym} 180 -430 0 1 {name=l2 lab=tn[7:0]}
-C {devices/lab_pin.sym} 180 -410 0 1 {name=l3 lab=tp[7:0]}
+T {Splitters, one per tap. Tap 8 gets its own with a dummy pulse gate, so all nine taps carry one load.} 0 -480 0 0 0.3 0.3 {}
+C {kaomul_comb_split.sym} 100 -400 0 0 {name=xs[8:0]}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=tap_p[8:0]}
+C {devices/lab_pin.sym} 180 -430 0 1 {name=l2 lab=tn[8:0]}
+C {devices/lab_pin.sym} 180 -410 0 1 {name=l3 lab=tp[8:0]}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l5 lab=vss}
-C {devices/capa.sym} 300 -380 0 0 {name=Cwn[7:0] m=1 value=0.5f}
-C {devices/lab_pin.sym} 300 -410 0 1 {name=l6 lab=tn[7:0]}
+C {devices/capa.sym} 300 -380 0 0 {name=Cwn[8:0] m=1 value=0.5f}
+C {devices/lab_pin.sym} 300 -410 0 1 {name=l6 lab=tn[8:0]}
 C {devices/lab_pin.sym} 300 -350 0 1 {name=l7 lab=vss}
-C {devices/capa.sym} 400 -380 0 0 {name=Cwp[7:0] m=1 value=0.5f}
-C {devices/lab_pin.sym} 400 -410 0 1 {name=l8 lab=tp[7:0]}
+C {devices/capa.sym} 400 -380 0 0 {name=Cwp[8:0] m=1 value=0.5f}
+C {devices/lab_pin.sym} 400 -410 0 1 {name=l8 lab=tp[8:0]}
 C {devices/lab_pin.sym} 400 -350 0 1 {name=l9 lab=vss}
 T {wire est. 0.5 fF
 splitter to gate} 430 -400 0 0 0.2 0.2 {}
@@ -254,3 +255,19 @@ C {devices/capa.sym} 600 830 0 0 {name=Cwc m=1 value=1f}
 C {devices/lab_pin.sym} 600 800 0 1 {name=l126 lab=coin}
 C {devices/lab_pin.sym} 600 860 0 1 {name=l127 lab=vss}
 T {wire est. 1 fF} 630 810 0 0 0.2 0.2 {}
+T {Tap wires from the line's top edge, about 4 um of metal 2 each
+(floor plan: the combiner row along the line's p side, each splitter
+over its own tap). The riser inside the line is in its extraction.} 600 -560 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 -600 0 0 {name=Cwt[8:0] m=1 value=0.5f}
+C {devices/lab_pin.sym} 600 -630 0 1 {name=l201 lab=tap_p[8:0]}
+C {devices/lab_pin.sym} 600 -570 0 1 {name=l202 lab=vss}
+T {Dummy pulse gate on tap 8, an even tap, its partner at rest low} 1300 -260 0 0 0.2 0.2 {}
+C {kaomul_comb_pgate.sym} 1400 -100 0 0 {name=xgd}
+C {devices/lab_pin.sym} 1320 -180 0 0 {name=l203 lab=tp[8]}
+C {devices/lab_pin.sym} 1320 -160 0 0 {name=l204 lab=tn[8]}
+C {devices/lab_pin.sym} 1320 -140 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 1320 -120 0 0 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 1480 -180 0 1 {name=l207 lab=dm_q}
+C {devices/lab_pin.sym} 1480 -160 0 1 {name=l208 lab=dm_qn}
+C {devices/lab_pin.sym} 1320 -40 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1320 -20 0 0 {name=l210 lab=vss}

@@ -8,7 +8,8 @@ E {}
 T {Delay line: dummy D0, stages S1 to S8, dummy D9, band latches} -400 -700 0 0 0.4 0.4 {}
 T {xs[0] is D0, xs[1] to xs[8] are S1 to S8, xs[9] is D9.
 Every stage carries the same detector tap buffer, the
-outputs of S2 to S7 only load it.} 300 -420 0 0 0.2 0.2 {}
+outputs of S2 to S7 only load it. Each tap leaves at the
+line's edge and kaomul_comb loads all nine alike.} 300 -420 0 0 0.2 0.2 {}
 T {kit dlxtp latches, transparent while band_en is high,
 hold the band while the pump runs on the locked code} -400 -80 0 0 0.2 0.2 {}
 T {Drawn in layout/kaomul_vcdl.tcl. Wire loads come from its extraction.} 800 -160 0 0 0.2 0.2 {}
@@ -72,21 +73,3 @@ C {sky130_stdcells/dlxtp_1.sym} -200 -80 0 0 {name=xlat2 VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} -290 -90 0 0 {name=l19 lab=band[2]}
 C {lab_pin.sym} -290 -70 0 0 {name=l20 lab=band_en}
 C {lab_pin.sym} -110 -90 0 1 {name=l21 lab=bl[2]}
-T {Dummy combiner input on tap_p[8]. kaomul_comb gives each of tap_p[0] to tap_p[7]
-one splitter and one pulse gate input, so S8 drives the same load as S1 to S7.
-The gate's partner input rests low, as for an even tap at its rising edge.} 1500 -720 0 0 0.2 0.2 {}
-C {kaomul_comb_split.sym} 1600 -560 0 0 {name=xdsp}
-C {lab_pin.sym} 1520 -590 0 0 {name=l101 lab=tap_p[8]}
-C {lab_pin.sym} 1680 -590 0 1 {name=l102 lab=dm_n}
-C {lab_pin.sym} 1680 -570 0 1 {name=l103 lab=dm_p}
-C {lab_pin.sym} 1520 -550 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 1520 -530 0 0 {name=l105 lab=vss}
-C {kaomul_comb_pgate.sym} 1900 -560 0 0 {name=xdpg}
-C {lab_pin.sym} 1820 -640 0 0 {name=l108 lab=dm_p}
-C {lab_pin.sym} 1820 -620 0 0 {name=l109 lab=dm_n}
-C {lab_pin.sym} 1820 -600 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1820 -580 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1980 -640 0 1 {name=l112 lab=dm_q}
-C {lab_pin.sym} 1980 -620 0 1 {name=l113 lab=dm_qn}
-C {lab_pin.sym} 1820 -500 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 1820 -480 0 0 {name=l115 lab=vss}

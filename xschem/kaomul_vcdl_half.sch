@@ -6,19 +6,26 @@ V {}
 S {}
 E {}
 T {Half cell: starved inverter, band bank, tap buffer} -300 -420 0 0 0.4 0.4 {}
-T {21/0.3 starving, twice min L for flicker,
-10.5 times the bias diode} -300 -320 0 0 0.2 0.2 {}
+T {20.5/0.3 starving, twice min L for flicker,
+10.25 times the bias diode, two fingers as drawn.
+Sized against the n so the falling edge takes
+as long as the rising one at ss and the two
+halves stay aligned.} -300 -320 0 0 0.2 0.2 {}
 T {2/0.15 switch, well above starving current} -300 -210 0 0 0.2 0.2 {}
 T {1/0.15 switch, well above starving current} -300 -130 0 0 0.2 0.2 {}
-T {11/0.3 starving, sets the rising tap edge,
-11 times the bias diode, twice min L for flicker} -300 -50 0 0 0.2 0.2 {}
+T {11.15/0.3 starving, sets the rising tap edge,
+11.15 times the bias diode, twice min L for flicker,
+as wide as one finger fits in the half, so 200 MHz
+locks at ss below the flat top of band 0} -300 -50 0 0 0.2 0.2 {}
 T {unit 2.75x2.75 um (about 15 fF),
 band 7 near 3x band 0 delay} 260 -260 0 0 0.2 0.2 {}
 T {switches 1/2/4 um, 0.15 um, R on
 under 3 kohm so RC stays below 50 ps} 260 20 0 0 0.2 0.2 {}
-T {buffer 8/0.5 p and 4/0.5 n, over the 2/0.5 and 1/0.5
-trip point floor, strong enough that the tap
-load adds little fixed delay} 860 -260 0 0 0.2 0.2 {}
+T {buffer 8/0.5 p and 1.8/0.5 n, over the 2/0.5 and 1/0.5
+trip point floor. The narrow n puts the trip point
+high, so x falling through the starved n edge is
+quick and takes as long as x rising, and the
+halves stay aligned.} 860 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -380 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -380 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=sel0}
@@ -29,9 +36,9 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MPS
-W=21
+W=20.5
 L=0.3
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -65,7 +72,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=b}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MNS
-W=11
+W=11.15
 L=0.3
 nf=1
 mult=1
@@ -134,7 +141,7 @@ C {lab_pin.sym} 880 -180 0 0 {name=l36 lab=x}
 C {lab_pin.sym} 920 -150 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 920 -180 0 1 {name=l38 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MBN
-W=4
+W=1.8
 L=0.5
 nf=1
 mult=1

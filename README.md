@@ -45,10 +45,10 @@ bandwidth of at most 8.9% of the reference (run C).
 | cell | ports | design |
 |---|---|---|
 | kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled inverter self-biased at its own trip point through a poly resistor, with capacitive feedback for a gain near 1.9, Schmitt stage of 70 to 120 mV at the input, buffer, splitter and edge aligner |
-| kaomul_vcdl | in_p in_n tap_p[0:8] tap_n[0:8] pd_ref pd_first pd_fb pd_end band[0:2] band_en vbn vbp vdd vss | D0, S1 to S8, D9. Starved pseudodifferential stages with weak keepers, a 1C/2C/4C MIM bank per starved node, band latches open while band_en is high, the same tap buffer on every stage, a dummy combiner input on tap_p8 |
+| kaomul_vcdl | in_p in_n tap_p[0:8] tap_n[0:8] pd_ref pd_first pd_fb pd_end band[0:2] band_en vbn vbp vdd vss | D0, S1 to S8, D9. Starved pseudodifferential stages with weak keepers, a 1C/2C/4C MIM bank per starved node, band latches open while band_en is high, the same tap buffer on every stage, every tap led out to the line's edge on the same riser |
 | kaomul_pdcp | pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band[0:2] vctl icp_n icp_p slip vdd vss | Kit-flop detector with delayed reset and arming flop, time-out that blanks both legs and sets a sticky slip, source-switched pump with a replica servo, legs that fall from 21 to 7 units as the band rises, 3.3 pF loop capacitor, preset gated by on_fb that also holds the UP source at vdd, so preset reaches vdd |
 | kaomul_bias | vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss | Degenerated follower with a floor resistor, mirrors for the line and the pump with poles at 60 MHz or more, four comparators against a poly divider of vdd (control window 1/3 to 2/3 vdd, acceptance window 0.38 to 0.58 vdd), pump slew boost while vctl is above the window |
-| kaomul_comb | tap_p[0:7] false_clr clk_line false_2t vdd vss | Four pulse gates from rising tap_p edges, symmetric XOR tree, p0 AND p2 coincidence flag |
+| kaomul_comb | tap_p[0:8] false_clr clk_line false_2t vdd vss | A splitter on each of the nine taps, four pulse gates from rising tap_p edges and a dummy gate on tap 8, symmetric XOR tree, p0 AND p2 coincidence flag |
 | kaomul_presc | clk_in clk_div8 vdd vss | Three TSPC divide-by-2 stages |
 | kaomul_clksw | clk_line clk_fb sel_fb lost slip rst_n clk_sw on_fb vdd vss | Rising-edge synchroniser into the kit's dlclkp on the line side, falling-edge synchroniser on the fallback side, static-line release, slip closes the line gate directly |
 | kaomul_obuf | in out vdd vss | Two inverters into 100 fF of serializer load |
@@ -56,7 +56,7 @@ bandwidth of at most 8.9% of the reference (run C).
 
 The specification names a replica-biased receiver. With 20 mismatch samples at ss and ff the
 replica's mismatch against the first stage held that stage's output at a rail once the
-reference stopped, and up to 10 of 20 samples gave an edge after the stop (doc/failures.rst,
+reference stopped, and up to 10 of 20 samples gave an edge after the stop (Design failures,
 One edge after a stop on mismatched parts). The first stage is now biased at its own trip
 point, which departs from the specification's wording. It stands in `signoff/pending` as
 `rx_replica_bias` until the specification settles it.
@@ -70,30 +70,42 @@ and cells, and `make layout` writes it to `build/layout/`. One half (12.0 x 17.4
 its devices in rows with the supplies and buses on metal 1 at its edges, and its seven MIM
 units over them in two columns. A stage is the p half over the n half mirrored, with the
 keepers and the tap buffer between them, and the ten stages sit in a row with the band
-latches and straps at the left and the dummy combiner input at the right. Every device is
-one finger but the 21/0.3 starving PMOS, drawn as two, so the extracted line has 346
-transistors against the schematic's 318. The picture is drawn
-by KLayout from the build with `make png` (`tools/layout_png.py`).
+latches and the bus straps at the left and the supply and bias straps at both ends. Each
+half carries its tap on a metal 2 riser beside the bank to its outer edge, so every tap
+leaves the line with the same wire and the tap ports sit on the top and bottom edges. Every
+device is one finger but the 20.5/0.3 starving PMOS, drawn as two as in the schematic, so
+the extracted line has 334 transistors. The picture is drawn by KLayout from the build with
+`make png` (`tools/layout_png.py`).
 
 | figure | value | run |
 |---|---|---|
-| size | 155.9 x 39.7 um, 6188.8 um2 | signoff run on kaomul_vcdl |
+| size | 140.0 x 39.7 um, 5556.2 um2 | signoff run on kaomul_vcdl |
 | DRC, kit KLayout deck and Magic full rules | no violation | signoff run on kaomul_vcdl |
-| LVS | 386 devices and 32 ports match | signoff run on kaomul_vcdl |
-| extracted wiring, capacitance only | 1393.6 fF | signoff run on kaomul_vcdl |
-| wiring on one half's x, k0, k1, k2 | 11.7, 3.8, 6.5, 10.8 fF | extracted netlist |
-| wiring on tap_p[0..7], tap_n[0..8], tap_p[8] | 7.45, 7.22, 14.39 fF | extracted netlist |
+| LVS | 374 devices and 32 ports match | signoff run on kaomul_vcdl |
+| extracted wiring, capacitance only | 1385.5 fF | extracted netlist |
+| wiring on one half's x, k0, k1, k2 | 11.6, 3.8, 6.7, 11.0 fF | extracted netlist |
+| wiring on every tap_p[0..8], every tap_n[0..8] | 8.73, 8.50 fF | extracted netlist |
+
+The combiner is not drawn. Its floor plan puts it in a row along the line's p side, each
+splitter over its own tap, so the wire from the line's edge to a splitter is about 4 um of
+metal 2, estimated at 0.5 fF (0.14 fF/um, as the risers extract), and the splitter to pulse
+gate wires at 0.5 fF. These estimates stand in kaomul_comb's schematic, the same on all
+nine taps, so every bench that holds the combiner carries them, and the line bench loads
+each tap with the same splitter, pulse gate and estimates. With the riser a tap carries
+9.2 fF of wire to its splitter.
+
+| wire of each tap | fF | source |
+|---|---|---|
+| inside its stage, riser to the line's edge included | 8.73 (tap_p), 8.50 (tap_n) | extracted netlist |
+| line edge to splitter | 0.5 | estimate in kaomul_comb |
+| splitter to pulse gate, each of o_n and o_p | 0.5 | estimate in kaomul_comb |
 
 Every bench that lists kaomul_vcdl simulates this extracted netlist, through the layout key
 in `signoff/kaomul.toml`. `signoff/kaomul_vcdl.toml` (kind analog) checks the drawn line's
 DRC, LVS and extraction and runs the line bench on its range row. signoff counts that row
 met after extraction only when every block in the bench is drawn, and the bench also holds
-the bias block, which stays a schematic there, and the combiner's tap loads. The row's
-figure passes on the extracted line, and it stands open as a `tool:` row in
-`signoff/pending`, with the same bench's row in `signoff/kaomul.toml` in its place. tap_p[8] carries the dummy combiner's own
-tracks, about twice the wiring of the other taps, and the p line's taps carry 3% more than
-the n line's. The tap ports are labelled on metal 1 inside the row, as the MIM bank takes
-metal 3 and 4 above the halves.
+the bias block and the combiner, which stay schematics, so the row stands open in
+`signoff/pending` with its figure until they are drawn or leave the bench.
 
 ## Results
 
@@ -167,23 +179,25 @@ every fault caught. Its rows for the schematic blocks gave run S's figures again
 printed 78.2 core-minutes and 21.7 minutes of wall time, and the longest bench, the 200 MHz
 loop at ff, took 657 CPU s against 1200 for one bench at one corner. CI runs four benches at a
 time. With eight, the same benches took 140.9 core-minutes and the loop at ff 1211 CPU s, since
-each whole-deck run then took about twice the CPU time (doc/failures.rst, Loop benches over
+each whole-deck run then took about twice the CPU time (Design failures, Loop benches over
 their CPU limits).
 
 The one miss is at ss and stands in `signoff/pending` with its figure. On the extracted line
 band 0 reaches only 202.1 MHz at the top of the acceptance window at ss, so 200 MHz locks
 near that top, where alpha is 0.041. From preset the loop needs 57 cycles from arming to
 within 50 ps, against the bench's clear at 47. Three attempts are recorded and none was kept
-(doc/failures.rst, Slow acquisition at the top of band 0). The model's miss at ss on the
+(Design failures, Slow acquisition at the top of band 0). The model's miss at ss on the
 first extracted runs, 21.7%, is repaired. The model now takes the detector's skew over the
-taps and a finer tuning curve at the top of the window (doc/failures.rst, Model off at the
+taps and a finer tuning curve at the top of the window (Design failures, Model off at the
 top of band 0).
 
 The loop bench runs the whole transistor deck (1352 transistors with the extracted line, kit
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
 accepts in a cold start of the model fitted at that corner. Preset is held until the detector
 is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
-reference steps by 120 ps at the peak after 330 ns and the run stops at 490 ns. It uses trap
+reference steps by 120 ps at the peak after 330 ns and the run stops at 560 ns. The bench
+prints the error's least-squares drift over the last 16 cycles and quotes the static error
+only where that drift is under 0.1 ps a cycle, so it is never read on the step's tail. It uses trap
 integration, KLU and a 25 ps step limit, with the ngspice settings signoff gives its deck
 benches. Lock also requires slip low after the clear, the output on the line clock and 64
 output rises over the last 16 cycles. The monitor's RTL is
@@ -204,7 +218,7 @@ released 50 reference cycles before the end.
 
 The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
 after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
-slowest ring before the power and lock windows (doc/failures.rst, Output still on the
+slowest ring before the power and lock windows (Design failures, Output still on the
 fallback clock in the lock window).
 
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
@@ -240,7 +254,7 @@ its lowest accepted reference and in each band at the lowest reference the band 
 accepts. At ss it is 0.32 ns, in band 0 at 200 MHz, down from 1.08 ns on the schematic. The
 model's capped pulse is longer than the pdcp bench's (785, 880 and 740 ps in run S) because
 the fit simulates every kit cell in the pump from its extracted layout, while the pdcp deck
-keeps the pump's gates and delay cells on the kit's SPICE (doc/failures.rst, Pump time-out
+keeps the pump's gates and delay cells on the kit's SPICE (Design failures, Pump time-out
 longer with extracted cells).
 
 The rx_stop bench stops the reference high, low and at mid level and counts receiver edges
@@ -254,17 +268,17 @@ accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock po
 at tt a missing reference edge and a 50 ns pause reached the fallback clock with no output
 phase under 0.5882 ns, and vctl stepped by -22.6 mV against the model's -23.2 mV. A reset
 and a band write while locked gave no phase under 0.5877 ns. These runs take a 50 ps step
-limit, which moved their shortest phases by up to 7.3 ps (doc/failures.rst, Loop benches over
+limit, which moved their shortest phases by up to 7.3 ps (Design failures, Loop benches over
 their CPU limits). The switch bench steps slip
 across a line period and in 10 ps steps over the 0.3 ns before a line rise. Its shortest
 output pulse is 0.5939, 0.5636 and 0.6011 ns at tt, ss and ff, since slip is retimed on
-clk_line's rising edge (doc/failures.rst, Slip edge close to a line rise).
+clk_line's rising edge (Design failures, Slip edge close to a line rise).
 
 The logic bench fits the typical model afresh and passes every counted case around it. Two
 cases are listed misses that the count leaves out. They expect cal_fail at 90 and 215 MHz,
 but the typical line locks there correctly in bands 4 and 0, because its bands reach about
 62 to 257 MHz inside the acceptance window and the logic has no clock that tells 90 from
-100 MHz (doc/failures.rst, Calibration failure cases).
+100 MHz (Design failures, Calibration failure cases).
 
 ## Running it
 
