@@ -353,6 +353,13 @@ def output_periods(tap0, rises, period):
     raise ValueError("no whole reference cycle at the output")
 
 
+def beyond_guesses(vctl, guesses):
+    """True where vctl lies outside the guesses by more than REFINE_BEYOND of their spacing."""
+    low, high = min(guesses), max(guesses)
+    margin = REFINE_BEYOND * (high - low)
+    return not low - margin <= vctl <= high + margin
+
+
 def pump_step(t, vctl, at, period, k):
     """vctl's step over comparison k, from half a period after the comparison before to half a
     period after it, in V."""
@@ -400,10 +407,9 @@ def closed_figures(t, wave, vdd, f_mhz, clear_ns):
     tap0 = measure.crossings(t, wave["v(tap_p0)"], half, "rise")
     errors, at = cycle_errors(tap0, measure.crossings(t, wave["v(tap_p8)"], half, "rise"),
                               period)
-    armed = at > (clear_ns * 1e-9)
-    if numpy.count_nonzero(armed) < LAST_CYCLES:
-        raise ValueError(f"{numpy.count_nonzero(armed)} cycles after the clear, "
-                         f"fewer than {LAST_CYCLES}")
+    after_clear = numpy.count_nonzero(at > clear_ns * 1e-9)
+    if after_clear < LAST_CYCLES:
+        raise ValueError(f"{after_clear} cycles after the clear, fewer than {LAST_CYCLES}")
     last = errors[-LAST_CYCLES:]
     drift = drift_per_cycle(last)
     check_settled(drift, f_mhz, LAST_CYCLES)
@@ -433,7 +439,7 @@ def closed_figures(t, wave, vdd, f_mhz, clear_ns):
                            numpy.interp(at, t, wave["v(vctl)"])])
 
 
-def latched_band(log_text):
+def latched_band(log_text, vdd):
     """The band the line latched, from the bits the run echoed."""
     bits = dict(re.findall(r"^latched_bit_(\d) = (\S+)\s*$", log_text, re.M))
     if sorted(bits) != ["0", "1", "2"]:
@@ -443,7 +449,7 @@ def latched_band(log_text):
         value = float(bits[str(k)])
         if not numpy.isfinite(value):
             raise ValueError(f"latched bit {k} reads {bits[str(k)]}")
-        band |= int(value > 0.9) << k
+        band |= int(value > vdd / 2) << k
     return band
 
 
@@ -474,7 +480,7 @@ def run(name, text, stop, vdd, band, work):
     t, wave = measure.read_wrdata(out, VECTORS)
     if t[-1] < stop * 1e-9 * (1 - 1e-6):
         raise RuntimeError(f"{name} ended at {t[-1] * 1e9:.2f} ns, not {stop:.2f} ns")
-    latched = latched_band(log_text)
+    latched = latched_band(log_text, vdd)
     if latched != band:
         raise RuntimeError(f"{name}: the line latched band {latched}, not {band}")
     return t, wave, cpu
@@ -503,9 +509,7 @@ def reference_run(f_mhz, lock, corner, vdd, header, netlist, work):
     vctl0 = start_vctl([(v, step) for v, _, step in points], window)
     # The pump's step bends with vctl, so a lock well beyond both guesses is found again from
     # a run at it and the nearer guess.
-    low, high = min(lock.guesses), max(lock.guesses)
-    margin = REFINE_BEYOND * (high - low)
-    if not low - margin <= vctl0 <= high + margin:
+    if beyond_guesses(vctl0, lock.guesses):
         nearer = min(points, key=lambda p: abs(p[0] - vctl0))
         third = short("c", vctl0)
         vctl0 = start_vctl([(v, step) for v, _, step in (nearer, third)], window)

@@ -69,10 +69,7 @@ R_LOGIC = 1000
 R_CTL = 1000
 C_LOOP = 1e-12
 C_IN = 4e-15
-# wire estimates of kaomul_comb: line edge to splitter, splitter to gate, gate to XOR
-C_TAP = 0.5e-15
-C_SPLIT = 0.5e-15
-C_GATE = 1e-15
+C_CLK_LINE = 4e-15
 C_PD_REF = 2 * 1.788e-15 + 5e-15
 C_PD_FIRST = 1.645e-15 + 3e-15
 C_WATCHDOG = 1.788e-15 + 2e-15
@@ -279,16 +276,6 @@ def deck(edges, vdd, header, netlist, cells, waves=WAVES, out="line.txt"):
         f"Rb{k} b{k}_src band{k} {R_LOGIC}"
         for k in range(3)
     )
-    splits = "\n".join(
-        f"Xsp{k} tap_p{k} tn{k} tp{k} vdd vss kaomul_comb_split\n"
-        f"Cwt{k} tap_p{k} vss {C_TAP}\nCwn{k} tn{k} vss {C_SPLIT}\nCwp{k} tp{k} vss {C_SPLIT}"
-        for k in range(STAGES + 1)
-    )
-    gates = "\n".join(
-        f"Xpg{k} tp{2 * k} tn{2 * k} tp{2 * k + 1} tn{2 * k + 1} p{k} pn{k} vdd vss kaomul_comb_pgate\n"
-        f"Cwq{k} p{k} vss {C_GATE}\nCwr{k} pn{k} vss {C_GATE}"
-        for k in range(STAGES // 2)
-    ) + f"\nXpgd tp{STAGES} tn{STAGES} vss vdd pd_q pd_qn vdd vss kaomul_comb_pgate"
     return f"""line bench, all bands
 .include {header}
 .include {netlist}
@@ -329,11 +316,11 @@ Xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
 Xdn icp_n icp_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 Xdp icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
 
-* the combiner's loads on all nine taps as in kaomul_comb, a splitter and its wires each, the
-* pulse gates, and the dummy gate on tap 8 with its partner at rest. The XOR tree behind the
-* gates loads no tap and is left out, which takes a third off each run.
-{splits}
-{gates}
+* the combiner on all nine taps, its flag held clear, clk_line with its wire
+Xcomb tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 comb_clr clk_line false_2t vdd vss kaomul_comb
+Vclr clr_src vss {vdd}
+Rclr clr_src comb_clr {R_LOGIC}
+Cwc clk_line vss {C_CLK_LINE}
 
 * detector, watchdog and logic pins, kit Liberty pin capacitance and wire
 Cpr pd_ref vss {C_PD_REF:.4g}
@@ -624,7 +611,7 @@ def main():
 
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     kit = tuple(f"sky130_fd_sc_hd__{name}" for name in KIT_CELLS)
-    for cell in ("kaomul_vcdl", "kaomul_bias", "kaomul_comb_split", "kaomul_comb_pgate") + kit:
+    for cell in ("kaomul_vcdl", "kaomul_bias", "kaomul_comb") + kit:
         if cell not in defined:
             raise RuntimeError(f"{cell} is not in $SIGNOFF_NETLIST")
     cells = ""

@@ -72,14 +72,21 @@ First review
        100 ps.
      - high
      - Tap buffers of at least 1/0.5 and 2/0.5 um, same dummy buffer on every tap.
-     - ``comb`` bench with mismatch on the extracted line.
-     - sizes built. Bench needs the layout, not built yet.
+     - ``comb`` bench with mismatch on the extracted line, 20 samples at ss at 100 and
+       200 MHz, row ``period_deviation``. ``line`` bench for the systematic share, row
+       ``line_period_spread``.
+     - missed. The systematic share holds (7.75 and 9.14 ps at ss), but the comb bench's
+       3 sigma figure is 304.8 ps against 100, from the loop's static error under mismatch
+       (CI run of this revision; Design failures, Static error under mismatch).
    * - DR8
      - Pulses ending on tap_n edges take unlocked PMOS-starved edges.
      - medium
      - p_k = tap_p[2k] AND NOT tap_p[2k+1] through a matched local inverter.
-     - ``combiner`` bench now. ``comb`` bench with mismatch later.
-     - built.
+     - ``combiner`` bench, and the ``comb`` bench with the clock switch and output buffer
+       attached, 20 samples at ss.
+     - built. The pulses end on rising tap_p edges. The comb bench's shortest clk_out phase
+       at 800 MHz is 0.455 ns over the 20 samples, set by the static error under
+       mismatch, not by the pulse gates. ff is not run with mismatch.
    * - DR9
      - alpha of 0.5 exceeds the bandwidth limit, and a line-tracking pump carries band
        capacitance into alpha.
@@ -114,7 +121,10 @@ First review
      - medium
      - 75 ps split into static error, one stage's 3 sigma and distortion.
      - ``comb`` bench shortest phases feeding the ``switch`` bench.
-     - ``switch`` bench runs on a fixed 0.60 ns phase until the comb bench exists.
+     - partly. The switch bench runs on 0.59 ns, the comb bench's shortest clk_out phase
+       with nominal devices at ss, and gives 0.5515 ns at ss. With mismatch the comb
+       bench's shortest phase is 0.455 ns, under the 0.55 ns budget (pending,
+       ``comb_shortest_phase``).
 
 Second review
 -------------
@@ -561,8 +571,9 @@ each, unless a CI run is named.
      - ``line`` bench prints the tap_p to tap_n offset at tap 0 and tap 8 and every stage's
        delay at 100 and 200 MHz.
      - repaired at ss. Offsets -45 and -127 ps at 200 MHz, -68 and -141 ps at 100 MHz.
-       At tt and 100 MHz the halves still drift 357 ps and the spread is 77.2 ps, which no
-       row holds (Design failures, Systematic spread at tt and 100 MHz).
+       At tt and ff the halves still drift at 100 MHz and the spread is 70.1 and 126.6 ps
+       (CI run of this revision), which no row holds (Design failures, Systematic spread at
+       tt and ff).
    * - LR16
      - The pending row of the drawn line's range blames signoff for blocks that are not
        drawn.

@@ -709,15 +709,16 @@ Halves drift apart along the line
    run on netlist copies at ss and tt, and showed that the balance moves with temperature
    and vctl, so one size cannot hold both corners (next entry).
 
-Systematic spread at tt and 100 MHz
-   With the kept sizes the line bench at tt gives 14.1 ps at 200 MHz but 77.2 ps at
-   100 MHz, where band 3 locks at 0.40 vdd and the halves drift 357 ps from tap 0 to tap 8.
-   At 27 C the starved p edge is faster against the n edge than at 125 C. Sizes that halve
-   the tt figure (starving p at 18 um) put the ss figures at 16 to 25 ps. The specification
-   reads the period deviation at ss, where the row ``line_period_spread`` holds, and nothing
-   holds the tt figure. It is printed by the line bench and written under Results in the
-   README. Aligning the halves over temperature needs a starved edge pair whose balance
-   does not move with it, and is not done.
+Systematic spread at tt and ff
+   With the kept sizes the line bench gives 13.5 and 70.1 ps at tt and 33.9 and 126.6 ps
+   at ff, at 200 and 100 MHz (fresh-clone CI, run D), against 7.75 and 9.14 ps at ss. At
+   ff and 100 MHz band 6 locks at 0.40 vdd and the halves drift 682 ps from tap 0 to
+   tap 8. The colder the line, the faster the starved p edge against the n edge. Sizes
+   that halve the tt figure (starving p at 18 um) put the ss figures at 16 to 25 ps. The
+   specification reads the period deviation at ss, where the row ``line_period_spread``
+   holds, and no row holds the tt and ff figures. They are printed by the line bench and
+   written under Results in the README. Aligning the halves over temperature needs a pair
+   of starved edges whose balance does not move with it, and is not done.
 
 Bias lines carry a four-stage pattern
    With the halves aligned the stage delays at 100 MHz still follow a pattern that repeats
@@ -754,18 +755,19 @@ Period deviation with mismatch
 ------------------------------
 
 Static error under mismatch
-   The comb bench at ss (20 samples, signoff sim outside CI, run M) gave a peak-to-peak of
-   the four periods of 79.6 ps mean and 232 ps at 3 sigma at 200 MHz, and 110 ps and 273 ps
-   at 100 MHz, against the row's 100 ps at 3 sigma. The worst sample spread 193 and 216 ps.
-   With nominal devices the same bench gives 24 and 32 ps. Cause: the loop's static error,
-   which lands whole in one output period, runs from -100 to +162 ps across the samples at
-   200 MHz, 16 ps mean and 67 ps sigma. The pdcp bench at ss with 10 samples gives the
+   The comb bench at ss (20 samples, fresh-clone CI of this revision) gave a peak-to-peak
+   of the four periods of 87.5 ps mean and 276.5 ps at the mean plus 3 sigma at 200 MHz,
+   and 115.8 and 284.2 ps at 100 MHz, against the row's 100 ps. The worst samples spread
+   259.4 and 216.5 ps. With nominal devices the same bench gave 23.7 and 32.0 ps (signoff
+   sim outside CI). Cause: the loop's static error, which lands whole in one output period,
+   runs from -191 to +160 ps across the samples at 200 MHz, 7.9 ps mean and 79.1 ps sigma.
+   The pdcp bench at ss with 10 samples gives the
    pump's own static error at zero skew from -123 to +36 ps, so most of it is the pump's
    UP against DN current under mismatch across the detector's 0.7 ns reset overlap. Its
    replica branch is one 1/0.5 unit on each side, and the servo matches UP to DN only
    through it. First attempt, kept: the line repaired for equal taps and aligned halves
    (Equal taps and aligned halves), which took the systematic spread at ss from 53.4 to
-   7.98 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz. Second attempt: both replica
+   7.75 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz. Second attempt: both replica
    units four times as wide in parallel, their switches too. The pdcp bench's static error
    at ss fell from 50 to 37 ps sigma over the same 10 samples, not enough for the row, and
    the change moves every loop row, so it was taken out. Third attempt, analysis: the row
@@ -773,11 +775,25 @@ Static error under mismatch
    half the budget, so the pump's offset must fall to under a third. That takes the replica
    and the servo pair near ten times their area, or a trim of the UP current at lock, and
    the row stays open. The same samples put the shortest clk_out phase at 800 MHz at
-   0.452 ns (sample 6), under the 0.55 ns that the shortest-phase budget holds.
+   0.455 ns, under the 0.55 ns that the shortest-phase budget holds.
 
 Comb bench over its CPU share
-   The 20 samples took 99.7 CPU-minutes (65 minutes of wall time two runs at a time), about
-   5 minutes a sample, against the 40 planned. Cause: every run is nearly the whole deck
+   The 20 samples took 371 CPU s a sample in the fresh-clone CI, 124 CPU-minutes in all,
+   against the 40 planned. Cause: every run is nearly the whole deck
    (1261 transistors), and the samples' lock points lie up to 160 ps of error from the
    nominal one, so the closed run at 200 MHz, where alpha is about 0.07, needs 24 cycles to
    settle to 0.5 ps a cycle. A smaller static error under mismatch would shorten it as well.
+
+Bench faults in the CI run of the repaired line
+   The fresh-clone CI of the repaired line failed on two bench faults. The loop100 bench at
+   ff read no lock and 9985 ps of static error, while its waveform shows a loop locked
+   15 ps short. Cause: the run starts with the line at 4.4 ns against the 10 ns period, the
+   line loses one edge while it settles, and the bench paired every tap8 edge from the
+   first one on, so each later pair was a period off. An earlier signoff sim of the same
+   bench, whose fit started vctl 0.7 mV higher, lost no edge. Fix: the pairing is taken from
+   the last tap8 edge and runs back as long as each error stays under half a period. On the
+   CI run's own waveform the bench then reads locked, 14.4 ps and 0.024 ps a cycle of drift.
+   The planted fault comb_tap_load_doubled was not caught, since the line bench at that
+   commit loaded the taps with its own copy of the combiner's splitters and gates to save a
+   third of its CPU time, and the fault sits in kaomul_comb. Fix: the line bench holds
+   kaomul_comb again.

@@ -137,6 +137,13 @@ def test_start_vctl_garbled_fails(points):
         comb.start_vctl(points, WINDOW)
 
 
+@pytest.mark.parametrize("vctl, beyond", [(0.84, False), (0.815, False), (0.87, False),
+                                          (0.80, True), (0.88, True)])
+def test_third_run_only_well_beyond_the_guesses(vctl, beyond):
+    assert comb.beyond_guesses(vctl, (0.82, 0.86)) is beyond
+    assert comb.beyond_guesses(vctl, (0.86, 0.82)) is beyond
+
+
 # pump step over a comparison
 
 def test_pump_step_known_answer():
@@ -370,14 +377,14 @@ def test_closed_figures_missing_vector_fails():
 
 def test_latched_band_known():
     log = "x\nlatched_bit_0 = 1.7e-08\nlatched_bit_1 = 1.70999\nlatched_bit_2 = 2e-09\n"
-    assert comb.latched_band(log) == 2
+    assert comb.latched_band(log, VDD) == 2
 
 
 @pytest.mark.parametrize("log", ["", "latched_bit_0 = 0\nlatched_bit_1 = 0\n",
                                  "latched_bit_0 = 0\nlatched_bit_1 = nan\nlatched_bit_2 = 0\n"])
 def test_latched_band_garbled_fails(log):
     with pytest.raises(ValueError):
-        comb.latched_band(log)
+        comb.latched_band(log, VDD)
 
 
 def test_netlist_without_a_block_fails(tmp_path):

@@ -55,6 +55,18 @@ def test_late_start_pairs_by_nearest_edge():
     assert at[0] == pytest.approx(tap0[4])
 
 
+def test_edge_lost_while_settling_ends_the_record():
+    # the line starts at 4.4 ns against a 10 ns period, loses one edge, then locks 15 ps short
+    period = 10e-9
+    tap0 = edges(12.2e-9, 40, period)
+    early = tap0[1:3] + 4.4e-9
+    locked = tap0[3:36] + period - 15e-12
+    errors, at = loop.loop_errors(tap0, numpy.concatenate((early, locked)), period)
+    assert errors.size == 33
+    assert numpy.allclose(errors, -15e-12)
+    assert at[0] == pytest.approx(tap0[4])
+
+
 @pytest.mark.parametrize("tap0, tap8", [
     (numpy.array([]), edges(6e-9, 5)),
     (edges(1e-9, 5), numpy.array([])),

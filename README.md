@@ -90,8 +90,8 @@ The combiner is not drawn. Its floor plan puts it in a row along the line's p si
 splitter over its own tap, so the wire from the line's edge to a splitter is about 4 um of
 metal 2, estimated at 0.5 fF (0.14 fF/um, as the risers extract), and the splitter to pulse
 gate wires at 0.5 fF. These estimates stand in kaomul_comb's schematic, the same on all
-nine taps, so every bench that holds the combiner carries them, and the line bench loads
-each tap with the same splitter, pulse gate and estimates. With the riser a tap carries
+nine taps, so every bench that holds the combiner carries them, the line bench
+among them. With the riser a tap carries
 9.2 fF of wire to its splitter.
 
 | wire of each tap | fF | source |
@@ -109,20 +109,24 @@ the bias block and the combiner, which stay schematics, so the row stands open i
 
 ## Results
 
-Three sets of runs give the figures, each named where it is quoted.
+These runs give the figures, each named where it is quoted.
 
-| run | what | commit |
-|---|---|---|
-| C | the fresh-clone `.ci/run` of this revision, on the extracted line | "CI runs four benches at a time..." |
-| F | `signoff sim` of benches outside CI, one bench at one corner, on the benches and model of run C | "Upper pump level back at 0.70 vdd..." |
-| S | the fresh-clone `.ci/run` of the schematic loop, for the blocks that did not change since | "Loop from preset at every corner with the monitor replayed after the run..." |
+| run | what |
+|---|---|
+| D | the fresh-clone `.ci/run` of this revision, on the extracted line |
+| M | `signoff sim` of the comb bench at ss with nominal devices, outside CI, on this revision's circuits |
+| B | `signoff sim` of this revision's line bench on the line drawn before this revision, at ss |
+| G | `signoff sim` of single benches of this revision outside CI (`make cases`, `make sweep`, the pdcp bench with 10 mismatch samples) |
+| C | the fresh-clone `.ci/run` of the revision before, "CI runs four benches at a time...", for comparison |
+| S | the fresh-clone `.ci/run` of the schematic loop, "Loop from preset at every corner with the monitor replayed after the run..." |
 
 Source says what was simulated. "extracted" is the line from its layout with every other
 block from its schematic, "schematic" is blocks that no layout touches, and "model" is the
 loop model fitted at the corner by its bench, through the extracted line where the bench
 lists it. Where a row has several values at a corner (both references, both window ends,
-every switch case) the table gives the worst. The column "schematic before" is run S's
-figure for the same row, before the line was drawn, to show how far each row moved.
+every switch case) the table gives the worst. The last column is run C's figure for the
+same row, to show how far each row moved with the repaired line, or run S's for the blocks
+that no layout touches.
 
 | row | bench | limit | tt | ss | ff | schematic before, tt / ss / ff | source, run |
 |---|---|---|---|---|---|---|---|
@@ -174,22 +178,80 @@ figure for the same row, before the line was drawn, to show how far each row mov
 | ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 | ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
 
-Run C ended in `SIGNOFF OPEN` for both configurations, with 54 of 60 specification items and
-every fault caught. Its rows for the schematic blocks gave run S's figures again. `make test`
-printed 78.2 core-minutes and 21.7 minutes of wall time, and the longest bench, the 200 MHz
-loop at ff, took 657 CPU s against 1200 for one bench at one corner. CI runs four benches at a
-time. With eight, the same benches took 140.9 core-minutes and the loop at ff 1211 CPU s, since
-each whole-deck run then took about twice the CPU time (Design failures, Loop benches over
-their CPU limits).
+Run D ended in `SIGNOFF OPEN` for the drawn line and `SIGNOFF FAIL` for `signoff/kaomul.toml`,
+on two faults of the benches, both mended after it and not yet run again in a fresh-clone
+CI. The loop100 bench at ff paired its tap8 edges wrongly after the line lost an edge while
+it settled from its start, so lock_100mhz read 0 and the static error 9985 ps. The pairing
+now runs back from the end of the run, and run D's own waveform then reads locked with
+14.4 ps and a drift of 0.024 ps a cycle. The planted fault `comb_tap_load_doubled` was not
+caught, since at that commit the line bench carried the combiner's tap loads without
+kaomul_comb itself. The line bench holds kaomul_comb again, and `signoff sim` of the
+patched copy reads LINEFAULT (Design failures, Bench faults in the CI run of the repaired
+line). `make test` printed 234.7 core-minutes and 53.2 minutes of wall time, over its 150
+and 45, with other runs on the machine during part of it. The comb bench alone took 124
+CPU-minutes, and the longest run at one corner was the 200 MHz loop at ff, 1004 CPU s
+(Design failures, Comb bench over its CPU share). Both stand in `signoff/pending`.
 
-The one miss is at ss and stands in `signoff/pending` with its figure. On the extracted line
-band 0 reaches only 202.1 MHz at the top of the acceptance window at ss, so 200 MHz locks
-near that top, where alpha is 0.041. From preset the loop needs 57 cycles from arming to
-within 50 ps, against the bench's clear at 47. Three attempts are recorded and none was kept
-(Design failures, Slow acquisition at the top of band 0). The model's miss at ss on the
-first extracted runs, 21.7%, is repaired. The model now takes the detector's skew over the
-taps and a finer tuning curve at the top of the window (Design failures, Model off at the
-top of band 0).
+The misses stand in `signoff/pending` with their figures. The period deviation at ss misses
+by far, from the loop's static error under mismatch, which the pump's one-unit replica sets
+(Design failures, Static error under mismatch), and the same samples give a shortest
+clk_out phase of 0.455 ns at 800 MHz. Acquisition from preset at ss needs 50 cycles from
+arming to within 50 ps against the bench's clear at 47, down from 57. 200 MHz now locks at
+0.49 vdd at ss with a fitted alpha of 0.072, but preset leaves the line 520 ps short and
+vctl crosses the flat top of band 0 on the way down (Design failures, Slow acquisition at
+the top of band 0). The line's systematic spread holds at ss and not at tt and ff. The
+drawn line's own range row stays open until the bias generator and the combiner are drawn.
+
+The line bench also times every stage at the lock points of 200 and 100 MHz. It takes the
+band that the band search would accept from its own band sweep, finds the lock vctl in up
+to four short runs driven at the reference's own period and 50% duty, each timed edge
+followed by one more as at lock, and prints each stage's delay, the detector's skew, the
+tap_p to tap_n offsets at tap 0 and tap 8 and the four output periods that these give at
+lock with nominal devices. Their peak to peak is the row `line_period_spread`, held at ss
+to the 15 ps that the period budget gives the drawn line and its wiring. Run B is the same
+bench on the line as drawn before, with the dummy combiner input on tap 8 and the old
+sizes, and run D the repaired line, both at ss.
+
+| line bench at ss | 200 MHz, B | 200 MHz, D | 100 MHz, B | 100 MHz, D |
+|---|---|---|---|---|
+| band, vctl (V) | 0, 0.969 | 0, 0.856 | 2, 0.670 | 2, 0.644 |
+| S1 to S8, ps | 632.3 621.4 615.1 611.9 613.6 614.7 613.8 650.7 | 616.0 620.0 621.6 617.2 619.7 621.4 622.4 618.5 | 1254.2 1259.9 1247.6 1215.2 1231.5 1249.7 1244.1 1277.5 | 1231.2 1263.9 1267.2 1232.3 1241.5 1262.7 1265.8 1233.1 |
+| detector skew, ps | 15.73 | 2.73 | 19.95 | 2.57 |
+| tap_p rise after tap_n fall at tap 0 / tap 8, ps | 102.0 / 1049.3 | -45.4 / -125.1 | 182.4 / 1750.3 | -68.1 / -140.8 |
+| P0 to P3, ps | 1256.4 1229.7 1230.9 1283.0 | 1246.1 1248.9 1251.2 1253.8 | 2514.2 2462.9 2481.3 2541.7 | 2495.0 2499.4 2504.2 2501.4 |
+| period_spread_ps | 53.35 | 7.75 | 78.79 | 9.14 |
+
+At 100 MHz the stage delays still follow a pattern that repeats every four stages, from the
+bias lines' kicks (Design failures, Bias lines carry a four-stage pattern). Each period
+spans two stages, so most of it cancels in the periods. The same bench in run D gives
+13.5 and 70.1 ps at tt and 33.9 and 126.6 ps at ff, at 200 and 100 MHz. At tt and ff the
+starved p edge is faster against the n edge than at ss, and the halves drift apart again,
+392 ps by tap 8 at tt and 787 ps at ff at 100 MHz. No row holds these, since the
+specification reads the period deviation at ss, and they stand in `signoff/pending` as
+`line_spread_tt_ff` (Design failures, Systematic spread at tt and ff).
+
+The comb bench runs the extracted line with the bias generator, detector and pump,
+combiner, prescaler, clock switch and output buffer (1261 transistors, kit cells from their
+layout), the reference entering the line through kit inverters. Each mismatch sample runs
+both references. Two short runs with the detector disarmed and vctl held at two guesses
+give the line's error there, and the closed run then starts armed at the vctl between them
+and settles to the sample's own lock point, static error included, 24 reference cycles at
+200 MHz and 20 at 100 MHz. Every run of a sample has the same deck but for its initial
+conditions and source values, so each draws the same mismatch. The bench prints the four
+periods of the last whole reference cycle at clk_out, their peak to peak, the static error
+and its drift, and the shortest high and low phases at clk_out. A closed run that still
+drifts more than 0.5 ps a cycle fails. The rows take the larger of the two references'
+peak to peak in each sample.
+
+| comb bench at ss | 200 MHz | 100 MHz | run |
+|---|---|---|---|
+| period_pp_ps, nominal devices | 23.7 | 32.0 | M, nominal run |
+| period_pp_ps, mean of 20 samples | 87.5 | 115.8 | D |
+| period_pp_ps, mean plus 3 sigma | 276.5 | 284.2 | D |
+| worst sample's P0 to P3, ps | 1176.4 1243.8 1160.2 1419.6 (sample 20) | 2582.3 2530.7 2521.2 2365.9 (sample 9) | D |
+| static error, mean and sigma, ps | 7.9, 79.1 | 40.8, 82.5 | D |
+| shortest clk_out high / low over the samples, ps | 514.5 / 455.3 | | D |
+| CPU s a sample, both references | 371 | | D |
 
 The loop bench runs the whole transistor deck (1352 transistors with the extracted line, kit
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
@@ -204,17 +266,24 @@ output rises over the last 16 cycles. The monitor's RTL is
 replayed in Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset
 released 50 reference cycles before the end.
 
-| loop bench, 200 MHz from preset, run C | tt | ss | ff |
+| loop bench, 200 MHz from preset, run D (run C) | tt | ss | ff |
 |---|---|---|---|
-| band from the model's cold start | 0 | 0 | 0 |
-| cycles from arming to within 50 ps | 24 | 57 | 24 |
-| phase_error_ps | 1.34 | 19.98 | 21.7 |
-| step_error_pct | 7.7 | 4.1 | 12.8 |
-| monitor_count | 16 | 16 | 16 |
-| power_mw | 3.205 | 3.126 | 3.459 |
-| shortest clk_out high / low, ns | 0.597 / 0.627 | 0.583 / 0.639 | 0.601 / 0.622 |
-| CPU s of the transistor run + fit | 480 + 49 | 481 + 44 | 598 + 59 |
-| wall s of the bench | 531 | 526 | 658 |
+| band from the model's cold start | 0 (0) | 0 (0) | 1 (0) |
+| cycles from arming to within 50 ps | 27 (24) | 50 (57) | 23 (24) |
+| phase_error_ps | 14.03 (1.34) | 6.82 (19.98, read on a tail) | 27.25 (21.7) |
+| drift over the last 16 cycles, ps a cycle | 0.034 | 0.064 | 0.052 |
+| step_error_pct | 7.7 (7.7) | 3.6 (4.1) | 15.7 (12.8) |
+| monitor_count | 16 (16) | 16 (16) | 16 (16) |
+| power_mw | 3.035 (3.205) | 2.938 (3.126) | 3.524 (3.459) |
+| shortest clk_out high / low, ns | 0.601 / 0.629 | 0.584 / 0.651 | 0.597 / 0.603 |
+| CPU s of the transistor run + fit | 819 + 62 | 771 + 57 | 913 + 91 |
+| wall s of the bench | 882 | 828 | 1006 |
+
+The static error moved at every corner with the new sizes, since the pump's offset and the
+detector's skew no longer cancel as they did, and stays within 28 ps of the 50 ps row. At
+ff the model's cold start now takes band 1. The runs are 70 ns longer than in run C, so the
+static error is read where the error has settled (Design failures, Static error read on a
+drifting tail).
 
 The run is longer than the 400 ns first planned because sel_fb reaches the line clock only
 after two falling edges of the ring, 48 to 89 ns, and the bench allows three periods of the
@@ -223,35 +292,43 @@ fallback clock in the lock window).
 
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
 gain is highest. It starts in the band of the model's cold start at 100 MHz, with vctl where
-the fitted line is 200 ps longer than the period. In run C it locked in band 5 with -8.79 ps
-of phase error, in 480 CPU s plus 51 s of fit. `make sweep` runs tt and ss, and `make cases`
-the loop cases at ss and ff. In runs F the sweep's benches locked at tt in band 3 with
--15.1 ps and at ss in band 2 with +10.3 ps. The cases gave shortest phases of 0.5842 ns at
-ss and 0.5999 ns at ff for the edge cases, and 0.5814 and 0.5999 ns for reset and band
-write.
+the fitted line is 200 ps longer than the period, and stops at 490 ns. In run D the model's cold start took band 6 and the run, read with
+the mended pairing, locked with 14.4 ps of static error. `make sweep`
+runs tt and ss, and `make cases` the loop cases at ss and ff. In runs G the sweep's benches
+locked at tt in band 3 with 1.82 ps and at ss in band 3 with 18.98 ps, their drift 0.018 and
+0.047 ps a cycle. The cases gave shortest phases of 0.5928 ns at ss and 0.6124 ns at ff for
+the edge cases, and 0.5903 and 0.6011 ns for reset and band write, with vctl stepping by
+-18.3 and -21.8 mV at a missing edge against the model's -23.4 and -24.1 mV.
 
-| model bench, run C | tt | ss | ff |
+| model bench, run D | tt | ss | ff |
 |---|---|---|---|
-| lock time at 100 / 200 MHz, us | 4.84 / 1.885 | 4.19 / 2.37 | 5.44 / 1.685 |
-| reference-loss flag from the pin at 100 / 200 MHz, us | 0.243 / 0.262 | 0.270 / 0.278 | 0.197 / 0.211 |
-| alpha over every band and window end | 0.063 to 0.242 | 0.041 to 0.311 | 0.074 to 0.420 |
-| largest bandwidth, % of the reference | 4.44 | 6.00 | 8.89 |
-| least overlap of adjacent acceptance windows, % | 62.2 | 34.5 | 72.9 |
-| band 0's accepted span, MHz | 163.8 to 256.8 | 149.5 to 202.1 | 194.6 to 328.2 |
-| cold start at the tightest overlap | 190.2 MHz, band 0 | 157.8 MHz, band 0 | 238.9 MHz, band 0 |
-| detector skew over the taps, ps | 11.3 | 17.4 | 5.6 |
+| lock time at 100 / 200 MHz, us | 4.84 / 1.885 | 5.17 / 2.19 | 6.43 / 2.33 |
+| reference-loss flag from the pin at 100 / 200 MHz, us | 0.243 / 0.262 | 0.267 / 0.280 | 0.208 / 0.220 |
+| alpha over every band and window end | 0.047 to 0.239 | 0.034 to 0.296 | 0.052 to 0.400 |
+| largest bandwidth, % of the reference | 4.37 | 5.65 | 8.30 |
+| least overlap of adjacent acceptance windows, % | 53.5 | 20.9 | 64.9 |
+| band 0's accepted span, MHz | 180.7 to 270.4 | 163.1 to 213.1 | 219.1 to 345.7 |
+| cold start at the tightest overlap | 202.9 MHz, band 0 | 168.0 MHz, band 0 | 257.0 MHz, band 0 |
+| detector skew over the taps, ps | -0.01 | 3.12 | -2.75 |
 | fitted preset level, V | 1.800 | 1.710 | 1.890 |
-| least two-period margin, ns | 1.35 | 0.32 | 1.87 |
+| least two-period margin, ns | 1.35 | 0.54 | 1.36 |
 | fitted time-out delay UP / DN, ps | 396 / 375 | 548 / 525 | 327 / 299 |
 | model's capped DN pulse at 200 MHz, ps | 1000 | 1150 | 924 |
 | receiver's last edge after a stop, ns | 1.25 | 1.53 | 0.97 |
-| CPU s of the bench, fit included | 47.0 | 42.6 | 54.8 |
+| CPU s of the bench, fit included | 61.2 | 58.2 | 60.6 |
+
+With the faster band 0 the 200 MHz lock at ss moved down from 0.575 to 0.49 vdd, where the
+fitted alpha is 0.072 against 0.041, and the detector's skew over the taps fell from 11.3,
+17.4 and 5.6 ps at tt, ss and ff to -0.01, 3.12 and -2.75 ps, since tap 8 no longer carries
+extra wire. The acceptance overlap at ss
+fell from 34.5 to 20.9%, as band 0 gained more than band 1.
 
 The overlap is the common part of two adjacent bands' accepted reference spans as a share of
 the narrower span, as the line bench measures band_overlap. The two-period margin is the
 period less the line delay at the preset level, taken in band 0 at 200 MHz, in each band at
 its lowest accepted reference and in each band at the lowest reference the band below
-accepts. At ss it is 0.32 ns, in band 0 at 200 MHz, down from 1.08 ns on the schematic. The
+accepts. At ss it is 0.54 ns, in band 0 at 200 MHz, against 0.32 ns in run C and 1.08 ns on
+the schematic. The
 model's capped pulse is longer than the pdcp bench's (785, 880 and 740 ps in run S) because
 the fit simulates every kit cell in the pump from its extracted layout, while the pdcp deck
 keeps the pump's gates and delay cells on the kit's SPICE (Design failures, Pump time-out
@@ -264,15 +341,20 @@ ff. The rx bench saw both edges on ref_p and ref_n in every input cycle at 0.4, 
 1.8 Vpp, at 100 and 200 MHz, with at most 8.2 ps of skew between them.
 
 The loop cases start the whole deck in lock on the line clock at 200 MHz, in a band that
-accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In run C
+accepts it (1, 0 and 2 at tt, ss and ff) with vctl at the fitted model's lock point. In run D
 at tt a missing reference edge and a 50 ns pause reached the fallback clock with no output
-phase under 0.5882 ns, and vctl stepped by -22.6 mV against the model's -23.2 mV. A reset
-and a band write while locked gave no phase under 0.5877 ns. These runs take a 50 ps step
+phase under 0.6067 ns, and vctl stepped by -20.3 mV against the model's -21.4 mV. A reset
+and a band write while locked gave no phase under 0.5910 ns (0.5882 and 0.5877 ns in run C). These runs take a 50 ps step
 limit, which moved their shortest phases by up to 7.3 ps (Design failures, Loop benches over
 their CPU limits). The switch bench steps slip
-across a line period and in 10 ps steps over the 0.3 ns before a line rise. Its shortest
-output pulse is 0.5939, 0.5636 and 0.6011 ns at tt, ss and ff, since slip is retimed on
-clk_line's rising edge (Design failures, Slip edge close to a line rise).
+across a line period and in 10 ps steps over the 0.3 ns before a line rise. Its line clock
+runs at 0.59 ns high, the comb bench's shortest clk_out phase at ss with nominal devices,
+which has already passed the switch and the buffer once. Its shortest output pulse is
+0.5850, 0.5515 and 0.5901 ns at tt, ss and ff in run D, against 0.5939, 0.5636 and
+0.6011 ns on the 0.60 ns clock of run C, since slip is retimed on clk_line's rising edge
+(Design failures, Slip edge close to a line rise). With mismatch the comb bench's shortest
+phase is 0.455 ns, and no switch can hold 0.55 ns on such a clock (pending,
+`comb_shortest_phase`).
 
 The logic bench fits the typical model afresh and passes every counted case around it. Two
 cases are listed misses that the count leaves out. They expect cal_fail at 90 and 215 MHz,
