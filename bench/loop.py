@@ -281,20 +281,27 @@ quit 0
 def loop_errors(tap0, tap8, period):
     """Phase error per cycle and the reference edge each was compared with.
 
-    The pairing is taken from the end of the run, where the loop has settled: the last tap8
-    edge is paired with the reference edge nearest it, and the pairs run back from there as
-    long as each error stays under half a period. An edge the line lost while it settled
-    from its start, or tap8 edges from the power-up state, so end the record rather than
-    shift every later pair by a period.
+    Each tap8 edge is paired with the reference edge nearest the first one, which holds while
+    the error is under half a period. tap8 edges from the power-up state, before any
+    reference edge could have reached the end of the line, are dropped. If the line lost an
+    edge while it settled from its start, the last pairs then come out a period off. The
+    pairing is then taken from the last tap8 edge instead and runs back as long as each error
+    stays under half a period, so the record starts after the lost edge.
     """
     tap8 = tap8[tap8 > tap0[0] + 0.5 * period] if tap0.size else tap8
     if tap0.size < 2 or tap8.size < 1:
         raise ValueError("the line did not run")
+    nearest = int(numpy.argmin(numpy.abs(tap0 - tap8[0])))
+    if nearest < 1:
+        raise ValueError("first tap8 edge has no launching reference edge")
+    errors = measure.phase_errors(tap8, tap0, nearest - 1)
+    if abs(errors[-1]) < 0.5 * period:
+        return errors, tap0[nearest:nearest + len(errors)]
+
     last = int(numpy.argmin(numpy.abs(tap0 - tap8[-1])))
     first = len(tap8) - 1
     while first > 0 and last - (len(tap8) - first) >= 1:
-        j = last - (len(tap8) - first)
-        if abs(tap8[first - 1] - tap0[j]) >= 0.5 * period:
+        if abs(tap8[first - 1] - tap0[last - (len(tap8) - first)]) >= 0.5 * period:
             break
         first -= 1
     nearest = last - (len(tap8) - 1 - first)

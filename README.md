@@ -124,59 +124,76 @@ Source says what was simulated. "extracted" is the line from its layout with eve
 block from its schematic, "schematic" is blocks that no layout touches, and "model" is the
 loop model fitted at the corner by its bench, through the extracted line where the bench
 lists it. Where a row has several values at a corner (both references, both window ends,
-every switch case) the table gives the worst. The last column is run C's figure for the
-same row, to show how far each row moved with the repaired line, or run S's for the blocks
-that no layout touches.
+every switch case) the table gives the worst, all from run D. The loop100 figures at ff are
+given as run D printed them and as its own waveform reads with the mended pairing. The last
+column is run C's figure for the same row, to show how far each row moved with the repaired
+line, or run S's for the blocks that no layout touches.
 
-| row | bench | limit | tt | ss | ff | schematic before, tt / ss / ff | source, run |
+| row | bench | limit | tt | ss | ff | run C (or S), tt / ss / ff | source |
 |---|---|---|---|---|---|---|---|
-| range_low | line | at most 400 MHz | 195.3 | 175.9 | 244.8 | 207.5 / 186.3 / 261.7 | extracted, C |
-| range_high | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | 1281 / 1002 / 1634 | extracted, C |
-| band_overlap | line | at least 10 % | 78.87 | 63.67 | 84.8 | 72.13 / 52.48 / 79.85 | extracted, C |
-| range_high (kaomul_vcdl) | line | at least 800 MHz | 1074.6 | 837.2 | 1378.1 | | extracted, C |
-| lock_typical | loop | at least 1 | 1 |  |  | 1 | extracted, C |
-| lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted, C |
-| static_phase_error | loop | at most 50 ps | 1.34 | 19.98 | 21.7 | 9.97 / 24.33 / 27.05 | extracted, C |
-| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted, C |
-| power | loop | at most 6 mW | 3.205 |  |  | 2.815 | extracted, C |
-| model_agreement | loop | at most 20 % | 7.7 | 4.1 | 12.8 | 9.1 / 7.0 / 9.8 | model against extracted, C |
-| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / 1 / 1 | extracted, C |
-| lock_100mhz | loop100 | at least 1 |  |  | 1 | 1 at ff | extracted, C |
-| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 8.79 | 17.88 at ff | extracted, C |
-| loop_case_phase | cases_edge | at least 0.55 ns | 0.5882 |  |  | 0.5973 | extracted, C |
-| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 | extracted, C |
-| reset_while_locked | cases_reset | at least 0.55 ns | 0.5877 |  |  | 0.5969 | extracted, C |
-| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 | extracted, C |
-| bias_pole_vbp | bias | at most 2.3 ns | 1.865 | 2.228 | 1.518 | 1.746 / 2.079 / 1.425 | extracted, C |
-| bias_pole_vbn | bias | at most 2.3 ns | 0.8495 | 1.048 | 0.67 | 0.7683 / 0.9451 / 0.6072 | extracted, C |
-| lock_time | model | at most 20 us | 4.84 | 4.19 | 5.44 | 5.8 / 5.17 / 6.4 | model, C |
-| ref_loss_flag | model | at most 1 us | 0.262 | 0.278 | 0.211 | 0.261 / 0.268 / 0.22 | model, C |
-| loop_bandwidth | model | at most 10 % | 4.443 | 6.002 | 8.893 | 4.023 / 5.273 / 7.981 | model, C |
-| acceptance_overlap | model | at least 10 % | 62.21 | 34.47 | 72.92 | 50.74 / 15.15 / 63.63 | model, C |
-| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model, C |
-| logic_failures | logic | at most 0 | 0 |  |  | 0 | RTL around the tt model, C |
-| logic_false_lock | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, C |
-| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 | RTL around the tt model, C |
-| logic_reset | logic | at most 0 | 0 |  |  | 0 | RTL in Icarus, C |
-| switchover_pulse | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6005 | | schematic, S |
-| slip_near_line_rise | switch | at least 0.55 ns | 0.5939 | 0.5636 | 0.6011 | | schematic, S |
-| pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | | schematic, S |
-| pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | | schematic, S |
-| pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | | schematic, S |
-| preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | | schematic, S |
-| rx_stopped_high, _low, _mid | rx_stop | at most 0 |  | 0 | 0 | | schematic, 20 mismatch samples, S |
-| rx_stopped_high_tt, _low_tt, _mid_tt | rx_stop | at most 0 | 0 |  |  | | schematic, S |
-| rx_every_cycle, six inputs | rx | at most 0 edges | 0 | 0 | 0 | | schematic, S |
-| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | | schematic, S |
-| comb_high_phase_800 | combiner | at least 596 ps | 611.1 | 623.7 | 610.9 | | schematic, S |
-| comb_low_phase_800 | combiner | at least 596 ps | 631.3 | 615.5 | 633.3 | | schematic, S |
-| presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | | schematic, S |
-| presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | | schematic, S |
-| two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | | schematic, S |
-| one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | | schematic, S |
-| one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | | schematic, S |
-| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
-| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | | schematic, S |
+| range_low | line | at most 400 MHz | 204.6 | 179.3 | 263.3 | 195.3 / 175.9 / 244.8 | extracted |
+| range_high | line | at least 800 MHz | 1121 | 879.8 | 1433 | 1074.6 / 837.2 / 1378.1 | extracted |
+| band_overlap | line | at least 10 % | 74.47 | 55.48 | 80.56 | 78.87 / 63.67 / 84.8 | extracted |
+| lock_typical | loop | at least 1 | 1 |  |  | 1 / - / - | extracted |
+| lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted |
+| static_phase_error | loop | at most 50 ps | 14.03 | 6.82 | 27.25 | 1.34 / 19.98 / 21.7 | extracted |
+| monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted |
+| power | loop | at most 6 mW | 3.035 |  |  | 3.205 / - / - | extracted |
+| model_agreement | loop | at most 20 % | 7.7 | 3.6 | 15.7 | 7.7 / 4.1 / 12.8 | extracted |
+| lock_time | model | at most 20 us | 4.84 | 5.17 | 6.43 | 4.84 / 4.19 / 5.44 | model |
+| ref_loss_flag | model | at most 1 us | 0.262 | 0.28 | 0.22 | 0.262 / 0.278 / 0.211 | model |
+| period_deviation | comb | at most 100 ps, 3 sigma |  | **304.8, missed** |  |  | extracted, 20 samples |
+| period_deviation_stretch | comb | at most 60 ps, 3 sigma, stretch |  | 304.8, missed |  |  | extracted, 20 samples |
+| random_jitter | jitter | at most 10 ps |  |  |  |  | not built |
+| switchover_pulse | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5901 | 0.5939 / 0.5636 / 0.6005 | schematic |
+| logic_failures | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
+| logic_false_lock | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
+| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
+| logic_reset | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
+| flow_setup_slack | flow | at least 0 ns |  |  |  |  | not built |
+| flow_hold_slack | flow | at least 0 ns |  |  |  |  | not built |
+| flow_route_violations | flow | at most 0 |  |  |  |  | not built |
+| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / **0, missed** / 1 | extracted |
+| line_period_spread | line | at most 15 ps |  | 9.14 |  |  | extracted |
+| lock_100mhz | loop100 | at least 1 |  |  | 0, 1 re-read | - / - / 1 | extracted |
+| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 9985, 14.41 re-read | - / - / 8.79 | extracted |
+| pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.6067 |  |  | 0.5882 / - / - | extracted |
+| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 / - / - | extracted |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.591 |  |  | 0.5877 / - / - | extracted |
+| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 / - / - | extracted |
+| slip_near_line_rise | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5915 | 0.5939 / 0.5636 / 0.6011 | schematic |
+| pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
+| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
+| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
+| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
+| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
+| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
+| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
+| rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | 7.38 / 8.18 / 7.05 | schematic |
+| comb_high_phase_800 | combiner | at least 596 ps | 611.3 | 623.6 | 611.4 | 611.1 / 623.7 / 610.9 | schematic |
+| comb_low_phase_800 | combiner | at least 596 ps | 631.2 | 615.5 | 632.8 | 631.3 / 615.5 / 633.3 | schematic |
+| presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | 10000 / 10000 / 10000 | schematic |
+| presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | 20000 / 20000 / 20000 | schematic |
+| two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
+| one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | schematic |
+| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
+| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.844 | 2.204 | 1.5 | 1.865 / 2.228 / 1.518 | extracted |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.8762 | 1.081 | 0.6907 | 0.8495 / 1.048 / 0.67 | extracted |
+| loop_bandwidth | model | at most 10 % | 4.374 | 5.646 | 8.301 | 4.443 / 6.002 / 8.893 | model |
+| acceptance_overlap | model | at least 10 % | 53.5 | 20.85 | 64.94 | 62.21 / 34.47 / 72.92 | model |
+| lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model |
+| range_high (kaomul_vcdl) | line | at least 800 MHz | 1121 | 879.8 | 1433 | 1074.6 / 837.2 / 1378.1 | extracted, open until bias and combiner are drawn |
 
 Run D ended in `SIGNOFF OPEN` for the drawn line and `SIGNOFF FAIL` for `signoff/kaomul.toml`,
 on two faults of the benches, both mended after it and not yet run again in a fresh-clone
@@ -186,7 +203,8 @@ now runs back from the end of the run, and run D's own waveform then reads locke
 14.4 ps and a drift of 0.024 ps a cycle. The planted fault `comb_tap_load_doubled` was not
 caught, since at that commit the line bench carried the combiner's tap loads without
 kaomul_comb itself. The line bench holds kaomul_comb again, and `signoff sim` of the
-patched copy reads LINEFAULT (Design failures, Bench faults in the CI run of the repaired
+patched copy reads 23.26 and 28.97 ps at ss against 15, the unpatched one 8.00 and 9.15 ps
+(runs G; Design failures, Bench faults in the CI run of the repaired
 line). `make test` printed 234.7 core-minutes and 53.2 minutes of wall time, over its 150
 and 45, with other runs on the machine during part of it. The comb bench alone took 124
 CPU-minutes, and the longest run at one corner was the 200 MHz loop at ff, 1004 CPU s
