@@ -278,15 +278,22 @@ quit 0
 """
 
 
+# a loop locked a period off by a lost edge
+PERIOD_OFF_CYCLES = 8
+PERIOD_OFF_SHARE = 0.1
+
+
 def loop_errors(tap0, tap8, period):
     """Phase error per cycle and the reference edge each was compared with.
 
     Each tap8 edge is paired with the reference edge nearest the first one, which holds while
     the error is under half a period. tap8 edges from the power-up state, before any
     reference edge could have reached the end of the line, are dropped. If the line lost an
-    edge while it settled from its start, the last pairs then come out a period off. The
-    pairing is then taken from the last tap8 edge instead and runs back as long as each error
-    stays under half a period, so the record starts after the lost edge.
+    edge while it settled from its start, the pairs after it come out a period off, and a
+    loop that then locked ends with PERIOD_OFF_CYCLES errors within PERIOD_OFF_SHARE of a
+    period of one period. The pairing is then taken from the last tap8 edge instead and runs
+    back as long as each error stays under half a period, so the record starts after the lost
+    edge. A large error that still moves, as after a band write, keeps the first pairing.
     """
     tap8 = tap8[tap8 > tap0[0] + 0.5 * period] if tap0.size else tap8
     if tap0.size < 2 or tap8.size < 1:
@@ -295,7 +302,9 @@ def loop_errors(tap0, tap8, period):
     if nearest < 1:
         raise ValueError("first tap8 edge has no launching reference edge")
     errors = measure.phase_errors(tap8, tap0, nearest - 1)
-    if abs(errors[-1]) < 0.5 * period:
+    tail = errors[-PERIOD_OFF_CYCLES:]
+    if errors.size < PERIOD_OFF_CYCLES or \
+            numpy.any(numpy.abs(numpy.abs(tail) - period) >= PERIOD_OFF_SHARE * period):
         return errors, tap0[nearest:nearest + len(errors)]
 
     last = int(numpy.argmin(numpy.abs(tap0 - tap8[-1])))

@@ -784,6 +784,38 @@ Comb bench over its CPU share
    nominal one, so the closed run at 200 MHz, where alpha is about 0.07, needs 24 cycles to
    settle to 0.5 ps a cycle. A smaller static error under mismatch would shorten it as well.
 
+Floating plates of the switched-out caps
+   A band cap switched out leaves its bottom plate on the drain of an off switch. At the DC
+   point that every bench starts from, the p half's x stands high over a plate at 0 V,
+   where the switching plate would sit near 0.9 vdd. The first fall of x then drives the
+   plate to about -0.5 V, the switch's drain junction and channel conduct, and leakage lifts
+   it back only slowly. Runs of the comb deck with vctl held by a bench source, on mismatch
+   sample 1 at ss, 200 MHz and band 0, each a direct ngspice run of the bench's deck:
+
+   - From the DC point, held at 0.835 V for 60 cycles, the p half's plates went from -505 to
+     -281 mV at their low point over 300 ns, while the n half's swung from -11 to 1507 mV
+     from the first cycle. The line's error went from 66.5 to 33.8 ps and still fell
+     0.07 ps a cycle.
+   - With the p half's switched-out plates started at 0.88, 0.89 and 0.92 vdd, the n half's
+     swing, the error stood at 9 to 12 ps from the third cycle.
+   - With each plate tied to its own x by a 0.42/0.15 PMOS gated by its band bit, added to
+     a copy of the extracted netlist, the error stood at 27.0 to 27.2 ps from the third
+     cycle, flat to 0.2 ps.
+
+   So the comb bench's closed runs met their drift limit of 0.5 ps a cycle while the line
+   still moved, and its figures are read on a line that has not settled. Started with the
+   plates at 0.9 vdd, the nominal closed run at ss did not settle in 24 cycles (drift -0.64
+   ps a cycle), since the short runs' estimate then missed the lock point by more than 5 mV,
+   and sample 1's closed run read 37.4 ps peak to peak against 26.1 ps. A slower creep also
+   remains there, 5 ps over 20 cycles with vctl rising 1.3 mV, and the pump's charge at a
+   held vctl still moved 0.1 fC a cycle after six cycles, which points at the pump's bias
+   nodes. Neither start was kept in the bench. At tt, 100 MHz and band 3 the same start
+   moved the halves' offset at tap 8 only from 505 to 487 ps, so it does not explain the
+   systematic spread at tt and ff. In use, any band write leaves one half's plates in this
+   state, since the halves' x stand opposite. Fix, not drawn yet: each switched-out plate
+   tied to its own x, so that it has no floating state and the line settles in a few cycles
+   from any start.
+
 Bench faults in the CI run of the repaired line
    The fresh-clone CI of the repaired line failed on two bench faults. The loop100 bench at
    ff read no lock and 9985 ps of static error, while its waveform shows a loop locked
@@ -797,3 +829,10 @@ Bench faults in the CI run of the repaired line
    commit loaded the taps with its own copy of the combiner's splitters and gates to save a
    third of its CPU time, and the fault sits in kaomul_comb. Fix: the line bench holds
    kaomul_comb again.
+   The fresh-clone CI of that fix then failed on cases_reset at tt, where the band write
+   read no comparison before its event. The band write slows the line by 3.65 ns, so the
+   last errors sit near 3 ns, past half a period, and the new rule took the pairing from the
+   end, which stops at the event. Fix: the pairing is taken from the end only where the
+   last 8 errors all lie within a tenth of a period of one period, as a loop locked a
+   period off does. On that run's own waveforms the band write then reads 11.3 ps before
+   the event, and the reset case is unchanged.

@@ -67,6 +67,27 @@ def test_edge_lost_while_settling_ends_the_record():
     assert at[0] == pytest.approx(tap0[4])
 
 
+def test_large_error_after_a_band_write_keeps_its_pairs():
+    # locked 30 ps long, then a band write makes the line 3.65 ns slower and the error eases
+    tap0 = edges(1e-9, 40)
+    before = tap0[:30] + T + 30e-12
+    after = tap0[30:35] + T + numpy.array([3.65, 3.55, 3.3, 3.0, 2.8]) * 1e-9
+    errors, at = loop.loop_errors(tap0, numpy.concatenate((before, after)), T)
+    assert errors.size == 35
+    assert numpy.allclose(errors[:30], 30e-12)
+    assert errors[-1] == pytest.approx(2.8e-9)
+    assert at[0] == pytest.approx(tap0[1])
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_error_running_towards_a_period_keeps_its_pairs(sign):
+    tap0 = edges(1e-9, 40)
+    moving = sign * numpy.linspace(0, 0.95 * T, 30)
+    errors, at = loop.loop_errors(tap0, tap0[:30] + T + moving, T)
+    assert numpy.allclose(errors, moving)
+    assert at[0] == pytest.approx(tap0[1])
+
+
 @pytest.mark.parametrize("tap0, tap8", [
     (numpy.array([]), edges(6e-9, 5)),
     (edges(1e-9, 5), numpy.array([])),
