@@ -1,7 +1,7 @@
 """comb bench: output periods of one mismatch sample, locked at 200 and 100 MHz.
 
 For each reference two short runs start with vctl at two guesses and give the line's error and
-the step the pump makes in vctl on the first comparison after arming. The closed run then
+the step the pump makes in vctl on the second comparison after arming. The closed run then
 starts where that step is zero, at the sample's own lock point with its own static error, and
 settles there. Where that point lies well beyond both guesses, a third short run there
 replaces the farther guess first. Every run of a sample has the same deck text but for its initial
@@ -43,18 +43,22 @@ REFS_MHZ = (200, 100)
 class Lock:
     band: int
     guesses: tuple
+    # the line's error falls this much per mV of vctl near the nominal lock, ps
+    gain_ps_per_mv: float
 
 
 # Per corner and reference: the band that accepts it and two vctl guesses either side of the
 # nominal lock point, in V. Mismatch moves the lock point by tens of mV, since the pump's UP
 # and DN mismatch across the detector's reset overlap sets static errors past 100 ps.
 LOCKS = {
-    "ss": {200: Lock(0, (0.82, 0.86)), 100: Lock(2, (0.638, 0.650))},
+    "ss": {200: Lock(0, (0.87, 0.90), 3.3), 100: Lock(2, (0.640, 0.660), 21.8)},
 }
 
 # reference edges of each run
-SHORT_EDGES = 4
-CLOSED_EDGES = {200: 24, 100: 20}
+SHORT_EDGES = 5
+CLOSED_EDGES = {200: 16, 100: 14}
+# A closed run that has not settled is run once more, longer, from the vctl it ended at.
+LONGER_EDGES = {200: 24, 100: 20}
 START_NS = 0.3
 EDGE_NS = 0.08
 # The first edge after the DC start is up to a few ns slower than the next at ss, and a pulse
@@ -63,8 +67,13 @@ FIRST_HIGH = 1.0
 # armed half a period after this edge, slip and false_2t cleared this many periods later
 ARM_EDGE = 1
 CLEAR_PERIODS = 2
-# the first comparison after arming
-FIRST_COMPARED = ARM_EDGE + 1
+# The short runs' step is read on the second comparison after arming. On the first the line
+# still moves a few ps from its start at a held vctl, which put the closed run's start 2 mV
+# off at 200 MHz.
+FIRST_COMPARED = ARM_EDGE + 2
+# The comparison whose tap8 edge left before the pump's first step, so its error is the line's
+# own at the held vctl.
+HELD_COMPARED = ARM_EDGE
 # a third short run where the lock lies beyond the guesses by this share of their spacing
 REFINE_BEYOND = 0.25
 # runs end this share of a period after the last edge
@@ -103,6 +112,16 @@ WORKERS = 2
 
 class NotSettled(Exception):
     pass
+
+
+class OffLock(Exception):
+    """A short run too far from lock for the pump's step to be read: the line's own error at
+    its held vctl, in s."""
+
+    def __init__(self, message, vctl, held_error):
+        super().__init__(message)
+        self.vctl = vctl
+        self.held_error = held_error
 
 
 def fail(message):
@@ -373,7 +392,7 @@ def pump_step(t, vctl, at, period, k):
 
 
 def short_point(t, wave, vdd, f_mhz):
-    """(vctl in V, error in s, step in V) of a short run's first comparison after arming.
+    """(vctl in V, error in s, step in V) of the comparison a short run reads.
 
     Its error must stay under one stage delay, or the pump's time-out cuts the pulse short.
     """
@@ -387,12 +406,26 @@ def short_point(t, wave, vdd, f_mhz):
     if errors.size != SHORT_EDGES - 1 or FIRST_COMPARED >= errors.size:
         raise ValueError(f"{errors.size} cycles in the short run, not {SHORT_EDGES - 1}")
     error = float(errors[FIRST_COMPARED])
+    held = float(errors[HELD_COMPARED])
+    vctl0 = float(numpy.interp(at[HELD_COMPARED], t, wave["v(vctl)"]))
     if not abs(error) < period / 8:
-        raise ValueError(f"error of {error * 1e12:+.1f} ps, over one stage delay")
+        raise OffLock(f"error of {error * 1e12:+.1f} ps, over one stage delay", vctl0, held)
     if measure.high_in(t, wave["v(slip)"], vdd / 2, t[0], t[-1]):
-        raise ValueError("slip set in the short run")
+        raise OffLock("slip set in the short run", vctl0, held)
     vctl, step = pump_step(t, wave["v(vctl)"], at, period, FIRST_COMPARED)
     return vctl, error, step
+
+
+def recentred(guesses, vctl, held_error, gain_ps_per_mv):
+    """Guesses moved, their spacing kept, to centre where the line's own error would be zero,
+    from a short run's error at its held vctl and the nominal gain, in V."""
+    if not gain_ps_per_mv > 0:
+        raise ValueError(f"gain {gain_ps_per_mv} ps/mV")
+    if not numpy.isfinite(held_error) or not numpy.isfinite(vctl):
+        raise ValueError("held error or vctl not finite")
+    centre = vctl + held_error * 1e12 / gain_ps_per_mv * 1e-3
+    half = abs(guesses[1] - guesses[0]) / 2
+    return centre - half, centre + half
 
 
 def closed_figures(t, wave, vdd, f_mhz, clear_ns):
@@ -500,27 +533,51 @@ def reference_run(f_mhz, lock, corner, vdd, header, netlist, work):
                                             lock.band, work)
         try:
             points.append(short_point(t, wave, vdd, f_mhz))
-        except ValueError as error:
-            raise ValueError(f"{run_name}: {error}") from error
+        except (ValueError, OffLock) as error:
+            error.args = (f"{run_name}: {error}",)
+            raise
         return points[-1]
 
-    for side, guess in zip("ab", lock.guesses):
-        short(side, guess)
+    # A sample whose line lies far from the nominal one reads off lock at a guess. The guesses
+    # are then moved once, to where that run's own error puts the line's lock.
+    guesses, recentred_at = lock.guesses, None
+    for attempt in (0, 1):
+        points.clear()
+        try:
+            for side, guess in zip("ab", guesses):
+                short(side + "2" * attempt, guess)
+            break
+        except OffLock as off:
+            if attempt:
+                raise ValueError(f"{off}, after the guesses were moved") from off
+            guesses = recentred(lock.guesses, off.vctl, off.held_error, lock.gain_ps_per_mv)
+            recentred_at = off.held_error
     vctl0 = start_vctl([(v, step) for v, _, step in points], window)
     # The pump's step bends with vctl, so a lock well beyond both guesses is found again from
     # a run at it and the nearer guess.
-    if beyond_guesses(vctl0, lock.guesses):
+    if beyond_guesses(vctl0, guesses):
         nearer = min(points, key=lambda p: abs(p[0] - vctl0))
         third = short("c", vctl0)
         vctl0 = start_vctl([(v, step) for v, _, step in (nearer, third)], window)
 
-    count = CLOSED_EDGES[f_mhz]
-    text = deck(f_mhz, lock.band, vctl0, count, vdd, header, netlist,
-                work / f"{name}_closed.txt", corner)
-    t, wave, cpu["closed"] = run(f"{name}_closed", text, stop_ns(f_mhz, count), vdd,
-                                 lock.band, work)
-    figures, record = closed_figures(t, wave, vdd, f_mhz, arm_times(f_mhz)[1])
-    figures.update(band=lock.band, points=points, vctl_start=vctl0, cpu=cpu)
+    def closed(run_name, vctl, count):
+        text = deck(f_mhz, lock.band, vctl, count, vdd, header, netlist,
+                    work / f"{run_name}.txt", corner)
+        t, wave, cpu[run_name.removeprefix(name + "_")] = run(
+            run_name, text, stop_ns(f_mhz, count), vdd, lock.band, work)
+        return t, wave
+
+    clear_ns = arm_times(f_mhz)[1]
+    t, wave = closed(f"{name}_closed", vctl0, CLOSED_EDGES[f_mhz])
+    longer_from = None
+    try:
+        figures, record = closed_figures(t, wave, vdd, f_mhz, clear_ns)
+    except NotSettled:
+        longer_from = float(wave["v(vctl)"][-1])
+        t, wave = closed(f"{name}_longer", longer_from, LONGER_EDGES[f_mhz])
+        figures, record = closed_figures(t, wave, vdd, f_mhz, clear_ns)
+    figures.update(band=lock.band, points=points, vctl_start=vctl0, cpu=cpu,
+                   recentred_at=recentred_at, longer_from=longer_from)
     return figures, record
 
 
@@ -530,7 +587,15 @@ def print_figures(f_mhz, f):
         print(f"short_vctl_{side}_v_{f_mhz} = {vctl:.5f}")
         print(f"short_error_{side}_ps_{f_mhz} = {error * 1e12:.2f}")
         print(f"short_step_{side}_mv_{f_mhz} = {step * 1e3:.4f}")
+    # guesses moved, with the held error that moved them
+    print(f"recentred_{f_mhz} = {int(f['recentred_at'] is not None)}")
+    if f["recentred_at"] is not None:
+        print(f"recentred_at_error_ps_{f_mhz} = {f['recentred_at'] * 1e12:.1f}")
     print(f"vctl_start_v_{f_mhz} = {f['vctl_start']:.5f}")
+    # closed run repeated, longer, from where the first ended
+    print(f"longer_run_{f_mhz} = {int(f['longer_from'] is not None)}")
+    if f["longer_from"] is not None:
+        print(f"longer_run_from_v_{f_mhz} = {f['longer_from']:.5f}")
     print(f"vctl_lock_v_{f_mhz} = {f['vctl_lock']:.5f}")
     print(f"phase_error_ps_{f_mhz} = {f['phase_error'] * 1e12:.2f}")
     print(f"drift_ps_per_cycle_{f_mhz} = {f['drift'] * 1e12:.3f}")
@@ -569,7 +634,7 @@ def main():
         for f, job in jobs.items():
             try:
                 results[f] = job.result()
-            except (ValueError, RuntimeError, NotSettled) as error:
+            except (ValueError, RuntimeError, NotSettled, OffLock) as error:
                 fail(f"{f} MHz: {error}")
 
     for f in REFS_MHZ:

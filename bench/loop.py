@@ -66,6 +66,9 @@ NEAR_ERROR_PS = 200
 NEAR_TIMES_NS = (30, 80, 100, 180)
 
 STOP_NS = {200: 560, 100: 490}
+# At ss the 200 MHz run comes within 50 ps only 51 cycles after arming, and its error drifts
+# under 0.1 ps a cycle after the step only by 660 ns.
+STOP_NS_AT = {("ss", 200): 660}
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
 POWER_WINDOW_NS = 60
@@ -123,6 +126,11 @@ def near_start(params, band, f_mhz):
     """The start near lock in a band, vctl from the fitted line's delay."""
     vctl = vctl_for_error(params, band, 1e3 / f_mhz, NEAR_ERROR_PS / 1000.0)
     return Start(band, round(vctl, 4), *NEAR_TIMES_NS)
+
+
+def stop_at(f_mhz, corner):
+    """End of the run at a reference and corner, ns."""
+    return STOP_NS_AT.get((corner, f_mhz), STOP_NS[f_mhz])
 
 
 def check_start(start, f_mhz, stop_ns=None):
@@ -564,7 +572,8 @@ def main():
 
     try:
         figures, cpu, cycles = run_one(f_mhz, corner, vdd, header, netlist, work, start,
-                                       params if f_mhz == 200 else None)
+                                       params if f_mhz == 200 else None,
+                                       stop_at(f_mhz, corner))
     except (ValueError, RuntimeError) as error:
         fail(f"{f_mhz} MHz: {error}")
     # CPU time first, so that the one-line summary of a run shows it

@@ -544,7 +544,7 @@ each, unless a CI run is named.
      - high
      - The dummy moves into kaomul_comb as a ninth splitter with a dummy pulse gate. Every
        tap leaves the line on the same metal 2 riser drawn inside its half, so every tap_p
-       carries 8.73 fF and every tap_n 8.50 fF.
+       carries 8.98 fF and every tap_n 8.74 fF with the plate ties drawn.
      - ``line`` bench at ss, each stage's delay at 100 and 200 MHz, row
        ``line_period_spread``. Tap wiring in the README.
      - repaired. At ss and 200 MHz S8 took 650.7 ps against 611.9 to 621.4 for S2 to S7
@@ -560,7 +560,8 @@ each, unless a CI run is named.
      - ``line`` bench on the wired taps, every corner (rows ``range_high``,
        ``line_period_spread``).
      - repaired. range_high at ss 880.4 MHz on the wired taps, against 837.7 MHz with the
-       old line.
+       old line, and 836.0 MHz once the plate ties were drawn (Design failures, Ties slow
+       band 0 at ss).
    * - LR15
      - The two halves drift apart along the line, tap_n falling 104 ps before tap_p rises at
        tap 0 and about 1 ns before at tap 8, so S1 sees a condition the later stages do not.
@@ -594,8 +595,11 @@ each, unless a CI run is named.
        ss.
      - partly. 200 MHz locks at 0.49 vdd with a fitted alpha of 0.072. The loop at ss comes
        within 50 ps 50 cycles after arming, against 57, still past the clear at 47, since
-       it now spends most of them on the flat top coming down from preset. The row stays
-       pending (Design failures, Slow acquisition at the top of band 0).
+       it now spends most of them on the flat top coming down from preset. The plate ties
+       then moved the lock back to 0.953 V, where the fitted alpha is 0.043, with the same
+       50 cycles, and the run at ss ends at 660 ns so that its drift falls under 0.1 ps a
+       cycle (0.076 ps). The row stays pending (Design failures, Slow acquisition at the top
+       of band 0, Ties slow band 0 at ss).
 
 Of the lesser notes, the supplies and biases now enter the line at both ends through their
 own straps, and the starving PMOS is two fingers in the schematic as in the drawing. The

@@ -783,6 +783,26 @@ Comb bench over its CPU share
    (1261 transistors), and the samples' lock points lie up to 160 ps of error from the
    nominal one, so the closed run at 200 MHz, where alpha is about 0.07, needs 24 cycles to
    settle to 0.5 ps a cycle. A smaller static error under mismatch would shorten it as well.
+   A nominal run at ss costs 0.75 to 0.8 CPU s a simulated ns, and 109 of its 141 CPU s go to
+   loading the devices, about 5 Newton iterations a time point over 7277 equations. Each of
+   these was run on the 100 MHz closed deck of mismatch sample 1 at ss, one ngspice run a
+   thread, against the bench's own options (132.4 CPU s, 3228 time points, 15587
+   iterations, all four run side by side):
+
+   - First attempt, the solver. A step limit of 100 or 200 ps against 50, or device bypass
+     at 100 MHz, changed the CPU time by 10% at most. trtol 14 took it to 130.4 s, Gear
+     integration to 132.3 s, reltol 2e-3 with trtol 14 to 118.3 s (11%). None was kept.
+   - Second attempt, shorter closed runs. The closed runs fell to 16 edges at 200 MHz and 14
+     at 100 MHz, repeated once with 24 and 20 edges from the vctl where they ended if they
+     have not settled, and a short run read off lock moves both guesses once to where its
+     held error puts the lock. Three samples at ss (signoff sim with 3 samples, three at a
+     time) took 366, 467 and 329 CPU s, since two of the three 100 MHz closed runs were
+     repeated, once on a drift of 0.6 ps a cycle that was the cycle to cycle scatter of
+     2 ps, once on a real drift of 1 ps a cycle. Kept, as the repeat and the recentring let
+     every sample end where the earlier bench stopped on a slip or a drift.
+   - Third attempt, analysis. One sample needs at least two short runs and a closed run at
+     each reference, about 390 simulated ns, which at 0.7 CPU s a ns costs 270 CPU s, or 90
+     CPU-minutes for 20 samples against 40. The bench stays over its share.
 
 Floating plates of the switched-out caps
    A band cap switched out leaves its bottom plate on the drain of an off switch. At the DC
@@ -812,9 +832,27 @@ Floating plates of the switched-out caps
    nodes. Neither start was kept in the bench. At tt, 100 MHz and band 3 the same start
    moved the halves' offset at tap 8 only from 505 to 487 ps, so it does not explain the
    systematic spread at tt and ff. In use, any band write leaves one half's plates in this
-   state, since the halves' x stand opposite. Fix, not drawn yet: each switched-out plate
-   tied to its own x, so that it has no floating state and the line settles in a few cycles
-   from any start.
+   state, since the halves' x stand opposite. Fix, drawn: each plate tied to its own x by a
+   0.42/0.15 PMOS that its band bit turns on while the plate is switched out, 60 devices in
+   the line. The extracted line then carries 12.97 fF of wiring on each x against 11.56, and
+   8.98 and 8.74 fF on every tap_p and tap_n against 8.73 and 8.50, all taps alike within
+   0.01 fF. The line bench at ss gives a systematic spread of 8.41 and 3.60 ps at 200 and
+   100 MHz, against 7.75 and 9.14 before (signoff sim of the line bench at ss, and the
+   fresh-clone CI of the line before the ties). With the ties added to a copy of the extracted
+   netlist, the comb deck with nominal devices at ss and 100 MHz stood flat within 2 ps from
+   the third cycle at a held vctl.
+
+Ties slow band 0 at ss
+   The ties put each switched-out plate's own capacitance and the tie's junctions on x, where
+   the floating plate had hung in series with its MIM unit. range_high at ss fell from 880.4
+   to 836.0 MHz, and the 200 MHz lock at ss moved from 0.84 to 0.953 V, where the fitted
+   alpha is 0.043 against 0.072 before and the loop's step recovers by 5 to 6% a cycle
+   (signoff sim of the line, loop and model benches at ss). The loop bench at ss still needs
+   50 cycles from arming to within 50 ps, as before the ties, and its error drifts under
+   0.1 ps a cycle only by 660 ns, so the run at ss and 200 MHz ends there against 560 ns at
+   the other corners. The band 0 acceptance window at ss now ends at 202.0 MHz. Not
+   repaired. A faster band 0 needs more starving current, which the bias pole and bandwidth
+   rows leave no room for (Slow acquisition at the top of band 0).
 
 Bench faults in the CI run of the repaired line
    The fresh-clone CI of the repaired line failed on two bench faults. The loop100 bench at

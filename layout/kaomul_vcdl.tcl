@@ -210,6 +210,25 @@ proc half {} {
     v1 4.5 [sy $w1 0]; v2 4.5 10.3
     r m2 4.4 [sy $w1 0] 4.6 10.3
 
+    # plate ties: gates up the switch risers, MT2's on its own. MT0 under its plate's
+    # contact side, MT1 and MT2 on an x channel under their gate pads.
+    set t0 [hmos mt0 pfet_01v8 0.42 0.15 1 l 1.1 6.0]
+    set t1 [hmos mt1 pfet_01v8 0.42 0.15 1 l 3.48 7.35]
+    set t2 [hmos mt2 pfet_01v8 0.42 0.15 1 r 5.99 7.35]
+    foreach t [list $t0 $t1 $t2] {v1 [px $t] [gy $t 0]}
+    v1 1.31 [sy $t0 0]; v2 1.31 [sy $t0 0]
+    r m1 1.52 [expr {[sy $t0 1]-0.115}] $xv [expr {[sy $t0 1]+0.115}]
+    r m2 2.52 [gy $w0 0] 2.72 6.68
+    r m2 [px $t0] 6.48 2.72 6.68
+    r m1 $xv 7.235 6.41 7.415
+    r m2 3.06 [gy $w1 0] 3.26 [gy $t1 0]
+    r m1 3.9 [expr {[sy $t1 1]-0.115}] 4.5 [expr {[sy $t1 1]+0.115}]
+    v1 4.5 [sy $t1 1]
+    v1 6.73 [dict get $YB sel2]
+    r m2 6.63 [dict get $YB sel2] 6.83 [gy $t2 0]
+    v1 6.2 [sy $t2 1]; v2 6.2 6.67
+    r m2 6.1 6.67 6.3 [sy $t2 1]
+
     # band bank: k0, x stack, k1, k1 on the left, k2 on the right
     set yr {3.3 6.89 10.48 14.07}
     mim c0 0.15 [lindex $yr 0] 1

@@ -432,3 +432,26 @@ def test_lock_table_covers_both_references():
         assert sorted(table) == sorted(comb.REFS_MHZ)
         for lock in table.values():
             assert 0 <= lock.band <= 7 and lock.guesses[0] < lock.guesses[1]
+
+
+# guesses moved for a sample far from lock
+
+def test_recentred_known_answer():
+    """A line 330 ps long at 0.87 V with 3.3 ps/mV centres the guesses 100 mV higher."""
+    low, high = comb.recentred((0.87, 0.90), 0.87, 330e-12, 3.3)
+    assert (low + high) / 2 == pytest.approx(0.97, abs=1e-6)
+    assert high - low == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("held_ps, sign", [(200.0, 1), (-200.0, -1)])
+def test_recentred_follows_the_error_sign(held_ps, sign):
+    low, high = comb.recentred((0.66, 0.64), 0.65, held_ps * 1e-12, 20.0)
+    assert sign * ((low + high) / 2 - 0.65) == pytest.approx(0.01, abs=1e-6)
+    assert low < high
+
+
+@pytest.mark.parametrize("vctl, held, gain", [(0.8, numpy.nan, 3.0), (numpy.nan, 1e-10, 3.0),
+                                               (0.8, 1e-10, 0.0), (0.8, 1e-10, -3.0)])
+def test_recentred_garbled_fails(vctl, held, gain):
+    with pytest.raises(ValueError):
+        comb.recentred((0.8, 0.82), vctl, held, gain)

@@ -739,3 +739,13 @@ def test_run_gets_signoff_settings(tmp_path):
     assert code == 0 and cpu >= 0
     assert "behaviour hsa" in log.read_text()
     assert [p.name for p in tmp_path.glob(".spiceinit*")] == [".spiceinit"]
+
+
+def test_stop_longer_only_at_ss_200():
+    assert loop.stop_at(200, "ss") == 660
+    assert loop.stop_at(200, "tt") == loop.stop_at(200, "ff") == 560
+    assert loop.stop_at(100, "ss") == 490
+
+
+def test_stop_at_ss_fits_the_sequence():
+    loop.check_start(loop.preset_start(0), 200, loop.stop_at(200, "ss"))

@@ -26,6 +26,9 @@ trip point floor. The narrow n puts the trip point
 high, so x falling through the starved n edge is
 quick and takes as long as x rising, and the
 halves stay aligned.} 860 -260 0 0 0.2 0.2 {}
+T {ties 0.42/0.15 hold a switched-out plate on x,
+minimum as they carry only its leakage and
+the plate's small share of charge} 260 180 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -380 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -380 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=sel0}
@@ -152,3 +155,39 @@ C {lab_pin.sym} 920 -130 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 880 -100 0 0 {name=l40 lab=x}
 C {lab_pin.sym} 920 -70 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 920 -100 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 280 120 0 0 {name=MT0
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 90 0 0 {name=l43 lab=k0}
+C {lab_pin.sym} 260 120 0 0 {name=l44 lab=sel0}
+C {lab_pin.sym} 300 150 0 0 {name=l45 lab=x}
+C {lab_pin.sym} 300 120 0 1 {name=l46 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 480 120 0 0 {name=MT1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 500 90 0 0 {name=l47 lab=k1}
+C {lab_pin.sym} 460 120 0 0 {name=l48 lab=sel1}
+C {lab_pin.sym} 500 150 0 0 {name=l49 lab=x}
+C {lab_pin.sym} 500 120 0 1 {name=l50 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 680 120 0 0 {name=MT2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 90 0 0 {name=l51 lab=k2}
+C {lab_pin.sym} 660 120 0 0 {name=l52 lab=sel2}
+C {lab_pin.sym} 700 150 0 0 {name=l53 lab=x}
+C {lab_pin.sym} 700 120 0 1 {name=l54 lab=vdd}

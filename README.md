@@ -74,17 +74,18 @@ latches and the bus straps at the left and the supply and bias straps at both en
 half carries its tap on a metal 2 riser beside the bank to its outer edge, so every tap
 leaves the line with the same wire and the tap ports sit on the top and bottom edges. Every
 device is one finger but the 20.5/0.3 starving PMOS, drawn as two as in the schematic, so
-the extracted line has 334 transistors. The picture is drawn by KLayout from the build with
+the extracted line has 394 transistors and 140 MIM units. Each switched-out MIM plate is
+tied to its own x by a minimum PMOS that its band bit turns on, so no plate floats. The picture is drawn by KLayout from the build with
 `make png` (`tools/layout_png.py`).
 
 | figure | value | run |
 |---|---|---|
 | size | 140.0 x 39.7 um, 5556.2 um2 | signoff run on kaomul_vcdl |
 | DRC, kit KLayout deck and Magic full rules | no violation | signoff run on kaomul_vcdl |
-| LVS | 374 devices and 32 ports match | signoff run on kaomul_vcdl |
-| extracted wiring, capacitance only | 1385.5 fF | extracted netlist |
-| wiring on one half's x, k0, k1, k2 | 11.6, 3.8, 6.7, 11.0 fF | extracted netlist |
-| wiring on every tap_p[0..8], every tap_n[0..8] | 8.73, 8.50 fF | extracted netlist |
+| LVS | 434 devices and 32 ports match | signoff run on kaomul_vcdl |
+| extracted wiring, capacitance only | 1477.8 fF | extracted netlist |
+| wiring on one half's x, k0, k1, k2 | 13.0, 4.4, 7.1, 11.9 fF | extracted netlist |
+| wiring on every tap_p[0..8], every tap_n[0..8] | 8.98, 8.74 fF | extracted netlist |
 
 The combiner is not drawn. Its floor plan puts it in a row along the line's p side, each
 splitter over its own tap, so the wire from the line's edge to a splitter is about 4 um of
@@ -92,11 +93,11 @@ metal 2, estimated at 0.5 fF (0.14 fF/um, as the risers extract), and the splitt
 gate wires at 0.5 fF. These estimates stand in kaomul_comb's schematic, the same on all
 nine taps, so every bench that holds the combiner carries them, the line bench
 among them. With the riser a tap carries
-9.2 fF of wire to its splitter.
+9.5 fF of wire to its splitter.
 
 | wire of each tap | fF | source |
 |---|---|---|
-| inside its stage, riser to the line's edge included | 8.73 (tap_p), 8.50 (tap_n) | extracted netlist |
+| inside its stage, riser to the line's edge included | 8.98 (tap_p), 8.74 (tap_n) | extracted netlist |
 | line edge to splitter | 0.5 | estimate in kaomul_comb |
 | splitter to pulse gate, each of o_n and o_p | 0.5 | estimate in kaomul_comb |
 
@@ -249,17 +250,21 @@ specification reads the period deviation at ss, and they stand in `signoff/pendi
 `line_spread_tt_ff` (Design failures, Systematic spread at tt and ff).
 
 The comb bench runs the extracted line with the bias generator, detector and pump,
-combiner, prescaler, clock switch and output buffer (1261 transistors, kit cells from their
+combiner, prescaler, clock switch and output buffer (1321 transistors, kit cells from their
 layout), the reference entering the line through kit inverters. Each mismatch sample runs
-both references. Two short runs with the detector disarmed and vctl held at two guesses
-give the line's error there, and the closed run then starts armed at the vctl between them
-and settles to the sample's own lock point, static error included, 24 reference cycles at
-200 MHz and 20 at 100 MHz. Every run of a sample has the same deck but for its initial
-conditions and source values, so each draws the same mismatch. The bench prints the four
-periods of the last whole reference cycle at clk_out, their peak to peak, the static error
-and its drift, and the shortest high and low phases at clk_out. A closed run that still
-drifts more than 0.5 ps a cycle fails. The rows take the larger of the two references'
-peak to peak in each sample.
+both references. Two short runs of five reference edges start armed with vctl at two
+guesses and read the step the pump makes in vctl on the second comparison after arming.
+The closed run then starts where that step is zero, at the sample's own lock point with its
+static error, and runs 16 reference edges at 200 MHz and 14 at 100 MHz. A short run whose
+error exceeds a stage delay, or that slips, moves both guesses once to where its error at
+the held vctl and the nominal line gain put the lock. A closed run that still drifts more
+than 0.5 ps a cycle over its last 8 cycles is run once more, 24 and 20 edges long, from the
+vctl it ended at, and fails if it drifts still. Every run of a sample has the same deck but
+for its initial conditions and source values, so each draws the same mismatch. The bench
+prints the four periods of the last whole reference cycle at clk_out, their peak to peak,
+the static error and its drift, the shortest high and low phases at clk_out, and the CPU
+time of every run. The rows take the larger of the two references' peak to peak in each
+sample.
 
 | comb bench at ss | 200 MHz | 100 MHz | run |
 |---|---|---|---|
@@ -271,11 +276,12 @@ peak to peak in each sample.
 | shortest clk_out high / low over the samples, ps | 514.5 / 455.3 | | D |
 | CPU s a sample, both references | 371 | | D |
 
-The loop bench runs the whole transistor deck (1352 transistors with the extracted line, kit
+The loop bench runs the whole transistor deck (1412 transistors with the extracted line, kit
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
 accepts in a cold start of the model fitted at that corner. Preset is held until the detector
 is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
-reference steps by 120 ps at the peak after 330 ns and the run stops at 560 ns. The bench
+reference steps by 120 ps at the peak after 330 ns and the run stops at 560 ns, 660 ns at ss
+where the error settles more slowly after the step. The bench
 prints the error's least-squares drift over the last 16 cycles and quotes the static error
 only where that drift is under 0.1 ps a cycle, so it is never read on the step's tail. It uses trap
 integration, KLU and a 25 ps step limit, with the ngspice settings signoff gives its deck
