@@ -95,6 +95,12 @@ C_IN = 4e-15
 C_LOGIC = 2e-15
 C_LOAD = 100e-15
 
+# The bias generator's source node at the operating point. Its poly resistor's voltage
+# coefficients give the operating point a second root near 1.8 kV, which two runs of mismatch
+# sample 19 at ss reached from one vctl and not from another. The line then ran slow for
+# several cycles while the node fell, and the closed run slipped.
+SD_NODESET = 0.1
+
 TRAN_STEP_PS = 5
 TRAN_MAX_STEP_PS = 50
 # Device bypass moved no 200 MHz figure by more than 1.7 ps in the nominal ss run. At 100 MHz,
@@ -255,6 +261,7 @@ cah acc_hi 0 {C_LOGIC:g}
 cal acc_lo 0 {C_LOGIC:g}
 
 .ic v(vctl)={vctl0:.5f} v(on_fb)={vdd}
+.nodeset v(xbias.sd)={SD_NODESET}
 .options {OPTIONS[f_mhz]}
 .control
 set num_threads=1

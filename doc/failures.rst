@@ -874,3 +874,20 @@ Bench faults in the CI run of the repaired line
    last 8 errors all lie within a tenth of a period of one period, as a loop locked a
    period off does. On that run's own waveforms the band write then reads 11.3 ps before
    the event, and the reset case is unchanged.
+
+Bench faults in the CI run of the plate ties
+   The fresh-clone CI of the plate ties failed on static_phase_error at ff, where the loop
+   bench quoted no static error. Its waveform shows a loop locked at 26 to 29.5 ps from
+   cycle 75 on, with a limit cycle of about 3 ps over some 14 cycles and 0.3 mV of vctl. The
+   last 16 cycles caught its rising half and read 0.160 ps a cycle of drift, against 0.1.
+   Fix: the drift is the smaller of the slopes over the last 16 and the last 32 cycles,
+   which reads 0.007 ps a cycle on that run. On a tail that still settles the 16-cycle
+   slope is the smaller, so the ss run, 0.076 ps a cycle over 16 cycles and 0.113 over 32,
+   is judged as before.
+   The comb bench gave no value for samples 15 and 19 at 100 MHz, whose line lost tap8
+   edges. Cause: from some vctl starts the operating point put the bias generator's source
+   node at about 1.77 kV, a second root that the poly resistor's voltage coefficients give
+   the model. Sample 19's closed run from 0.64396 V reached it and its short run from
+   0.640 V did not, with signoff's ngspice settings, so the line ran slow while the node
+   fell, and the loop slipped. Fix: a nodeset of 0.1 V on that node in every comb deck.
+   Run alone with the fix, sample 19 gave 59.85 ps peak to peak at 100 MHz.

@@ -427,6 +427,13 @@ def test_deck_arms_before_the_first_comparison():
     assert rises[comb.ARM_EDGE] < rise < rises[comb.ARM_EDGE + 1]
 
 
+def test_deck_steers_the_bias_source_node_near_its_real_root():
+    text = comb.deck(100, 2, 0.64, comb.SHORT_EDGES, VDD, "h", "n", "o.txt", "ss")
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [f".nodeset v(xbias.sd)={comb.SD_NODESET}"]
+    assert 0 < comb.SD_NODESET < VDD / 2
+
+
 def test_lock_table_covers_both_references():
     for corner, table in comb.LOCKS.items():
         assert sorted(table) == sorted(comb.REFS_MHZ)

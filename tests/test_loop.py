@@ -749,3 +749,39 @@ def test_stop_longer_only_at_ss_200():
 
 def test_stop_at_ss_fits_the_sequence():
     loop.check_start(loop.preset_start(0), 200, loop.stop_at(200, "ss"))
+
+
+def test_drift_over_reads_a_ramp():
+    ramp = 0.3 * numpy.arange(40) + 7.0
+    assert loop.drift_over(ramp, 16) == pytest.approx(0.3)
+    assert loop.drift_over(-ramp, 32) == pytest.approx(-0.3)
+
+
+def test_settled_drift_takes_the_longer_window_over_a_limit_cycle():
+    k = numpy.arange(112)
+    cycle = 28.0 + 1.5 * numpy.sin(2 * numpy.pi * k / 14 + 1.0)
+    slopes, drift = loop.settled_drift(cycle)
+    assert abs(slopes[16]) > loop.DRIFT_PS_PER_CYCLE
+    assert drift == slopes[32] and abs(drift) < loop.DRIFT_PS_PER_CYCLE
+
+
+def test_settled_drift_takes_the_short_window_on_a_settling_tail():
+    tail = -40.0 * 0.95 ** numpy.arange(80)
+    slopes, drift = loop.settled_drift(tail)
+    assert abs(slopes[16]) < abs(slopes[32])
+    assert drift == slopes[16] and drift > 0
+
+
+def test_settled_drift_keeps_a_steady_drift():
+    ramp = 0.2 * numpy.arange(60)
+    _, drift = loop.settled_drift(ramp)
+    assert drift == pytest.approx(0.2)
+
+
+def test_settled_drift_with_a_short_record():
+    slopes, drift = loop.settled_drift(numpy.linspace(0.0, 1.5, 20))
+    assert list(slopes) == [16] and drift == pytest.approx(1.5 / 19)
+    with pytest.raises(ValueError):
+        loop.settled_drift(numpy.zeros(15))
+    with pytest.raises(ValueError):
+        loop.settled_drift(numpy.append(numpy.zeros(20), numpy.nan))
