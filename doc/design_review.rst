@@ -75,9 +75,9 @@ First review
      - ``comb`` bench with mismatch on the extracted line, 20 samples at ss at 100 and
        200 MHz, row ``period_deviation``. ``line`` bench for the systematic share, row
        ``line_period_spread``.
-     - missed. The systematic share holds (7.75 and 9.14 ps at ss), but the comb bench's
-       3 sigma figure is 304.8 ps against 100, from the loop's static error under mismatch
-       (CI run of this revision; Design failures, Static error under mismatch).
+     - missed. The systematic share holds (8.41 and 3.60 ps at ss), but the comb bench's
+       3 sigma figure is 366.8 ps against 100, from the loop's static error under mismatch
+       (fresh-clone CI of the plate ties; Design failures, Static error under mismatch).
    * - DR8
      - Pulses ending on tap_n edges take unlocked PMOS-starved edges.
      - medium
@@ -549,7 +549,8 @@ each, unless a CI run is named.
        ``line_period_spread``. Tap wiring in the README.
      - repaired. At ss and 200 MHz S8 took 650.7 ps against 611.9 to 621.4 for S2 to S7
        before, and 618.8 against 615.6 to 622.1 for S1 to S7 after. The spread fell from
-       53.4 to 7.98 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz.
+       53.4 to 7.98 ps at 200 MHz and from 78.8 to 9.14 ps at 100 MHz, and reads 8.41 and
+       3.60 ps with the plate ties drawn, S1 to S8 at 620.3 to 625.4 ps at 200 MHz.
    * - LR14
      - The wiring from the taps to the combiner has no budget, and matched long routes would
        cost range_high at ss.
@@ -572,9 +573,9 @@ each, unless a CI run is named.
      - ``line`` bench prints the tap_p to tap_n offset at tap 0 and tap 8 and every stage's
        delay at 100 and 200 MHz.
      - repaired at ss. Offsets -45 and -127 ps at 200 MHz, -68 and -141 ps at 100 MHz.
-       At tt and ff the halves still drift at 100 MHz and the spread is 70.1 and 126.6 ps
-       (CI run of this revision), which no row holds (Design failures, Systematic spread at
-       tt and ff).
+       At tt and ff the halves still drift at 100 MHz and the spread is 78.8 and 113.5 ps
+       (fresh-clone CI of the plate ties), which no row holds (Design failures, Systematic
+       spread at tt and ff).
    * - LR16
      - The pending row of the drawn line's range blames signoff for blocks that are not
        drawn.
