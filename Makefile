@@ -7,7 +7,7 @@ LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist layout png loop sweep cases sanity test checks unit
+.PHONY: all netlist layout png loop sweep cases sanity flow flow-gl jitter-check jitter-png test checks unit
 all: loop
 
 # typical-corner closed loop on transistors
@@ -34,6 +34,35 @@ sanity:
 	@mkdir -p build
 	iverilog -g2012 -s tb_sanity -o build/tb_sanity.vvp tb/sanity/tb_sanity.sv rtl/*.sv
 	vvp -n build/tb_sanity.vvp
+
+# the logic through the stock ORFS flow, on one thread, into build/flow
+flow:
+	flow/run.sh
+
+# the reset test on the flow's routed netlist with the kit's cell models, no timing, outside CI
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_NETLIST := build/flow/results/sky130hd/kaomul_logic/base/6_final.v
+
+flow-gl:
+	@test -s $(FLOW_NETLIST) || { echo "flow-gl: no $(FLOW_NETLIST), run make flow first"; exit 1; }
+	python3 tb/reset_test.py --workdir $(CURDIR)/build/flow/gl tb/reset/gl_defines.v \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(FLOW_NETLIST) > build/flow/gl.log; \
+	  status=$$?; cat build/flow/gl.log; test $$status -eq 0 || exit 1; \
+	  grep -q '^unknown_bits = 0$$' build/flow/gl.log || { echo "flow-gl: unknown outputs"; exit 1; }
+
+# jitter bench's direct check at tt, outside CI: the doubled kicks and a seeded noise run
+# of the line against what its sensitivities predict, results in build/jitter_check.log
+jitter-check: netlist layout
+	@mkdir -p build
+	signoff sim signoff/kaomul.toml jitter --corner tt --out build/jitter_check | tee build/jitter_check.log
+	python3 bench/jitter_check.py build/jitter_check/spec/jitter/tt | tee -a build/jitter_check.log
+
+# doc/jitter_sources.png from the jitter bench at every corner, drawn at the worst
+jitter-png: netlist layout
+	@mkdir -p build
+	for c in tt ss ff; do signoff sim signoff/kaomul.toml jitter --corner $$c --out build/jitter_$$c; done
+	python3 tools/jitter_png.py doc/jitter_sources.png build/jitter_tt/spec/jitter/tt \
+	  build/jitter_ss/spec/jitter/ss build/jitter_ff/spec/jitter/ff
 
 # what CI runs, with the CPU time of all of it printed last
 test: netlist layout

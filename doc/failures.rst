@@ -775,7 +775,10 @@ Static error under mismatch
    half the budget, so the pump's offset must fall to under a third. That takes the replica
    and the servo pair near ten times their area, or a trim of the UP current at lock, and
    the row stays open. The same samples put the shortest clk_out phase at 800 MHz at
-   0.455 ns, under the 0.55 ns that the shortest-phase budget holds.
+   0.455 ns, under the 0.55 ns that the shortest-phase budget holds. With the plate ties
+   drawn, the fresh-clone CI gave 106.1 and 138.2 ps mean and 278.4 and 369.9 ps at the mean
+   plus 3 sigma at 200 and 100 MHz, from static errors of 94.6 and 118.9 ps sigma, and a
+   shortest phase of 0.496 ns.
 
 Comb bench over its CPU share
    The 20 samples took 371 CPU s a sample in the fresh-clone CI, 124 CPU-minutes in all,
@@ -891,3 +894,40 @@ Bench faults in the CI run of the plate ties
    0.640 V did not, with signoff's ngspice settings, so the line ran slow while the node
    fell, and the loop slipped. Fix: a nodeset of 0.1 V on that node in every comb deck.
    Run alone with the fix, sample 19 gave 59.85 ps peak to peak at 100 MHz.
+
+Random jitter estimate
+----------------------
+
+These are the jitter bench's own faults, met while it was built, each on ``signoff sim`` of
+the bench at tt.
+
+Kick windows opened late
+   The kicks on a starved node started where the node leaves its rail, but the node is
+   sensitive from its input's edge on, so the first kicks already sat on the 4.7 ps/fC
+   plateau and the rise of the sensitivity was missed. Fix: each window opens a
+   transition's width earlier.
+
+Pulse gate kicked on the wrong node
+   Kicks on the pulse gate's p[0] moved clk_line by only 0.1 to 0.3 ps/fC, since the first
+   XOR level switches on pn[0] for both of its edges. Fix: the kicks go to pn[0].
+
+Noise plots read by the wrong name
+   Each operating point run shifts the numbering of the later noise plots, so a fixed plot
+   name read the wrong spectrum or none. Fix: the deck steps back to the plot each noise
+   analysis has just made.
+
+Bias noise taken as one sample a cycle
+   Taking the vbn and vbp noise as one delay change a reference cycle gave 2.48 ps of the
+   total at tt. Each stage samples the bias as the edge passes it, so the line averages it
+   over eight stages, which cancels its images at tap 8. Fix: per-stage sampling, 1.75 ps.
+
+Last edge lost in the kicked run
+   The run ended one period after the last drive edge, so that edge never reached tap 8 and
+   its kick read nothing. Fix: the run ends 1.5 periods after it.
+
+Logic flow
+----------
+
+Reset test on the routed netlist without its input
+   The first ``make flow-gl`` failed because vvp, run inside its work folder, could not open
+   its input under a relative path. Fix: the target passes an absolute work folder.

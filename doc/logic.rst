@@ -377,6 +377,36 @@ Rules
        raise from above the window lengthens the line further from the period
        (design review, LR11).
 
+Timing constraints
+------------------
+
+``flow/kaomul_logic.sdc`` times each clock above its fastest. The three domains are
+asynchronous clock groups, since every crossing between them is one of the synchronised
+schemes above. The asynchronous inputs and the register port are timed from a virtual clock
+with a 5 ns bound and no hold check, and every output has an output delay of 5 ns on the ring
+clock.
+Cells and nets carry a 5% derate, early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - fastest
+     - period timed
+   * - ``clk_ring``
+     - 35 MHz, the ring at its fastest corner
+     - 25.0 ns (40 MHz)
+   * - ``ref_clk``
+     - 200 MHz, the top of the reference range
+     - 4.5 ns (222 MHz)
+   * - ``presc_clk``
+     - 179 MHz, an eighth of the line's fastest clock at ff
+     - 4.5 ns (222 MHz)
+
+The flow (``flow/run.sh``, ``make flow``) takes the logic through the kit's stock ORFS flow on
+sky130hd with one thread and writes everything under ``build/flow``. It repairs and times at
+ss_100C_1v60 and ff_n40C_1v95, which lie beyond the project's ss and ff corners in supply.
+
 Checks
 ------
 
@@ -399,3 +429,7 @@ Checks
      - ``verilator --lint-only -Wall rtl/*.sv --top-module kaomul_logic``
    * - synthesis
      - ``yosys -p "read_slang rtl/*.sv --top kaomul_logic; synth -top kaomul_logic"``
+   * - stock ORFS flow, setup and hold slack at the slow and fast corners, route violations
+     - ``signoff sim signoff/kaomul.toml flow``
+   * - reset test on the routed netlist with the kit's cell models, no timing, outside CI
+     - ``make flow-gl`` after ``make flow``

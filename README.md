@@ -114,7 +114,8 @@ These runs give the figures, each named where it is quoted.
 
 | run | what |
 |---|---|
-| D | the fresh-clone `.ci/run` of this revision, on the extracted line |
+| E | the fresh-clone `.ci/run` of the plate ties, on the extracted line |
+| D | the fresh-clone `.ci/run` of the repaired line before the plate ties |
 | M | `signoff sim` of the comb bench at ss with nominal devices, outside CI, on this revision's circuits |
 | B | `signoff sim` of this revision's line bench on the line drawn before this revision, at ss |
 | G | `signoff sim` of single benches of this revision outside CI (`make cases`, `make sweep`, the pdcp bench with 10 mismatch samples) |
@@ -210,6 +211,17 @@ line). `make test` printed 234.7 core-minutes and 53.2 minutes of wall time, ove
 and 45, with other runs on the machine during part of it. The comb bench alone took 124
 CPU-minutes, and the longest run at one corner was the 200 MHz loop at ff, 1004 CPU s
 (Design failures, Comb bench over its CPU share). Both stand in `signoff/pending`.
+
+Run E, with the plate ties drawn, ended in `SIGNOFF OPEN` on both configurations with every
+planted fault caught. Against run D, range_high at ss fell from 879.8 to 836.0 MHz, and the
+200 MHz lock at ss moved from 0.49 to 0.56 vdd, with the same 50 cycles to within 50 ps and
+a static error of 1.20 ps at a drift of 0.076 ps a cycle, the run stopping at 660 ns. The
+static error at tt and ff reads 15.72 and 28.04 ps, the latter over 32 cycles, since a 3 ps
+limit cycle at ff reads as a drift over 16 (Design failures, Bench faults in the CI run of
+the plate ties). The systematic spread at ss is 8.41 and 3.60 ps at 200 and 100 MHz. The
+comb bench's row reads 366.8 ps at 3 sigma, and its shortest clk_out phase 0.496 ns.
+`make test` printed 288.5 core-minutes and 66.1 minutes, with a bench under development on
+the machine for its first 23 minutes, and the comb bench took 155 of them.
 
 The misses stand in `signoff/pending` with their figures. The period deviation at ss misses
 by far, from the loop's static error under mismatch, which the pump's one-unit replica sets
@@ -386,10 +398,77 @@ but the typical line locks there correctly in bands 4 and 0, because its bands r
 62 to 257 MHz inside the acceptance window and the logic has no clock that tells 90 from
 100 MHz (Design failures, Calibration failure cases).
 
+## Random jitter
+
+The jitter bench estimates random jitter from device noise and simulated sensitivities. It
+is not a noisy transient, since ngspice's devices are silent in a transient. At the 200 MHz
+lock point in band 0 it runs the extracted line with the bias generator and the combiner
+once clean and once with 20 small charge kicks on each node kind, 2% of the node's swing
+charge at 200 time steps a cycle, and reads each node's impulse sensitivity from the shift
+of the edge it moves. The stages are alike, so S4 stands for all eight. `.noise` at the
+cycle's bias points gives each node's white and flicker current noise, and the bias
+generator's, the pump's and the receiver's own. The loop fitted at the corner carries them
+to the eight 800 MHz edges. The line's own noise passes through the loop's high-pass at tap
+8, the inner taps keep their stages' share less their part of tap 8's, the receiver and the
+combiner pass straight, and the pump's noise passes through the loop's low-pass. The
+output's spectrum is integrated from 10 kHz to 50 MHz. The combiner's splitters and output
+inverter, the receiver's later stages, the detector's flops and the pump's leakage are left
+out.
+
+| jitter bench, estimate, run J | tt | ss | ff |
+|---|---|---|---|
+| lock vctl, V | 0.781 | 0.948 | 0.713 |
+| fitted alpha at lock | 0.135 | 0.040 | 0.264 |
+| rj_rms_ps, 10 kHz to 50 MHz | 2.17 | 1.23 | 2.76 |
+| line, white and flicker, ps | 1.04 | 0.64 | 1.38 |
+| bias generator, ps | 1.75 | 0.72 | 2.28 |
+| pump, ps | 0.51 | 0.42 | 0.52 |
+| receiver, ps | 0.50 | 0.57 | 0.43 |
+| combiner, ps | 0.20 | 0.27 | 0.26 |
+| CPU s of the bench | 419 | 510 | 683 |
+
+The bias generator is the largest source at tt and ff, since its reference branch is
+mirrored about 35 times into the 40 starving devices. With twice the kick charge at tt the
+sensitivity peaks moved by 1.2% on the line and 5.8% on the combiner. `make jitter-check`
+runs the line at tt with vctl held and seeded white noise currents at all 18 starved nodes,
+sized from `.noise`, and reads 2.09 ps of tap 8 jitter over 120 cycles, against 1.89 ps from
+the sensitivities for the same currents, 10.4% apart with 6.5% of sampling uncertainty. It
+took 2213 CPU s.
+
+![phase noise by source](doc/jitter_sources.png)
+
+The plot is drawn by `tools/jitter_png.py` from the jitter bench at every corner
+(`make jitter-png`), at ff, the worst.
+
+## Logic flow
+
+`flow/run.sh` (`make flow`) takes `kaomul_logic` through the kit's stock OpenROAD flow on
+sky130hd with one thread, and the flow bench reads its reports. The SDC times each clock
+above its fastest, with the three clock domains asynchronous, as `doc/logic.rst` gives them.
+The flow repairs and times at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The kit has
+no 125 C library, and both lie beyond the project's ss and ff supplies.
+
+| flow, run F | value |
+|---|---|
+| clk_ring, ref_clk, presc_clk timed at | 25.0, 4.5, 4.5 ns |
+| setup slack, slow / fast | 0.565 / 3.096 ns |
+| hold slack, slow / fast | 0.298 / 0.094 ns |
+| detailed-route violations | 0 |
+| standard cells, fill and tap cells left out | 641, 7906 um2 |
+| core at 40% utilisation | 8182 um2 |
+| power at the slow corner, the flow's default activity | 1.09 mW |
+| CPU and wall time, one thread | 217 s, 216 s |
+
+The power is read with the flow's default activity at the timed periods, above the logic's
+own rates. `make flow-gl` runs the logic's reset test on the routed netlist with the kit's
+cell models and no timing, outside CI. It passed with no unknown output in 0.4 s. No DRC or
+LVS is run on the flow's layout, since the flow's own LVS fails as installed.
+
 ## Running it
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator with a
-C++ compiler, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
+C++ compiler, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under
+`$PDK_ROOT` and `signoff`, the sign-off command of this
 workplace. cocotb
 and numpy come from `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
@@ -408,6 +487,8 @@ of all of it. The budget on 8 cores is 150 core-minutes and 45 minutes of wall t
 bench above 20 CPU-minutes at one corner, so that CI also passes within its 120 minutes on a
 machine half as fast. `make sweep` runs the 100 MHz loop at tt and ss, the corners CI leaves
 out, and `make cases` the loop cases at ss and ff. Their results are given under Results.
+`make flow` and `make flow-gl` run the logic's flow and its routed reset test, and
+`make jitter-check` and `make jitter-png` the jitter bench's direct check and its plot.
 The logic bench fits the model afresh at tt from the netlists, as the model bench does.
 
 ## Layout of the repository
@@ -422,6 +503,7 @@ The logic bench fits the model afresh at tt from the netlists, as the model benc
 | rtl/ | the bring-up and supervision logic, one module a file |
 | tb/ | the logic's reset test, its cocotb cases and runner, the monitor's replay bench |
 | model/ | the loop model, its parameters, the fit and the step comparison |
-| doc/ | design review, failure notes, the logic's description, the layout picture |
-| tools/ | the CPU-time wrapper that `make test` runs under, the layout picture's generator |
+| flow/ | the logic's flow script, its SDC and its hooks |
+| doc/ | design review, failure notes, the logic's description, the layout and phase noise pictures |
+| tools/ | the CPU-time wrapper that `make test` runs under, the layout and phase noise pictures' generators |
 | tests/ | short tests, cases/ and fixtures/ |
