@@ -107,16 +107,16 @@ def test_missing_check_setup_fails():
 # Route log
 
 def test_route_violations_last_pass():
-    assert flow.route_violations(case("route.log")) == 0
-    text = case("route.log").replace("Number of violations = 0.", "Number of violations = 3.")
+    assert flow.route_violations(case("route_excerpt.txt")) == 0
+    text = case("route_excerpt.txt").replace("Number of violations = 0.", "Number of violations = 3.")
     assert flow.route_violations(text) == 3
 
 
 def test_route_violations_missing_or_garbled_fails():
-    lines = [line for line in case("route.log").splitlines() if "DRT-0199" not in line]
+    lines = [line for line in case("route_excerpt.txt").splitlines() if "DRT-0199" not in line]
     with pytest.raises(flow.FlowError, match="no violation count"):
         flow.route_violations("\n".join(lines))
-    text = case("route.log").replace("Number of violations = 0.", "Number of violations = none.")
+    text = case("route_excerpt.txt").replace("Number of violations = 0.", "Number of violations = none.")
     with pytest.raises(flow.FlowError, match="unparsed"):
         flow.route_violations(text)
 
@@ -124,7 +124,7 @@ def test_route_violations_missing_or_garbled_fails():
 # Cell type report
 
 def test_logic_cells_known():
-    rows = flow.cell_usage(case("report.log"))
+    rows = flow.cell_usage(case("report_excerpt.txt"))
     assert rows["Sequential cell"] == (150, 3900.0)
     count, area = flow.logic_cells(rows)
     assert count == 600
@@ -139,7 +139,7 @@ def test_logic_cells_known():
     ("  Tap cell                                200     250.25\n", ""),
 ])
 def test_cell_report_garbled_or_missing_fails(old, new):
-    text = case("report.log")
+    text = case("report_excerpt.txt")
     assert old in text
     with pytest.raises(flow.FlowError):
         flow.logic_cells(flow.cell_usage(text.replace(old, new)))
