@@ -114,7 +114,8 @@ These runs give the figures, each named where it is quoted.
 
 | run | what |
 |---|---|
-| E | the fresh-clone `.ci/run` of the plate ties, on the extracted line |
+| H | the fresh-clone `.ci/run` of this revision, on the extracted line, with the jitter and flow benches |
+| E | the fresh-clone `.ci/run` of the plate ties, the revision before |
 | D | the fresh-clone `.ci/run` of the repaired line before the plate ties |
 | M | `signoff sim` of the comb bench at ss with nominal devices, outside CI, on this revision's circuits |
 | B | `signoff sim` of this revision's line bench on the line drawn before this revision, at ss |
@@ -126,63 +127,62 @@ Source says what was simulated. "extracted" is the line from its layout with eve
 block from its schematic, "schematic" is blocks that no layout touches, and "model" is the
 loop model fitted at the corner by its bench, through the extracted line where the bench
 lists it. Where a row has several values at a corner (both references, both window ends,
-every switch case) the table gives the worst, all from run D. The loop100 figures at ff are
-given as run D printed them and as its own waveform reads with the mended pairing. The last
-column is run C's figure for the same row, to show how far each row moved with the repaired
-line, or run S's for the blocks that no layout touches.
+every switch case) the table gives the worst, all from run H. The last column is run D's
+figure for the same row, to show how far each row moved with the plate ties. The jitter and
+flow rows are new in run H.
 
-| row | bench | limit | tt | ss | ff | run C (or S), tt / ss / ff | source |
+| row | bench | limit | tt | ss | ff | run D, tt / ss / ff | source |
 |---|---|---|---|---|---|---|---|
-| range_low | line | at most 400 MHz | 204.6 | 179.3 | 263.3 | 195.3 / 175.9 / 244.8 | extracted |
-| range_high | line | at least 800 MHz | 1121 | 879.8 | 1433 | 1074.6 / 837.2 / 1378.1 | extracted |
-| band_overlap | line | at least 10 % | 74.47 | 55.48 | 80.56 | 78.87 / 63.67 / 84.8 | extracted |
+| range_low | line | at most 400 MHz | 201.7 | 179.6 | 259.2 | 204.6 / 179.3 / 263.3 | extracted |
+| range_high | line | at least 800 MHz | 1067 | 836 | 1361 | 1121 / 879.8 / 1433 | extracted |
+| band_overlap | line | at least 10 % | 78.01 | 62.35 | 83.82 | 74.47 / 55.48 / 80.56 | extracted |
 | lock_typical | loop | at least 1 | 1 |  |  | 1 / - / - | extracted |
 | lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted |
-| static_phase_error | loop | at most 50 ps | 14.03 | 6.82 | 27.25 | 1.34 / 19.98 / 21.7 | extracted |
+| static_phase_error | loop | at most 50 ps | 15.72 | 1.2 | 28.04 | 14.03 / 6.82 / 27.25 | extracted |
 | monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted |
-| power | loop | at most 6 mW | 3.035 |  |  | 3.205 / - / - | extracted |
-| model_agreement | loop | at most 20 % | 7.7 | 3.6 | 15.7 | 7.7 / 4.1 / 12.8 | extracted |
-| lock_time | model | at most 20 us | 4.84 | 5.17 | 6.43 | 4.84 / 4.19 / 5.44 | model |
-| ref_loss_flag | model | at most 1 us | 0.262 | 0.28 | 0.22 | 0.262 / 0.278 / 0.211 | model |
-| period_deviation | comb | at most 100 ps, 3 sigma |  | **304.8, missed** |  |  | extracted, 20 samples |
-| period_deviation_stretch | comb | at most 60 ps, 3 sigma, stretch |  | 304.8, missed |  |  | extracted, 20 samples |
-| random_jitter | jitter | at most 10 ps |  |  |  |  | not built |
-| switchover_pulse | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5901 | 0.5939 / 0.5636 / 0.6005 | schematic |
+| power | loop | at most 6 mW | 3.122 |  |  | 3.035 / - / - | extracted |
+| model_agreement | loop | at most 20 % | 8.6 | 2.3 | 18.4 | 7.7 / 3.6 / 15.7 | extracted |
+| lock_time | model | at most 20 us | 4.84 | 5.17 | 5.44 | 4.84 / 5.17 / 6.43 | model |
+| ref_loss_flag | model | at most 1 us | 0.262 | 0.278 | 0.22 | 0.262 / 0.28 / 0.22 | model |
+| period_deviation | comb | at most 100 ps, 3 sigma |  | **366.8, missed** |  | - / 304.8 / - | extracted, 20 samples |
+| period_deviation_stretch | comb | at most 60 ps, 3 sigma, stretch |  | 366.8, missed |  | - / 304.8 / - | extracted, 20 samples |
+| random_jitter | jitter | at most 10 ps | 2.17 | 1.226 | 2.762 | - / - / - | estimate from device noise and sensitivities, extracted |
+| switchover_pulse | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5901 | 0.585 / 0.5515 / 0.5901 | schematic |
 | logic_failures | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
 | logic_false_lock | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
 | logic_cal_fail | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
 | logic_reset | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
-| flow_setup_slack | flow | at least 0 ns |  |  |  |  | not built |
-| flow_hold_slack | flow | at least 0 ns |  |  |  |  | not built |
-| flow_route_violations | flow | at most 0 |  |  |  |  | not built |
+| flow_setup_slack | flow | at least 0 ns | 0.5649 |  |  | - / - / - | flow, worst of slow and fast |
+| flow_hold_slack | flow | at least 0 ns | 0.0944 |  |  | - / - / - | flow, worst of slow and fast |
+| flow_route_violations | flow | at most 0 | 0 |  |  | - / - / - | flow |
 | acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / **0, missed** / 1 | extracted |
-| line_period_spread | line | at most 15 ps |  | 9.14 |  |  | extracted |
-| lock_100mhz | loop100 | at least 1 |  |  | 0, 1 re-read | - / - / 1 | extracted |
-| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 9985, 14.41 re-read | - / - / 8.79 | extracted |
+| line_period_spread | line | at most 15 ps |  | 8.41 |  | - / 9.14 / - | extracted |
+| lock_100mhz | loop100 | at least 1 |  |  | 1 | - / - / 0, 1 re-read | extracted |
+| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 4.17 | - / - / 9985, 14.41 re-read | extracted |
 | pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
-| loop_case_phase | cases_edge | at least 0.55 ns | 0.6067 |  |  | 0.5882 / - / - | extracted |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.6065 |  |  | 0.6067 / - / - | extracted |
 | loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 / - / - | extracted |
-| reset_while_locked | cases_reset | at least 0.55 ns | 0.591 |  |  | 0.5877 / - / - | extracted |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.597 |  |  | 0.591 / - / - | extracted |
 | reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 / - / - | extracted |
-| slip_near_line_rise | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5915 | 0.5939 / 0.5636 / 0.6011 | schematic |
+| slip_near_line_rise | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5915 | 0.585 / 0.5515 / 0.5915 | schematic |
 | pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
-| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
-| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
-| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 |  | schematic |
-| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
-| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
-| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  |  | schematic |
-| rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
-| rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
-| rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
-| rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
-| rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
-| rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 |  | schematic |
+| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
+| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
+| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
+| rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
+| rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | 7.38 / 8.18 / 7.05 | schematic |
-| comb_high_phase_800 | combiner | at least 596 ps | 611.3 | 623.6 | 611.4 | 611.1 / 623.7 / 610.9 | schematic |
-| comb_low_phase_800 | combiner | at least 596 ps | 631.2 | 615.5 | 632.8 | 631.3 / 615.5 / 633.3 | schematic |
+| comb_high_phase_800 | combiner | at least 596 ps | 611.3 | 623.6 | 611.4 | 611.3 / 623.6 / 611.4 | schematic |
+| comb_low_phase_800 | combiner | at least 596 ps | 631.2 | 615.5 | 632.8 | 631.2 / 615.5 / 632.8 | schematic |
 | presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | 10000 / 10000 / 10000 | schematic |
 | presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | 20000 / 20000 / 20000 | schematic |
 | two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
@@ -190,27 +190,12 @@ line, or run S's for the blocks that no layout touches.
 | one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | schematic |
 | ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
 | ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
-| bias_pole_vbp | bias | at most 2.3 ns | 1.844 | 2.204 | 1.5 | 1.865 / 2.228 / 1.518 | extracted |
-| bias_pole_vbn | bias | at most 2.3 ns | 0.8762 | 1.081 | 0.6907 | 0.8495 / 1.048 / 0.67 | extracted |
-| loop_bandwidth | model | at most 10 % | 4.374 | 5.646 | 8.301 | 4.443 / 6.002 / 8.893 | model |
-| acceptance_overlap | model | at least 10 % | 53.5 | 20.85 | 64.94 | 62.21 / 34.47 / 72.92 | model |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.848 | 2.21 | 1.504 | 1.844 / 2.204 / 1.5 | extracted |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.8765 | 1.082 | 0.6905 | 0.8762 / 1.081 / 0.6907 | extracted |
+| loop_bandwidth | model | at most 10 % | 3.967 | 3.77 | 8.36 | 4.374 / 5.646 / 8.301 | model |
+| acceptance_overlap | model | at least 10 % | 60.8 | 32.23 | 68.79 | 53.5 / 20.85 / 64.94 | model |
 | lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model |
-| range_high (kaomul_vcdl) | line | at least 800 MHz | 1121 | 879.8 | 1433 | 1074.6 / 837.2 / 1378.1 | extracted, open until bias and combiner are drawn |
-
-Run D ended in `SIGNOFF OPEN` for the drawn line and `SIGNOFF FAIL` for `signoff/kaomul.toml`,
-on two faults of the benches, both mended after it and not yet run again in a fresh-clone
-CI. The loop100 bench at ff paired its tap8 edges wrongly after the line lost an edge while
-it settled from its start, so lock_100mhz read 0 and the static error 9985 ps. The pairing
-now runs back from the end of the run, and run D's own waveform then reads locked with
-14.4 ps and a drift of 0.024 ps a cycle. The planted fault `comb_tap_load_doubled` was not
-caught, since at that commit the line bench carried the combiner's tap loads without
-kaomul_comb itself. The line bench holds kaomul_comb again, and `signoff sim` of the
-patched copy reads 23.26 and 28.97 ps at ss against 15, the unpatched one 8.00 and 9.15 ps
-(runs G; Design failures, Bench faults in the CI run of the repaired
-line). `make test` printed 234.7 core-minutes and 53.2 minutes of wall time, over its 150
-and 45, with other runs on the machine during part of it. The comb bench alone took 124
-CPU-minutes, and the longest run at one corner was the 200 MHz loop at ff, 1004 CPU s
-(Design failures, Comb bench over its CPU share). Both stand in `signoff/pending`.
+| range_high (kaomul_vcdl) | line | at least 800 MHz | 1067 | 836 | 1361 | 1121 / 879.8 / 1433 | extracted, open until bias and combiner are drawn |
 
 Run E, with the plate ties drawn, ended in `SIGNOFF OPEN` on both configurations with every
 planted fault caught. Against run D, range_high at ss fell from 879.8 to 836.0 MHz, and the
@@ -223,14 +208,23 @@ comb bench's row reads 366.8 ps at 3 sigma, and its shortest clk_out phase 0.496
 `make test` printed 288.5 core-minutes and 66.1 minutes, with a bench under development on
 the machine for its first 23 minutes, and the comb bench took 155 of them.
 
+Run H, this revision with the jitter and flow benches, ran on a quiet machine and ended in
+`SIGNOFF OPEN` on both configurations with every planted fault caught. Every row that runs
+E and H share reads the same. The jitter estimate is 2.17, 1.23 and 2.76 ps at tt, ss and
+ff against 10, and the flow closes with 0.565 ns of setup slack and 0.094 ns of hold slack
+and no route violation. `make test` printed 270.8 core-minutes and 60.3 minutes of wall
+time, over its 150 and 45. The comb bench took 124 CPU-minutes (372 CPU s a sample), the
+jitter bench 20 and the flow 4, and the longest run at one corner was the 200 MHz loop at
+ff, 1026 CPU s, under its 20 CPU-minutes (Design failures, Comb bench over its CPU share).
+
 The misses stand in `signoff/pending` with their figures. The period deviation at ss misses
 by far, from the loop's static error under mismatch, which the pump's one-unit replica sets
 (Design failures, Static error under mismatch), and the same samples give a shortest
-clk_out phase of 0.455 ns at 800 MHz. Acquisition from preset at ss needs 50 cycles from
-arming to within 50 ps against the bench's clear at 47, down from 57. 200 MHz now locks at
-0.49 vdd at ss with a fitted alpha of 0.072, but preset leaves the line 520 ps short and
-vctl crosses the flat top of band 0 on the way down (Design failures, Slow acquisition at
-the top of band 0). The line's systematic spread holds at ss and not at tt and ff. The
+clk_out phase of 0.496 ns at 800 MHz. Acquisition from preset at ss needs 50 cycles from
+arming to within 50 ps against the bench's clear at 47. 200 MHz locks at 0.56 vdd at ss,
+where the fitted alpha is 0.043 since the plate ties slowed band 0, and preset leaves the
+line 520 ps short, so vctl crosses the flat top of band 0 on the way down (Design failures,
+Slow acquisition at the top of band 0, Ties slow band 0 at ss). The line's systematic spread holds at ss and not at tt and ff. The
 drawn line's own range row stays open until the bias generator and the combiner are drawn.
 
 The line bench also times every stage at the lock points of 200 and 100 MHz. It takes the
@@ -280,13 +274,14 @@ sample.
 
 | comb bench at ss | 200 MHz | 100 MHz | run |
 |---|---|---|---|
-| period_pp_ps, nominal devices | 23.7 | 32.0 | M, nominal run |
-| period_pp_ps, mean of 20 samples | 87.5 | 115.8 | D |
-| period_pp_ps, mean plus 3 sigma | 276.5 | 284.2 | D |
-| worst sample's P0 to P3, ps | 1176.4 1243.8 1160.2 1419.6 (sample 20) | 2582.3 2530.7 2521.2 2365.9 (sample 9) | D |
-| static error, mean and sigma, ps | 7.9, 79.1 | 40.8, 82.5 | D |
-| shortest clk_out high / low over the samples, ps | 514.5 / 455.3 | | D |
-| CPU s a sample, both references | 371 | | D |
+| period_pp_ps, nominal devices | 20.7 | 33.8 | nominal run with the ties added to the extracted netlist, outside CI |
+| period_pp_ps, mean of 20 samples | 106.1 | 138.2 | H |
+| period_pp_ps, mean plus 3 sigma | 278.4 | 369.9 | H |
+| worst sample's P0 to P3, ps | 1122.4 1268.6 1345.7 1263.1 (sample 9) | 2549.1 2626.1 2509.8 2315.0 (sample 9) | H |
+| static error, mean and sigma, ps | 5.9, 94.6 | 26.2, 118.9 | H |
+| shortest clk_out high / low over the samples, ps | 532.3 / 496.3 | | H |
+| closed runs repeated, guesses moved, of 20 | 2, 2 | 8, 7 | H |
+| CPU s a sample, both references | 372 | | H |
 
 The loop bench runs the whole transistor deck (1412 transistors with the extracted line, kit
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
@@ -302,18 +297,18 @@ output rises over the last 16 cycles. The monitor's RTL is
 replayed in Icarus on the run's recorded ref_clk, clk_div8 and clk_ring, with its reset
 released 50 reference cycles before the end.
 
-| loop bench, 200 MHz from preset, run D (run C) | tt | ss | ff |
+| loop bench, 200 MHz from preset, run H (run D) | tt | ss | ff |
 |---|---|---|---|
-| band from the model's cold start | 0 (0) | 0 (0) | 1 (0) |
-| cycles from arming to within 50 ps | 27 (24) | 50 (57) | 23 (24) |
-| phase_error_ps | 14.03 (1.34) | 6.82 (19.98, read on a tail) | 27.25 (21.7) |
-| drift over the last 16 cycles, ps a cycle | 0.034 | 0.064 | 0.052 |
-| step_error_pct | 7.7 (7.7) | 3.6 (4.1) | 15.7 (12.8) |
+| band from the model's cold start | 0 (0) | 0 (0) | 1 (1) |
+| cycles from arming to within 50 ps | 25 (27) | 50 (50) | 21 (23) |
+| phase_error_ps | 15.72 (14.03) | 1.20 (6.82) | 28.04 (27.25) |
+| drift, ps a cycle, the smaller over 16 and 32 cycles | -0.011 | 0.076 | 0.007 |
+| step_error_pct | 8.6 (7.7) | 2.3 (3.6) | 18.4 (15.7) |
 | monitor_count | 16 (16) | 16 (16) | 16 (16) |
-| power_mw | 3.035 (3.205) | 2.938 (3.126) | 3.524 (3.459) |
-| shortest clk_out high / low, ns | 0.601 / 0.629 | 0.584 / 0.651 | 0.597 / 0.603 |
-| CPU s of the transistor run + fit | 819 + 62 | 771 + 57 | 913 + 91 |
-| wall s of the bench | 882 | 828 | 1006 |
+| power_mw | 3.122 (3.035) | 3.089 (2.938) | 3.599 (3.524) |
+| shortest clk_out high / low, ns | 0.601 / 0.627 | 0.592 / 0.649 | 0.598 / 0.602 |
+| CPU s of the transistor run + fit | 795 + 62 | 837 + 56 | 944 + 81 |
+| wall s of the bench | 859 | 895 | 1027 |
 
 The static error moved at every corner with the new sizes, since the pump's offset and the
 detector's skew no longer cancel as they did, and stays within 28 ps of the 50 ps row. At
@@ -415,7 +410,7 @@ output's spectrum is integrated from 10 kHz to 50 MHz. The combiner's splitters 
 inverter, the receiver's later stages, the detector's flops and the pump's leakage are left
 out.
 
-| jitter bench, estimate, run J | tt | ss | ff |
+| jitter bench, estimate, run H | tt | ss | ff |
 |---|---|---|---|
 | lock vctl, V | 0.781 | 0.948 | 0.713 |
 | fitted alpha at lock | 0.135 | 0.040 | 0.264 |
@@ -425,10 +420,10 @@ out.
 | pump, ps | 0.51 | 0.42 | 0.52 |
 | receiver, ps | 0.50 | 0.57 | 0.43 |
 | combiner, ps | 0.20 | 0.27 | 0.26 |
-| CPU s of the bench | 419 | 510 | 683 |
+| CPU s of the bench | 356 | 341 | 499 |
 
 The bias generator is the largest source at tt and ff, since its reference branch is
-mirrored about 35 times into the 40 starving devices. With twice the kick charge at tt the
+mirrored about 35 times into the 40 starving devices. Outside CI, with twice the kick charge at tt the
 sensitivity peaks moved by 1.2% on the line and 5.8% on the combiner. `make jitter-check`
 runs the line at tt with vctl held and seeded white noise currents at all 18 starved nodes,
 sized from `.noise`, and reads 2.09 ps of tap 8 jitter over 120 cycles, against 1.89 ps from
@@ -448,7 +443,7 @@ above its fastest, with the three clock domains asynchronous, as `doc/logic.rst`
 The flow repairs and times at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The kit has
 no 125 C library, and both lie beyond the project's ss and ff supplies.
 
-| flow, run F | value |
+| flow, run H | value |
 |---|---|
 | clk_ring, ref_clk, presc_clk timed at | 25.0, 4.5, 4.5 ns |
 | setup slack, slow / fast | 0.565 / 3.096 ns |
@@ -457,7 +452,7 @@ no 125 C library, and both lie beyond the project's ss and ff supplies.
 | standard cells, fill and tap cells left out | 641, 7906 um2 |
 | core at 40% utilisation | 8182 um2 |
 | power at the slow corner, the flow's default activity | 1.09 mW |
-| CPU and wall time, one thread | 217 s, 216 s |
+| CPU and wall time, one thread | 230 s, 229 s |
 
 The power is read with the flow's default activity at the timed periods, above the logic's
 own rates. `make flow-gl` runs the logic's reset test on the routed netlist with the kit's
