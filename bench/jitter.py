@@ -954,6 +954,18 @@ def rx_slew(t, waves, vdd, period):
 
 # the bias generator and the pump
 
+# kaomul_bias with the line's starving gates and the logic's window inputs as its load
+BIAS_LOADED = """xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
+* starving gates of the line on vbn and vbp, 20 each as in kaomul_vcdl
+xmp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=21 nf=1 mult=20 m=20
+xmn vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=11 nf=1 mult=20 m=20
+cwh win_hi vss 2f
+cwl win_lo vss 2f
+cah acc_hi vss 2f
+cal acc_lo vss 2f
+"""
+
+
 def bias_deck(vdd, header, netlist, vctl):
     """kaomul_bias at the lock vctl with the line's starving gates and the pump's mirror
     inputs, the noise of vbn, vbp and their sum (for their cross term)."""
@@ -963,17 +975,9 @@ def bias_deck(vdd, header, netlist, vctl):
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vctl vctl 0 dc {vctl:.6f} ac 1
-xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
 xdn icp_n icp_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 xdp icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
-* starving gates of the line on vbn and vbp, 20 each as in kaomul_vcdl
-xmp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=21 nf=1 mult=20 m=20
-xmn vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=11 nf=1 mult=20 m=20
-cwh win_hi vss 2f
-cwl win_lo vss 2f
-cah acc_hi vss 2f
-cal acc_lo vss 2f
-esum sum 0 vbn vbp 1
+{BIAS_LOADED}esum sum 0 vbn vbp 1
 * esum is vbn - vbp, for the cross term
 .control
 set num_threads=1
@@ -1026,14 +1030,7 @@ Vdn dn_sw 0 dc {vdd}
 Vhold vctl 0 dc {vctl:.6f} ac 1
 xdut pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr b0 b1 b2 vctl icp_n icp_p slip vdd vss
 + up_sw_b dn_sw kaomul_pdcp_held
-xbias vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss kaomul_bias
-xmp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=21 nf=1 mult=20 m=20
-xmn vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=11 nf=1 mult=20 m=20
-cwh win_hi vss 2f
-cwl win_lo vss 2f
-cah acc_hi vss 2f
-cal acc_lo vss 2f
-Hsense sense 0 Vhold 1
+{BIAS_LOADED}Hsense sense 0 Vhold 1
 .nodeset v(xdut.armq)=0 v(xdut.up)=0 v(xdut.dn)=0 v(xdut.tup)=0 v(xdut.tdn)=0 v(slip)=0
 .control
 set num_threads=1
