@@ -3,11 +3,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc kaomul_clksw kaomul_obuf kaomul_ring
+LEAVES := kaomul_rx kaomul_vcdl kaomul_pdcp kaomul_bias kaomul_comb kaomul_presc kaomul_clksw kaomul_obuf kaomul_ring kaomul_duty
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist layout png loop sweep cases sanity flow flow-gl jitter-check jitter-png test checks unit
+.PHONY: all netlist layout png loop sweep cases sanity flow flow-gl jitter-check jitter-png datasheet-png datasheet-table test checks unit crossings
 all: loop
 
 # typical-corner closed loop on transistors
@@ -28,6 +28,29 @@ cases: netlist
 	  signoff sim signoff/kaomul.toml $$b --corner $$c --out build/$${b}_$$c | tee build/$${b}_$$c.log; \
 	  grep '^row ' build/$${b}_$$c.log | grep -v ', met' && { echo "cases: $$b missed at $$c"; status=1; }; \
 	done; done; exit $$status
+
+# Each block's shortest bench once at the crossings of the specification's ranges that CI's
+# corners leave out, four runs at a time on one core each, every row into
+# build/crossings/rows.log. signoff sim exits 1 for rows a bench does not measure, so the rows
+# are judged, and a run that prints none has failed.
+CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc
+CROSSING_BENCHES := rx rx_stop line pdcp combiner comb2t switch ring duty
+CROSSING_JOBS ?= 4
+
+crossings: netlist layout
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do echo $$b $$c; done; done | \
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c 'r=build/crossings/$$0_$$1; \
+	    /usr/bin/time -f "cpu_s %U %S wall_s %e" -o $$r.time \
+	    signoff sim -j 1 bench/crossings.toml $$0 --corner $$1 --out $$r > $$r.log 2>&1; \
+	    echo "exit $$?" >> $$r.time'
+	@status=0; for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do r=build/crossings/$${b}_$$c; \
+	  echo "== $$b at $$c, $$(grep -h '^cpu_s\|^exit' $$r.time | tr '\n' ' ')" >> build/crossings/rows.log; \
+	  grep '^row ' $$r.log >> build/crossings/rows.log; \
+	  grep -q '^row ' $$r.log || { echo "crossings: $$b at $$c gave no rows, see $$r.log"; status=1; }; \
+	  grep -q '^exit [01]$$' $$r.time || { echo "crossings: signoff failed on $$b at $$c, see $$r.log"; status=1; }; \
+	  grep '^row ' $$r.log | grep -v ', met' && { echo "crossings: $$b missed at $$c"; status=1; }; \
+	done; done; cat build/crossings/rows.log; exit $$status
 
 # directed bench of the logic alone, outside CI
 sanity:
@@ -63,6 +86,22 @@ jitter-png: netlist layout
 	for c in tt ss ff; do signoff sim signoff/kaomul.toml jitter --corner $$c --out build/jitter_$$c; done
 	python3 tools/jitter_png.py doc/jitter_sources.png build/jitter_tt/spec/jitter/tt \
 	  build/jitter_ss/spec/jitter/ss build/jitter_ff/spec/jitter/ff
+
+# Datasheet plots and table, outside CI. The tuning runs of bench/datasheet.toml at every
+# corner, then the lock transient and the electrical table from the build tree of a make test
+# (DATASHEET_TREE), named as run DATASHEET_RUN in the plots and the table, and the tuning
+# runs as run DATASHEET_TUNING_RUN.
+DATASHEET_TREE ?= build/signoff
+DATASHEET_RUN ?= local
+DATASHEET_TUNING_RUN ?= local
+datasheet-png: netlist layout
+	signoff sim bench/datasheet.toml tuning --corner tt,ss,ff -j 3 --out build/datasheet
+	python3 tools/tuning_png.py doc/tuning_curves.png build/datasheet --run "run $(DATASHEET_TUNING_RUN)"
+	python3 tools/lock_png.py doc/lock_transient.png $(DATASHEET_TREE) --run "run $(DATASHEET_RUN)"
+
+datasheet-table:
+	python3 tools/datasheet_table.py doc/datasheet_results.rst "$(DATASHEET_RUN)" \
+	  signoff/kaomul_vcdl.toml=$(DATASHEET_TREE)/kaomul_vcdl signoff/kaomul.toml=$(DATASHEET_TREE)/kaomul
 
 # what CI runs, with the CPU time of all of it printed last
 test: netlist layout

@@ -8,7 +8,9 @@ high end, 2 vdd/3. At each end the band walks all eight codes. The start and the
 each followed by edges at the lock period until the bias has settled. Each measured rising
 edge follows edges at its own vctl with every band capacitor pumped, so its history is that
 of a lock. The lock points follow in a few more transients, driven at each reference's own
-period and duty, unless the argument range is given.
+period and duty, unless the argument range is given. With tuning as well the same transient
+steps on down through inner vctl points, and line_edges.txt holds the tuning curve of each
+band for the datasheet, outside CI.
 """
 
 import os
@@ -32,6 +34,10 @@ BAND_PATH = (0, 4, 6, 2, 3, 1, 5, 7)
 
 # window ends in the order run
 POINTS = ("lo", "hi")
+
+# Inner vctl points of the tuning curve, shares of vdd, run after the window ends when asked
+# for. They go to line_edges.txt alone and no printed figure reads them.
+TUNING = (0.58, 0.50, 0.43, 0.38)
 
 # schedule, ns
 T_START_NS = 0.3
@@ -83,6 +89,13 @@ WAVES = ("v(tap_p0)", "v(tap_p8)", "v(vctl)")
 def window_points(vdd):
     """vctl at the window ends, vdd/3 and 2 vdd/3."""
     return {"lo": vdd / 3.0, "hi": 2.0 * vdd / 3.0}
+
+
+def tuning_points(vdd):
+    """vctl at the window ends and the inner tuning points, in the order run."""
+    points = window_points(vdd)
+    points.update({f"{share:.2f}": share * vdd for share in TUNING})
+    return points
 
 
 def stage_delay(line):
@@ -179,22 +192,28 @@ class Edge:
 
 
 def expected_line_ns(band, point, scale):
-    return scale * LINE_NS[point][band]
+    if point in LINE_NS:
+        return scale * LINE_NS[point][band]
+    # Inner points linear in delay between the ends, longer than the line, which is faster
+    # than that chord.
+    share = (float(point) - 1.0 / 3.0) * 3.0
+    lo, hi = LINE_NS["lo"][band], LINE_NS["hi"][band]
+    return scale * (lo + share * (hi - lo))
 
 
 def bits_off(old, new):
     return bool(old & ~new & 7)
 
 
-def schedule(vdd, scale):
-    """Rising drive edges in order.
+def schedule(vdd, scale, vctl=None):
+    """Rising drive edges in order, at each vctl point {name: V} in turn, the window ends if none.
 
     A band change that switches a capacitor off gets one warm-up edge first, since the
     floating plates pump to their working level on the first edge. Unmeasured edges run at
     the lock period, one line delay with half of it high, so a measured edge finds the line
     and bias as in a lock.
     """
-    vctl = window_points(vdd)
+    vctl = vctl or window_points(vdd)
     edges = []
     t = T_START_NS
 
@@ -213,7 +232,7 @@ def schedule(vdd, scale):
                 return
         raise ValueError(f"no end to the edges at band {band} point {point}")
 
-    for k, point in enumerate(POINTS):
+    for k, point in enumerate(vctl):
         # The first edge after the DC start, or after a bit turns off, is slow enough that
         # a pulse of half a line delay can die in the line, so it is held high longer.
         band = BAND_PATH[0]
@@ -617,16 +636,18 @@ def main():
     cells = ""
 
     # A line slower than LINE_NS expects leaves an edge outside its window. The run is
-    # then repeated once with longer windows, and the note asks for LINE_NS to be raised.
-    for attempt in (1, 2):
-        edges = schedule(vdd, scale)
+    # then repeated with longer windows, and the note asks for LINE_NS to be raised. The
+    # third attempt serves ss at -40 C, which runs twice as slow as LINE_NS at band 7.
+    points = tuning_points(vdd) if "tuning" in sys.argv[1:] else window_points(vdd)
+    for attempt in (1, 2, 3):
+        edges = schedule(vdd, scale, points)
         run(deck(edges, vdd, header, netlist, cells), workdir)
         t, waves = measure.read_wrdata(str(workdir / "line.txt"), WAVES)
         try:
             timed = measure_edges(t, waves, edges, vdd)
             break
         except (RuntimeError, ValueError) as error:
-            if attempt == 2:
+            if attempt == 3:
                 raise
             print(f"note: {error}; run again with windows {RETRY_SCALE} times longer, "
                   "LINE_NS needs raising", file=sys.stderr)
@@ -635,7 +656,8 @@ def main():
         for e, delay in timed:
             f.write(f"{e.band} {e.point} {e.vctl:.4f} {e.edge:.3f} {int(e.measured)} {delay * 1e9:.4f}\n")
 
-    tau = band_delays({(e.band, e.point): delay for e, delay in timed if e.measured})
+    tau = band_delays({(e.band, e.point): delay for e, delay in timed
+                       if e.measured and e.point in POINTS})
     spans = {}
     for band in range(8):
         print(f"tau_b{band}_lo_ns = {tau[band]['lo'] * 1e9:.4f}")

@@ -32,7 +32,7 @@ from model.compare import step_error_pct, step_response, vctl_for_error  # noqa:
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["kaomul_rx", "kaomul_vcdl", "kaomul_pdcp", "kaomul_bias", "kaomul_comb",
-          "kaomul_presc", "kaomul_clksw", "kaomul_obuf", "kaomul_ring"]
+          "kaomul_presc", "kaomul_clksw", "kaomul_obuf", "kaomul_ring", "kaomul_duty"]
 
 PRESET = "preset"
 
@@ -66,9 +66,10 @@ NEAR_ERROR_PS = 200
 NEAR_TIMES_NS = (30, 80, 100, 180)
 
 STOP_NS = {200: 560, 100: 490}
-# At ss the 200 MHz run comes within 50 ps only 51 cycles after arming, and its error drifts
-# under 0.1 ps a cycle after the step only by 660 ns.
-STOP_NS_AT = {("ss", 200): 660}
+# At ss the 200 MHz run comes within 50 ps only 50 cycles after arming, and its error's tail
+# after the step falls about 5% a cycle, so its slope is well under 0.1 ps a cycle only by
+# 760 ns (0.100 at 660 ns with the lvt receiver).
+STOP_NS_AT = {("ss", 200): 760}
 STEP_PS = 120
 CLEAR_PULSE_NS = 20
 POWER_WINDOW_NS = 60
@@ -105,7 +106,8 @@ DRIFT_WINDOWS = (16, 32)
 LEAST_TRANSISTORS = 400
 
 VECTORS = ["v(xtop.tap_p0)", "v(xtop.tap_p8)", "v(vctl)", "v(clk_out)", "v(on_fb)",
-           "v(slip)", "v(false_2t)", "i(vdd)", "v(clk_ring)", "v(ref_clk)", "v(clk_div8)"]
+           "v(slip)", "v(false_2t)", "i(vdd)", "v(clk_ring)", "v(ref_clk)", "v(clk_div8)",
+           "v(duty_lo)", "v(duty_hi)"]
 # the monitor's clocks among them
 MONITOR_CLOCKS = {"clk_ring": "v(clk_ring)", "ref_clk": "v(ref_clk)", "presc_clk": "v(clk_div8)"}
 
@@ -244,7 +246,12 @@ def circuit(header, netlist, vdd, reference, logic):
 .include {ROOT}/spice/kaomul_top.spice
 
 xtop ref_in clk_out clk_ring clk_div8 ref_clk band0 band1 band2 arm preset slip_clr false_clr
-+ sel_fb lost rst_n win_hi win_lo acc_hi acc_lo false_2t slip on_fb vctl vdd vss kaomul_top
++ sel_fb lost rst_n win_hi win_lo acc_hi acc_lo false_2t slip on_fb duty_lo duty_hi vctl vdd vss
++ kaomul_top
+
+* The poly resistors' voltage coefficients overflow the model in the operating point's first
+* iterations unless the duty monitor's filter starts inside the supply.
+.nodeset v(xtop.xduty.f1)={vdd / 2:.4f} v(xtop.xduty.filt)={vdd / 2:.4f}
 
 * supply and ground
 vdd vdd 0 {vdd}
@@ -422,6 +429,10 @@ def analyse(t, wave, vdd, f_mhz, start):
     if not measure.high_in(t, wave["v(on_fb)"], half, power_from, t_end):
         figures["power_mw"] = measure.average_power(t, wave["i(vdd)"], vdd,
                                                     power_from, t_end) * 1e3
+        # duty monitor at lock on the line clock, for the datasheet, no row
+        figures["duty_flags_end"] = int(any(
+            measure.high_in(t, wave[name], half, power_from, t_end)
+            for name in ("v(duty_lo)", "v(duty_hi)")))
 
     # acquisition, from arming to the step. Half a period after the peak where the step
     # starts lies between the last reference edge before the step and the first after it.
@@ -451,7 +462,7 @@ FORMATS = {"locked": "d", "taps_locked": "d", "slip_after_clear": "d",
            "phase_error_drift_ps_per_cycle": ".3f",
            **{f"drift_{n}_ps_per_cycle": ".3f" for n in DRIFT_WINDOWS},
            "vctl_span_mv": ".2f", "clk_out_min_high_ns": ".4f", "clk_out_min_low_ns": ".4f",
-           "power_mw": ".3f", "monitor_count": "d", "monitor_count_ring": "d",
+           "power_mw": ".3f", "duty_flags_end": "d", "monitor_count": "d", "monitor_count_ring": "d",
            "step_error_pct": ".1f"}
 
 

@@ -69,9 +69,6 @@ while k < 6
   let ti1 = -1
   let tp1 = -1
   meas tran ti1 when v(ref_in)=$&vh rise=1 td=$&t4 > /dev/null
-  if ti1 > 0
-    meas tran tp1 when v(ref_p)=$&vh rise=1 td=$&ti1 > /dev/null
-  end
   let t = time
   let n = length(t)
   let tm = t[1,n-1]
@@ -81,6 +78,12 @@ while k < 6
   let di = si[1,n-1] - si[0,n-2]
   let dp = sp[1,n-1] - sp[0,n-2]
   let dn = sn[1,n-1] - sn[0,n-2]
+  * An output that stops toggling fails the measures, so each one is taken only
+  * where the edge count finds its edge after td.
+  let left = floor(mean((dp gt 0)*(tm gt ti1))*(n-1) + 0.5)
+  if ti1 > 0 and left > 0
+    meas tran tp1 when v(ref_p)=$&vh rise=1 td=$&ti1 > /dev/null
+  end
   let wi = (tm gt ti1 - per/4) * (tm le ti1 - per/4 + ncyc*per)
   let nin = floor(mean((di gt 0)*wi)*(n-1) + 0.5)
   if ti1 < 0 or nin <> ncyc
@@ -136,14 +139,29 @@ while k < 6
   end
   * each output edge is searched from the one before it on the same net
   let tw = t_in
-  meas tran t_pr when v(ref_p)=$&vh rise=1 td=$&tw > /dev/null
-  meas tran t_nf when v(ref_n)=$&vh fall=1 td=$&tw > /dev/null
+  let left = floor(mean((dp gt 0)*(tm gt tw))*(n-1) + 0.5)
+  if t_in > 0 and left > 0
+    meas tran t_pr when v(ref_p)=$&vh rise=1 td=$&tw > /dev/null
+  end
+  let left = floor(mean((dn lt 0)*(tm gt tw))*(n-1) + 0.5)
+  if t_in > 0 and left > 0
+    meas tran t_nf when v(ref_n)=$&vh fall=1 td=$&tw > /dev/null
+  end
   let tw = t_pr
-  meas tran t_pf when v(ref_p)=$&vh fall=1 td=$&tw > /dev/null
+  let left = floor(mean((dp lt 0)*(tm gt tw))*(n-1) + 0.5)
+  if t_pr > 0 and left > 0
+    meas tran t_pf when v(ref_p)=$&vh fall=1 td=$&tw > /dev/null
+  end
   let tw = t_nf
-  meas tran t_nr when v(ref_n)=$&vh rise=1 td=$&tw > /dev/null
+  let left = floor(mean((dn gt 0)*(tm gt tw))*(n-1) + 0.5)
+  if t_nf > 0 and left > 0
+    meas tran t_nr when v(ref_n)=$&vh rise=1 td=$&tw > /dev/null
+  end
   let tw = t_pf
-  meas tran t_pr2 when v(ref_p)=$&vh rise=1 td=$&tw > /dev/null
+  let left = floor(mean((dp gt 0)*(tm gt tw))*(n-1) + 0.5)
+  if t_pf > 0 and left > 0
+    meas tran t_pr2 when v(ref_p)=$&vh rise=1 td=$&tw > /dev/null
+  end
   let tw = t0 + 2*per
   meas tran ivdd avg i(vdd) from=$&t0 to=$&tw > /dev/null
   if t_pr < 0 or t_pf < 0 or t_pr2 < 0 or t_nf < 0 or t_nr < 0

@@ -46,7 +46,10 @@ set num_threads=1
 * of stage 1's R1 C2 time constants, is counted. The step at the mid stop ends
 * at the mid level and crosses nothing, so there the last crossing is the
 * falling edge before it. last_edge is the receiver's last edge after that
-* crossing, interpolated.
+* crossing, interpolated. ref_p follows the input and ref_n is its complement.
+* Where the receiver's delay is longer than a half period (ss at -40 C), its
+* answer to the crossing before is still on the way at the last crossing, and
+* the output is then already at its final level. That answer is not counted.
 let tend = 51.08e-9 + 500e-9
 let k = 0
 while k < 3
@@ -64,10 +67,12 @@ while k < 3
   let din = abs(cin[1,n-1] - cin[0,n-2])
   * an input that never crosses leaves tin at 0, and the run check fails
   let tin = 0
+  let ii = 0
   if vecmax(din) > 0.5
     let ii = vecmax(ix*din)
     let tin = t[ii] + (vx - vc[ii])*(t[ii+1] - t[ii])/(vc[ii+1] - vc[ii])
   end
+  let up = cin[ii+1]
   let vp = v(ref_p)
   let vn = v(ref_n)
   let sp = vp gt vh
@@ -75,8 +80,8 @@ while k < 3
   let ep = abs(sp[1,n-1] - sp[0,n-2])
   let en = abs(sn[1,n-1] - sn[0,n-2])
   let after = tm gt tin
-  let nfp = floor(mean(ep*after)*(n-1) + 0.5)
-  let nfn = floor(mean(en*after)*(n-1) + 0.5)
+  let nfp = floor(mean(ep*after)*(n-1) + 0.5) - (sp[ii] eq up)
+  let nfn = floor(mean(en*after)*(n-1) + 0.5) - (sn[ii] ne up)
   let eb = ep * (tm lt tin) * (tm gt 20e-9)
   let nrun = floor(mean(eb)*(n-1) + 0.5)
   if nrun < 10

@@ -67,9 +67,11 @@ SLIP_TENTHS = tuple(range(1, 8))
 SLIP_LEADS = tuple(k * 10e-12 for k in range(31))
 SLIP_RUNS = 3
 
-# Round trip timing against the fallback falls
+# Round trip timing against the fallback falls. At ss and -40 C the handover to the line
+# takes one more line period, 5.2 ns from the line's start, and ON_LINE leaves three whole
+# line phases on the output after it.
 FAST_LEAD = 1e-9
-ON_LINE = 7e-9
+ON_LINE = 8.25e-9
 FAST_TAIL = 5e-9
 RELEASE_AFTER = 10e-9
 STOP_AFTER = 2e-9
@@ -353,6 +355,7 @@ def deck(case, vdd, header, netlist, out):
 
 xsw clk_line clk_fb sel_fb lost slip rst_n clk_sw on_fb vdd vss kaomul_clksw
 xob clk_sw out vdd vss kaomul_obuf
+xduty out duty_lo duty_hi vdd vss kaomul_duty
 
 * supply ramp
 vsup vdd_src 0 {pwl_text(supply)}
@@ -372,7 +375,7 @@ rfb fb_src clk_fb {R_FB}
 * logic outputs, low or at the supply
 {inputs}
 
-* serializer and band latch loads
+* serializer and band latch loads, the duty monitor above
 cser out 0 {C_SERIALIZER}
 confb on_fb 0 {C_ON_FB}
 
@@ -533,7 +536,7 @@ def input_phase(t, wave, vdd):
 
 def check_netlist(netlist):
     subckts = netlist_count.read_subckts([Path(netlist).read_text()])
-    for leaf in ("kaomul_clksw", "kaomul_obuf"):
+    for leaf in ("kaomul_clksw", "kaomul_obuf", "kaomul_duty"):
         if leaf not in subckts:
             fail(f"{leaf} is not in the netlist")
     cells = sum(1 for words in subckts["kaomul_clksw"]

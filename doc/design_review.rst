@@ -608,3 +608,60 @@ detector's tap buffers stay at minimum length, so their mismatch still lands who
 last output period, and the comb bench's mismatch samples carry it. The planted fault
 ``comb_tap_load_doubled`` leaves a second splitter on tap 3, and row ``line_period_spread``
 catches it at ss (23.3 and 29.0 ps against 15).
+
+Review of the duty-cycle monitor
+--------------------------------
+
+The duty-cycle monitor and its logic were reviewed once built, by the same method, with
+fixed-seed ngspice runs of the monitor alone. The status column reads the runs named in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 20 16
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - DM1
+     - ss, 800 MHz, 12 mismatch seeds. The sensed duty sits 2.10% below clk_out's with
+       0.87% sigma, the comparator's offset is 10.9 mV sigma, so duty_lo trips at about
+       47.1% with 3.4% at 3 sigma and about 1% of parts flag a 50% clock.
+     - medium
+     - A comparator pair and loads of four times the area, a wider divider, bench cases at
+       43, 47, 53 and 57%. The review's cause, the sensing inverter's on-resistance, was
+       wrong. The inverter's unequal delays on clk_out's slow edges at ss set the error, and
+       its p to n ratio now equalises them.
+     - ``duty`` bench at every corner, and a 12-seed check at ss outside CI.
+     - repaired at ss. Over 12 seeds the sensed duty is 0.06% low with 0.61% sigma, duty_lo
+       sets at 44.3% (42.1 to 46.6 at 3 sigma) and duty_hi at 55.8% (53.8 to 57.9), no seed
+       flags 50 or 53%, and one flags 47% where the buffer's own mismatch left clk_out at
+       46.29%. ff reads 1.7% high with nominal devices and had no mismatch run (Design
+       failures, Duty monitor under mismatch).
+   * - DM2
+     - A missing reference edge or a 50 ns pause stops clk_out and raises a flag for 17 to
+       102 ns, and a lost reference raises one about 3 ring cycles before ref_lost. One
+       synchronised sample set a sticky duty event.
+     - medium
+     - A duty event needs the flag held for 8 ring cycles, and the flags' validity clears
+       with lock.
+     - Logic case ``duty_flags`` with a 110 ns flag pulse while locked.
+     - repaired. The case passes and reads no event from the pulse.
+   * - DM3
+     - On the 25 MHz fallback clock the filter swings 0.59 to 1.20 V at tt and the flags
+       toggle each cycle, and DUTY gave a host no way to tell.
+     - low
+     - DUTY bit 2 is the flags' validity.
+     - Logic case ``duty_flags``.
+     - repaired.
+   * - DM4
+     - The switch bench loaded kaomul_obuf without the monitor, whose input delays the
+       output's edges by about 4 ps and moves its phases by 0.17 ps at ss and 0.6 ps at tt,
+       against 1.5 ps of margin at ss on the 0.55 ns row.
+     - low
+     - The monitor on the switch bench's output.
+     - ``switch`` bench at every corner.
+     - repaired. With the monitor on its output the bench gives 0.5838, 0.5525 and 0.5894 ns
+       at tt, ss and ff (``signoff sim`` of the switch bench, run V).

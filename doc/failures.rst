@@ -671,6 +671,7 @@ Upper pump level under the boost's trip at ss
    cases at ff, band 2, the 0.80 vdd level held vctl only at 1.0 V and read a negative UP
    gain (signoff sim of cases_edge and cases_reset at ff). With the leg taken out the level
    is back at 0.70 vdd.
+
 Equal taps and aligned halves
 -----------------------------
 
@@ -931,3 +932,114 @@ Logic flow
 Reset test on the routed netlist without its input
    The first ``make flow-gl`` failed because vvp, run inside its work folder, could not open
    its input under a relative path. Fix: the target passes an absolute work folder.
+
+Duty-cycle monitor
+------------------
+
+Sensed duty read high
+   At tt with a 0.84/0.15 PMOS in the sensing inverter the filter read 1.0 to 1.3% more duty
+   than clk_out had. Cause: the PMOS's on-resistance, about twice the NMOS's, in series with
+   the first filter resistor divided the two phases unequally. Fix: a wider PMOS.
+
+Sensed duty read low at ss
+   With the PMOS at three times the NMOS's width, ss read 2.8% low at 800 MHz. Cause: the
+   inverter's trip point rose and cost about 35 ps on clk_out's slower edges at ss. Fix:
+   1.05/0.15, 2.5 times the NMOS, which leaves the sensed duty within -1.9 and +1.3% of
+   clk_out's over the corners.
+
+50% case set duty_hi in the bench
+   Two kit inverters and kaomul_obuf stretched the high phase by about 60 ps, so the 50% case
+   reached 54.9% at 800 MHz. Cause: the output buffer's weak first PMOS is sized against the
+   clock switch's NAND, which the bench's inverters do not have. Fix: each source's high time
+   is 60 ps shorter, and the bench prints the duty that clk_out reaches in each case.
+
+Cases voided at ff
+   At ff and -40 C the flags settled a fraction of a mV below vss, and the deck's check that a
+   failed measure reads below 0 voided five of six cases. Fix: a sentinel of -10 and the check
+   on the maximum.
+
+Deck variables read under the wrong name
+   ngspice read ``$f_$k`` as a variable named ``f_``. Fix: ``{$f}_$k``.
+
+Crossings
+---------
+
+Benches that could not measure at the crossings
+   At ss and -40 C the line ran more than twice as slow as its bench expected, so the line
+   bench's two attempts left edges outside their windows. A third attempt with windows 1.5
+   times longer now serves it. The switch bench's handover took one more line period there,
+   leaving 1.65 ns of line clock before the next request, so its settling time on the line
+   rose from 7 to 8.25 ns. The receiver bench voided the run when an output stopped
+   toggling, since a measure found no edge. Each measure is now taken only where the deck's
+   edge count finds its edge. The stopped-receiver bench counted an answer to the previous
+   input edge, still on its way at the last crossing, as an extra edge, since at ss and
+   -40 C the receiver's 2.54 ns delay exceeds a 200 MHz half period.
+
+Line period spread at the crossings
+   The line bench's systematic spread reads 27.7 and 84.7 ps at ss and -40 C, 4.7 and 53.5
+   at ff and 125 C on 1.71 V, 6.7 and 18.3 at ss with low passives and 29.3 and 127.4 at ff
+   with high passives, at 200 and 100 MHz, against the 15 ps that row line_period_spread
+   holds at ss. Cause: the halves drift apart along the line as in Systematic spread at tt
+   and ff, tap 8's offset against tap 0 reaching 768.6 ps at ss and -40 C. Fix: none. The
+   specification reads the period deviation at ss, where the row holds.
+
+Receiver blind at 0.4 Vpp at ss and -40 C
+   The rx bench at ss, 1.71 V and -40 C missed all 36 edges at 0.4 Vpp at 100 and 200 MHz.
+   Cause: Vtn plus Vtp comes close to 1.71 V there, so the self-biased first stage draws
+   3.6 uA at its trip point against 52 uA at tt, its gain falls to 0.9 and its output swings
+   0.46 Vpp, while the Schmitt window grows to 0.29 V above and 0.23 V below its centre.
+   First attempt, a weaker Schmitt feedback pair alone: at ss and -40 C the swing cleared
+   the upper threshold by 25 mV while the window at ff, 125 C and 1.71 V fell to 55 mV,
+   since the window grows 2.3 times between those crossings. Second attempt, more first
+   stage units or a larger C2 with standard devices: 0.50 to 0.63 Vpp, still 20 mV past the
+   upper threshold, since a starved stage's speed follows its current over its capacitance
+   whatever its width. Third attempt, lvt units in the first stage and the Schmitt stacks
+   with the old feedback pair: the swing came back to 0.69 Vpp, but the window at ff and
+   125 C shrank to 4 to 20 mV. Fix: lvt units with an lvt 1.5/0.35 PMOS and a standard
+   1/0.3 NMOS in the feedback pair, 127 and 149 mV of margin at ss and -40 C and 106 mV of
+   window at ff and 125 C. Every rx and rx_stop row holds at the CI corners and the four
+   crossings, and the receiver draws 2.5 to 3.7 times its old power.
+
+Duty monitor under mismatch
+   A review ran 12 fixed seeds at ss and 800 MHz: the sensed duty sat 2.10% below clk_out's
+   with 0.87% sigma, and duty_lo tripped at 47.1% with 3.4% at 3 sigma. The review took the
+   sensing inverter's on-resistance against R1 for the cause. First attempt, R1 four times
+   larger with the old inverter: still 2.1% low at ss, so that was not the cause. The filter
+   follows the inverter's output at its own half-vdd crossings within 0.1%, and at ss the
+   inverter's fall delay on clk_out's 130 ps edges was 75.5 ps against 52.7 ps for its rise,
+   1.8% of duty at 800 MHz. Second attempt, R1 296 kohm with a comparator of four times the
+   area: the larger gates stretched the filter's tail to 36 ns at ss and the 47 and 57% flags
+   still moved in the read window. Third attempt, eight cases in a 250 ns run: 229 CPU s at
+   ss and a flag edge 5 ns before the window. Fix: a 0.84/0.5 sensing inverter with equal
+   delays at ss, R1 200 kohm with 53 fF, a divider on 0.69 um poly and the four times larger
+   comparator, and cases at 43, 47, 50, 53 and 57% at 800 MHz and 50% at 400 MHz in a 300 ns
+   run. At ss the sensed duty is 0.06% low with 0.61% sigma over 12 seeds, and duty_lo sets
+   at 44.3% with 2.2% at 3 sigma. ff still reads about 1.7% high.
+
+Static error not quoted at ss with the lvt receiver
+   With the receiver on lvt units the loop bench at ss and 200 MHz locked but ended its
+   660 ns run with the error's tail still falling 0.100 ps a cycle, at the 0.1 limit, so the
+   static error was not quoted and row static_phase_error had no figure at ss (signoff sim
+   of the loop bench before the fresh-clone CI of this revision). The tail after the step
+   falls about 5% a cycle, as at the ss lock's small alpha, toward +4 ps. Fix: the run at ss
+   and 200 MHz ends at 760 ns.
+
+Loop deck's operating point overflowed in the duty monitor
+   With the duty monitor in the top, the loop bench at tt stopped with "out of range for ^"
+   in the body of the monitor's second filter resistor, during the operating point's first
+   iterations (signoff sim of the loop bench before the fresh-clone CI of this revision).
+   Cause: the poly resistor's voltage coefficients, as in the comb bench's bias generator,
+   with the filter nodes started far outside the supply. Fix: the loop decks steer the
+   filter's two nodes to vdd/2 with a nodeset, which leaves the operating point at vdd on
+   the filter, as it is with clk_out low.
+
+100 MHz loop at ss misses lock in the sweep
+   make sweep's 100 MHz loop at ss, started in band 3 with vctl at 0.657 V where the fitted
+   line is 200 ps longer than the period, did not lock: vctl fell steadily to 0.39 V, below
+   the window, tap 8 read 4.6 ns early against its reference edge, slip stayed set after the
+   clear and the output stayed on the fallback clock. The committed revision before this one
+   does the same (signoff sim of loop100 at ss on both), so the plate ties or a change before
+   them, not this revision's receiver or duty monitor, brought it. Runs G locked there in
+   band 3 with 18.98 ps. Cause not found. A start with the line longer than the period lets
+   the detector pair tap 8 with the reference edge after the next, which reads as a short
+   line and drives vctl down, and that fits what the run shows. Not repaired.

@@ -67,6 +67,9 @@ Ports
    * - ``on_fb``
      - in
      - switch reports the fallback clock at the output
+   * - ``duty_lo``, ``duty_hi``
+     - in
+     - duty-cycle monitor, clk_out's duty below or above its window
    * - ``band[2:0]``
      - out
      - line band, latched by the line while on_fb is high
@@ -196,6 +199,19 @@ Special cases
      - band and preset reach the line and pump only while on_fb is high, so the logic needs
        no care here
 
+Duty-cycle flags
+----------------
+
+``kaomul_duty`` averages clk_out through a sensing inverter and a low-pass and compares the
+average with two fractions of vdd. Its flags reach the logic through the input synchronisers.
+DUTY reads them at any time, with a valid bit that is set once the output has run on the line
+clock with lock held for 16 cycles, since the low-pass still carries the fallback clock's
+average at the handover and passes much of each 25 MHz cycle. A sticky duty event needs a
+valid bit and a flag held for 8 cycles, since a missing reference edge or a 50 ns pause
+stops clk_out and raises a flag for up to about 100 ns, and a lost reference raises one some
+cycles before ref_lost drops lock. A duty flag does not drop lock, because a distorted duty at
+the output does not mean that the line has left the reference's period.
+
 Watchdog and monitor
 --------------------
 
@@ -227,7 +243,8 @@ Clock-domain crossings
    * - ``rst_n``
      - asynchronous, ring, reference and prescaler
      - reset synchroniser in each domain
-   * - ``win_hi``, ``win_lo``, ``acc_hi``, ``acc_lo``, ``false_2t``, ``slip``, ``on_fb``
+   * - ``win_hi``, ``win_lo``, ``acc_hi``, ``acc_lo``, ``false_2t``, ``slip``, ``on_fb``,
+       ``duty_lo``, ``duty_hi``
      - analog blocks, ring
      - two-flop synchroniser per bit, each an independent level and every decision over 8 or
        more cycles
@@ -282,10 +299,14 @@ ack. A write returns the register's value before the write.
      - last window count
    * - 3
      - EVENTS
-     - bit 0 lock lost, bit 1 ref lost, bit 2 false lock, bit 3 slip. Sticky, write 1 to
-       clear, a new event wins over a clear in the same cycle
+     - bit 0 lock lost, bit 1 ref lost, bit 2 false lock, bit 3 slip, bit 4 duty low, bit 5
+       duty high. Sticky, write 1 to clear, a new event wins over a clear in the same cycle
+   * - 4
+     - DUTY
+     - bit 0 duty_lo, bit 1 duty_hi, as synchronised now, bit 2 valid
 
-Addresses 4 to 7 read 0 and ignore writes. The false-lock and slip events are recorded in
+STATUS has no free bit, so the duty flags read at address 4. Addresses 5 to 7 read 0 and
+ignore writes. The false-lock and slip events are recorded in
 ``S_VERIFY`` and ``S_LOCKED``, where both flags should stay low.
 
 Parameters
@@ -336,6 +357,12 @@ Parameters
    * - ``WINDOW``
      - 32
      - monitor window in reference cycles
+   * - ``DUTY_CYC``
+     - 16
+     - lock held on the line clock before the duty flags are valid
+   * - ``DUTY_HOLD``
+     - 8
+     - duty flag held for a duty event
 
 Rules
 -----

@@ -22,7 +22,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Ports
-set async_inputs [get_ports {rst_n win_hi win_lo acc_hi acc_lo false_2t slip on_fb
+set async_inputs [get_ports {rst_n win_hi win_lo acc_hi acc_lo false_2t slip on_fb duty_lo duty_hi
   reg_req reg_we reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

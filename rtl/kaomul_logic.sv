@@ -16,11 +16,14 @@ module kaomul_logic #(
   parameter int GOOD_CNT   = 2,        // consecutive good counts for lock
   parameter int COUNT_MIN  = 15,
   parameter int COUNT_MAX  = 17,
-  parameter int WINDOW     = 32        // monitor window, reference cycles
+  parameter int WINDOW     = 32,       // monitor window, reference cycles
+  parameter int DUTY_CYC   = 16,       // lock to duty events, filter settling
+  parameter int DUTY_HOLD  = 8         // duty flag held, event
 ) (
   input  logic clk_ring, rst_n,            // logic clock, async reset, sync release
   input  logic ref_clk, presc_clk,         // receiver output, prescaler output
   input  logic win_hi, win_lo, acc_hi, acc_lo, false_2t, slip, on_fb,   // asynchronous
+  input  logic duty_lo, duty_hi,           // duty-cycle monitor, asynchronous
   output logic [2:0] band,
   output logic preset, arm, slip_clr, false_clr,
   output logic sel_fb, ref_lost, locked, cal_fail,
@@ -33,10 +36,11 @@ module kaomul_logic #(
 
   // Asynchronous inputs, independent levels
   logic win_hi_s, win_lo_s, acc_hi_s, acc_lo_s, false_s, slip_s, on_fb_s;
-  kaomul_sync #(.W(7)) u_sync_in (
+  logic duty_lo_s, duty_hi_s;
+  kaomul_sync #(.W(9)) u_sync_in (
     .clk(clk_ring), .rst_n(rst_ring_n),
-    .d({win_hi, win_lo, acc_hi, acc_lo, false_2t, slip, on_fb}),
-    .q({win_hi_s, win_lo_s, acc_hi_s, acc_lo_s, false_s, slip_s, on_fb_s})
+    .d({win_hi, win_lo, acc_hi, acc_lo, false_2t, slip, on_fb, duty_lo, duty_hi}),
+    .q({win_hi_s, win_lo_s, acc_hi_s, acc_lo_s, false_s, slip_s, on_fb_s, duty_lo_s, duty_hi_s})
   );
 
   // Watchdog
@@ -67,14 +71,45 @@ module kaomul_logic #(
 
   assign ev_ref_lost = ref_lost_d && !ref_lost;
 
+  // Duty events, once the monitor's filter has settled on the line clock, and only for a
+  // flag held DUTY_HOLD cycles. A missing reference edge or a 50 ns pause stops clk_out and
+  // raises a flag for up to about 100 ns, and a lost reference raises one before ref_lost.
+  localparam int DW = $clog2(DUTY_CYC + 1);
+  localparam int HW = $clog2(DUTY_HOLD + 1);
+  logic [DW-1:0] duty_age;
+  logic [HW-1:0] lo_held, hi_held;
+  logic          duty_valid, ev_duty_lo, ev_duty_hi;
+
+  always_ff @(posedge clk_ring or negedge rst_ring_n) begin
+    if (!rst_ring_n)                       duty_age <= '0;
+    else if (!locked || on_fb_s)           duty_age <= '0;
+    else if (duty_age != DW'(DUTY_CYC))    duty_age <= duty_age + 1'b1;
+  end
+  assign duty_valid = duty_age == DW'(DUTY_CYC);
+
+  always_ff @(posedge clk_ring or negedge rst_ring_n) begin
+    if (!rst_ring_n) begin
+      lo_held <= '0;
+      hi_held <= '0;
+    end else begin
+      if (!duty_lo_s)                    lo_held <= '0;
+      else if (lo_held != HW'(DUTY_HOLD)) lo_held <= lo_held + 1'b1;
+      if (!duty_hi_s)                    hi_held <= '0;
+      else if (hi_held != HW'(DUTY_HOLD)) hi_held <= hi_held + 1'b1;
+    end
+  end
+  assign ev_duty_lo = duty_valid && lo_held == HW'(DUTY_HOLD);
+  assign ev_duty_hi = duty_valid && hi_held == HW'(DUTY_HOLD);
+
   kaomul_regs u_regs (
     .clk(clk_ring), .rst_n(rst_ring_n),
     .reg_req(reg_req), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_ack(reg_ack), .reg_rdata(reg_rdata),
     .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail), .false_lock(false_s),
     .on_fb(on_fb_s), .band(band), .count(count),
+    .duty_lo(duty_lo_s), .duty_hi(duty_hi_s), .duty_valid(duty_valid),
     .ev_lock_lost(ev_lock_lost), .ev_ref_lost(ev_ref_lost), .ev_false(ev_false),
-    .ev_slip(ev_slip),
+    .ev_slip(ev_slip), .ev_duty_lo(ev_duty_lo), .ev_duty_hi(ev_duty_hi),
     .enable(enable), .force_fb(force_fb), .ovr_en(ovr_en), .ovr_band(ovr_band),
     .restart(restart)
   );

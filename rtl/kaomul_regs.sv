@@ -19,8 +19,10 @@ module kaomul_regs (
   input  logic       locked, ref_lost, cal_fail, false_lock, on_fb,
   input  logic [2:0] band,
   input  logic [7:0] count,
+  input  logic       duty_lo, duty_hi, duty_valid,
   // event pulses
   input  logic       ev_lock_lost, ev_ref_lost, ev_false, ev_slip,
+  input  logic       ev_duty_lo, ev_duty_hi,
   // control
   output logic       enable, force_fb, ovr_en,
   output logic [2:0] ovr_band,
@@ -30,10 +32,11 @@ module kaomul_regs (
   localparam logic [2:0] A_STATUS  = 3'd1;
   localparam logic [2:0] A_MONITOR = 3'd2;
   localparam logic [2:0] A_EVENTS  = 3'd3;
+  localparam logic [2:0] A_DUTY    = 3'd4;   // STATUS has no free bit
 
   logic       req_s;
   logic       access;
-  logic [3:0] events, ev_set, ev_clr;
+  logic [5:0] events, ev_set, ev_clr;
   logic [7:0] rd;
 
   kaomul_sync u_sync_req (.clk(clk), .rst_n(rst_n), .d(reg_req), .q(req_s));
@@ -46,14 +49,15 @@ module kaomul_regs (
       A_CTRL:    rd = {2'b00, ovr_band, ovr_en, force_fb, enable};
       A_STATUS:  rd = {band, on_fb, false_lock, cal_fail, ref_lost, locked};
       A_MONITOR: rd = count;
-      A_EVENTS:  rd = {4'b0000, events};
+      A_EVENTS:  rd = {2'b00, events};
+      A_DUTY:    rd = {5'b00000, duty_valid, duty_hi, duty_lo};
       default:   rd = 8'h00;
     endcase
   end
 
   // Sticky events, set wins over clear
-  assign ev_set = {ev_slip, ev_false, ev_ref_lost, ev_lock_lost};
-  assign ev_clr = (access && reg_we && reg_addr == A_EVENTS) ? reg_wdata[3:0] : 4'b0000;
+  assign ev_set = {ev_duty_hi, ev_duty_lo, ev_slip, ev_false, ev_ref_lost, ev_lock_lost};
+  assign ev_clr = (access && reg_we && reg_addr == A_EVENTS) ? reg_wdata[5:0] : 6'b000000;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

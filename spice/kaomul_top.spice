@@ -6,7 +6,7 @@
 * ngspice's wrdata cannot name them.
 .subckt kaomul_top ref_in clk_out clk_ring clk_div8 ref_clk
 + band0 band1 band2 arm preset slip_clr false_clr sel_fb lost rst_n
-+ win_hi win_lo acc_hi acc_lo false_2t slip on_fb vctl vdd vss
++ win_hi win_lo acc_hi acc_lo false_2t slip on_fb duty_lo duty_hi vctl vdd vss
 
 * receiver
 xrx ref_in ref_p ref_n vdd vss kaomul_rx
@@ -33,6 +33,9 @@ xpresc clk_line clk_div8 vdd vss kaomul_presc
 xring clk_ring vdd vss kaomul_ring
 xclksw clk_line clk_ring sel_fb lost slip rst_n clk_sw on_fb vdd vss kaomul_clksw
 xobuf clk_sw clk_out vdd vss kaomul_obuf
+
+* duty-cycle monitor on the output
+xduty clk_out duty_lo duty_hi vdd vss kaomul_duty
 
 * wire estimates between blocks
 cw_clk_line clk_line vss 4f

@@ -96,6 +96,9 @@ class LoopHarness:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.clk_ring.value = 0
+        # duty-cycle monitor, clear unless a case drives it
+        dut.duty_lo.value = 0
+        dut.duty_hi.value = 0
         loop = self.loop
         self.drive(loop.levels | {"slip": loop.slip, "false_2t": loop.false_2t,
                                   "on_fb": loop.switch.fb_en})

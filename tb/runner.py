@@ -23,7 +23,7 @@ from model.params import Params
 TOP = "kaomul_logic"
 CASES = ("lock_100mhz", "lock_150mhz", "lock_200mhz", "cal_fail_90mhz", "cal_fail_215mhz",
          "cal_fail_below_range", "cal_fail_above_range", "two_period_lock", "ref_lost_in_search", "ref_lost_locked", "slip_locked",
-         "drift_near_edge", "reset_and_band_write")
+         "drift_near_edge", "reset_and_band_write", "duty_flags")
 
 class SimulationError(RuntimeError):
     """The logic did not compile or a simulation did not finish."""

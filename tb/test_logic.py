@@ -14,7 +14,10 @@ from loop_harness import SHORTEST_PHASE_NS, Host, HostTimeout, LoopHarness
 from model.kaomul_model import interpolate
 from model.params import Params
 
-CTRL, STATUS, MONITOR, EVENTS = range(4)
+CTRL, STATUS, MONITOR, EVENTS, DUTY = range(5)
+EV_DUTY_LO, EV_DUTY_HI, DUTY_VALID = 0x10, 0x20, 0x04
+# longest flag a 50 ns reference pause raises at the output, the monitor's settling included
+DUTY_PAUSE_NS = 110.0
 ENABLE, BAND_OVERRIDE, RESTART = 0x01, 0x04, 0x40
 LOCK_LIMIT_US = 20.0
 LOCK_WAIT_NS = 30000.0
@@ -437,6 +440,60 @@ async def reset_and_band_write(dut):
 
         checks.figures["band_held_cycles"] = harness.band_held_cycles
         checks.expect(harness.band_moves_on_line == 0, "band reached the line on the line clock")
+    finally:
+        harness.stop()
+    save(checks.name, checks.result())
+
+
+# Duty flags: no event before the filter settles on the line clock, none from a flag as
+# short as a reference pause raises, then sticky events, the flags and their validity in DUTY,
+# and lock held throughout
+@cocotb.test()
+async def duty_flags(dut):
+    checks = Checks("duty_flags")
+    p = params()
+    dut.rst_n.value = 0
+    harness = LoopHarness(dut, p, 200.0)
+    harness.start()
+    dut.duty_lo.value = 1
+    host = Host(dut)
+    try:
+        await harness.reset(RESET_NS)
+        await harness.wait(lambda: harness.out("locked") or harness.out("cal_fail"), LOCK_WAIT_NS)
+        checks.expect(harness.out("locked") == 1, "no lock with duty_lo high")
+        early = await read(host, checks, EVENTS)
+        checks.figures["events_at_lock"] = early
+        checks.expect(early is not None and early & EV_DUTY_LO == 0,
+                      "duty event before the filter settled")
+        await harness.delay(2000.0)
+        events = await read(host, checks, EVENTS)
+        duty = await read(host, checks, DUTY)
+        checks.figures.update(events_low=events, duty_low=duty)
+        checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == EV_DUTY_LO,
+                      "duty-low event not set alone")
+        checks.expect(duty == DUTY_VALID | 0x01, "DUTY does not read duty_lo and valid")
+        dut.duty_lo.value = 0
+        await harness.delay(500.0)
+        await write(host, checks, EVENTS, EV_DUTY_LO)
+        dut.duty_hi.value = 1
+        await harness.delay(DUTY_PAUSE_NS)
+        dut.duty_hi.value = 0
+        await harness.delay(500.0)
+        events = await read(host, checks, EVENTS)
+        checks.figures["events_pulse"] = events
+        checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == 0,
+                      "duty event from a flag as short as a reference pause")
+        dut.duty_hi.value = 1
+        await harness.delay(500.0)
+        await harness.delay(1000.0)
+        events = await read(host, checks, EVENTS)
+        duty = await read(host, checks, DUTY)
+        checks.figures.update(events_high=events, duty_high=duty)
+        checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == EV_DUTY_HI,
+                      "duty-low event not cleared or duty-high event not set")
+        checks.expect(duty == DUTY_VALID | 0x02, "DUTY does not read duty_hi and valid")
+        checks.expect(harness.trace.first("locked", 0, after=harness.trace.first("locked", 1)) is None,
+                      "lock dropped on a duty flag")
     finally:
         harness.stop()
     save(checks.name, checks.result())

@@ -403,6 +403,29 @@ def test_rx_stop_counts_in_other_order(tmp_path):
     assert f["last_edge_mid_ns"] == pytest.approx(152 - 49.5, abs=2e-4)
 
 
+def test_rx_stop_answer_in_flight_not_counted(tmp_path):
+    # ref_p 3 ns behind the input, longer than its half period, so the answer to the fall at
+    # 49.5 ns comes after the rise at 52 ns in case 0. One pulse on ref_p at 100 ns in case 2.
+    p = ([(0, 0)] + running(5e-9, 53e-9) + [(55e-9, P_LAST)]
+         + burst(100e-9, 1, "{case==1 ? 0 : 1.8}", P_LAST))
+    n = [(0, VDD)] + running(5.02e-9, 53.02e-9, high=0.0, low=VDD) + [(55.02e-9, N_LAST)]
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, n))
+    f = values(figs)
+    assert (f["edges_high"], f["edges_low"], f["edges_mid"]) == (0, 0, 2), log
+    assert f["last_edge_high_ns"] == pytest.approx(55.02 - 52, abs=2e-4)
+    assert f["last_edge_low_ns"] == pytest.approx(52.52 - 49.5, abs=2e-4)
+    assert f["last_edge_mid_ns"] == pytest.approx(102 - 49.5, abs=2e-4)
+
+
+def test_rx_stop_missing_answer_in_flight_fails(tmp_path):
+    # as above, but ref_p never answers the rise at 52 ns in case 0
+    p = [(0, 0)] + running(5e-9, 53e-9) + [(55e-9, 0)]
+    n = [(0, VDD)] + running(5.02e-9, 53.02e-9, high=0.0, low=VDD) + [(55.02e-9, N_LAST)]
+    figs, log = run(tmp_path, stop_deck(STOP_IN, p, n))
+    assert "edges_high" not in values(figs), log
+    assert "did not answer the last input edge 0 on ref_p and 1 on ref_n" in log
+
+
 def test_rx_stop_not_running_fails(tmp_path):
     figs, log = run(tmp_path, stop_deck(STOP_IN, [(0, 0)], [(0, VDD)]))
     assert figs == []

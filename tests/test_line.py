@@ -180,6 +180,39 @@ def test_schedule_steps_vctl_once_upwards():
     assert values == pytest.approx([0.6, 1.2])
 
 
+def test_tuning_schedule_measures_each_band_at_each_point_once():
+    points = line.tuning_points(VDD)
+    edges = line.schedule(VDD, 1.0, points)
+    measured = [(e.band, e.point) for e in edges if e.measured]
+    assert sorted(measured) == sorted((b, p) for b in range(8) for p in points)
+    assert all(e.vctl == points[e.point] for e in edges)
+
+
+def test_tuning_schedule_steps_up_to_the_end_then_down_the_inner_points():
+    edges = line.schedule(VDD, 1.0, line.tuning_points(VDD))
+    values = [edges[0].vctl] + [b.vctl for a, b in zip(edges, edges[1:]) if b.vctl != a.vctl]
+    assert values == pytest.approx([0.6, 1.2, 1.044, 0.9, 0.774, 0.684])
+
+
+def test_tuning_schedule_begins_with_the_ends_schedule():
+    # the ends' edges keep the history they have without the inner points
+    ends = line.schedule(VDD, 1.0)
+    tuning = line.schedule(VDD, 1.0, line.tuning_points(VDD))
+    assert tuning[:len(ends)] == ends
+    assert not {e.point for e in tuning[len(ends):]} & {"lo", "hi"}
+
+
+def test_inner_windows_lie_between_the_ends():
+    for band in range(8):
+        lo = line.expected_line_ns(band, "lo", 1.0)
+        hi = line.expected_line_ns(band, "hi", 1.0)
+        inner = [line.expected_line_ns(band, f"{s:.2f}", 1.0) for s in line.TUNING]
+        assert all(hi < d < lo for d in inner)
+        # more delay at lower vctl
+        assert inner == sorted(inner)
+    assert line.expected_line_ns(0, "0.50", 1.0) == pytest.approx((7.9 + 3.9) / 2)
+
+
 def test_schedule_settles_after_start_and_step():
     edges = line.schedule(VDD, 1.0)
     step = next(k for k, e in enumerate(edges) if e.point == "hi")

@@ -325,7 +325,7 @@ def square(grid, pairs, ramp=50 * PS):
 
 def run_waves(errors_ps=None, start=PRESET_START, f_mhz=200, stop_ns=400, vctl=None,
               on_fb_until_ns=260.0, on_fb_again=None, slip_high=(), out_divide=4,
-              out_stop_ns=None, out_pulses=None, line_stop_ns=None):
+              out_stop_ns=None, out_pulses=None, line_stop_ns=None, duty_high=()):
     period = 1e-6 / f_mhz
     grid = numpy.arange(0, stop_ns * NS + 1 * PS, 5 * PS)
     count = int(stop_ns * NS / period)
@@ -353,6 +353,9 @@ def run_waves(errors_ps=None, start=PRESET_START, f_mhz=200, stop_ns=400, vctl=N
     wave["v(slip)"] = square(grid, [(a * NS, b * NS) for a, b in slip_high])
     wave["v(false_2t)"] = numpy.zeros(grid.size)
     wave["i(vdd)"] = numpy.where(grid < on_fb_until_ns * NS, -1e-3, -2e-3)
+    flags = dict(duty_high)
+    for name in ("duty_lo", "duty_hi"):
+        wave[f"v({name})"] = square(grid, [(a * NS, b * NS) for a, b in flags.get(name, ())])
     return grid, wave
 
 
@@ -442,6 +445,20 @@ def test_analyse_late_switch_misses_power():
     t, wave = run_waves(on_fb_until_ns=335.0)
     figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
     assert "power_mw" in figures and figures["locked"] == 0
+
+
+@pytest.mark.parametrize("name", ["duty_lo", "duty_hi"])
+def test_analyse_duty_flag_at_the_end(name):
+    t, wave = run_waves()
+    figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
+    assert figures["duty_flags_end"] == 0
+    # high in the power window at the end, and only before it
+    t, wave = run_waves(duty_high={name: [(380.0, 390.0)]})
+    figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
+    assert figures["duty_flags_end"] == 1
+    t, wave = run_waves(duty_high={name: [(100.0, 300.0)]})
+    figures, _ = loop.analyse(t, wave, VDD, 200, PRESET_START)
+    assert figures["duty_flags_end"] == 0
 
 
 @pytest.mark.parametrize("divide", [2, 8])
@@ -742,7 +759,7 @@ def test_run_gets_signoff_settings(tmp_path):
 
 
 def test_stop_longer_only_at_ss_200():
-    assert loop.stop_at(200, "ss") == 660
+    assert loop.stop_at(200, "ss") == 760
     assert loop.stop_at(200, "tt") == loop.stop_at(200, "ff") == 560
     assert loop.stop_at(100, "ss") == 490
 

@@ -6,10 +6,11 @@ S {}
 E {}
 T {kaomul_rx reference receiver} -200 -1120 0 0 0.5 0.5 {}
 T {Input coupling C1, stage 1 self-biased by R1 with gain C1/C2, Schmitt trigger, buffer, splitter, edge aligner, output drivers.
-The amplifier unit is n 1/0.3 with p 3/0.3. Stage 1 and the Schmitt input stacks use it, so the
-stage 1 trip point and the Schmitt centre track over corners. Stage 1 stays linear at 0.4 Vpp,
-so the Schmitt window is about 70 to 120 mV at the input. A stopped input, or one that stops at its
-mid level, stays inside it whatever the mismatch, and 0.4 Vpp still crosses it.} -200 -1080 0 0 0.25 0.25 {}
+The amplifier unit is lvt n 1/0.3 with lvt p 3/0.35. Stage 1 and the Schmitt input stacks use it, so the
+stage 1 trip point and the Schmitt centre track over corners. Standard Vt units left stage 1 near cut-off
+at ss and -40 C. Stage 1 stays linear at 0.4 Vpp, so the Schmitt window is about 70 to 130 mV at the input.
+A stopped input, or one that stops at its mid level, stays inside it whatever the mismatch, and 0.4 Vpp
+still crosses it.} -200 -1080 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -980 0 0 {name=p1 lab=ref_in}
 C {devices/opin.sym} -160 -940 0 0 {name=p2 lab=ref_p}
 C {devices/opin.sym} -160 -900 0 0 {name=p3 lab=ref_n}
@@ -46,49 +47,50 @@ trip point, never across it.} 520 -830 0 0 0.2 0.2 {}
 
 
 
-C {sky130_fd_pr/pfet_01v8.sym} 250 -500 0 0 {name=M3
-L=0.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -500 0 0 {name=M3
+L=0.35
 W=3
 nf=1
-mult=8
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 230 -500 0 0 {name=l21 lab=a1}
 C {devices/lab_pin.sym} 270 -530 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 270 -470 2 0 {name=l23 lab=o1}
 C {devices/lab_pin.sym} 270 -500 2 0 {name=l24 lab=vdd}
-T {stage 1 p, eight units.
-Open loop gain near 25, so the
-closed loop gain holds C1/C2.} 290 -560 0 0 0.2 0.2 {}
+T {stage 1 p, four lvt units.
+Standard units starve at ss and -40 C,
+where Vtn plus Vtp nears 1.71 V. lvt keeps
+120 uA there and the gain near 1.8.} 290 -560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -300 0 0 {name=M4
 L=0.3
 W=1
 nf=1
-mult=8
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l25 lab=a1}
 C {devices/lab_pin.sym} 270 -330 2 0 {name=l26 lab=o1}
 C {devices/lab_pin.sym} 270 -270 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 270 -300 2 0 {name=l28 lab=vss}
-T {stage 1 n, eight units.
-About 64 uA at the trip point
-for a closed loop edge near 0.4 ns.} 290 -250 0 0 0.2 0.2 {}
+T {stage 1 n, four lvt units.
+About 250 uA at the trip point,
+120 uA at ss and -40 C.} 290 -250 0 0 0.2 0.2 {}
 
 
 
@@ -135,8 +137,8 @@ C {devices/lab_pin.sym} 520 -270 2 0 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 520 -300 2 0 {name=l157 lab=vss}
 T {buffer n.} 540 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 750 -620 0 0 {name=M7
-L=0.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -620 0 0 {name=M7
+L=0.35
 W=3
 nf=1
 mult=1
@@ -146,7 +148,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 730 -620 0 0 {name=l37 lab=o1}
@@ -156,8 +158,8 @@ C {devices/lab_pin.sym} 770 -620 2 0 {name=l40 lab=vdd}
 T {Schmitt p stack, amplifier unit
 so the centre tracks stage 1.} 790 -680 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 750 -500 0 0 {name=M8
-L=0.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -500 0 0 {name=M8
+L=0.35
 W=3
 nf=1
 mult=1
@@ -167,7 +169,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 730 -500 0 0 {name=l41 lab=o1}
@@ -176,7 +178,7 @@ C {devices/lab_pin.sym} 770 -470 2 0 {name=l43 lab=s}
 C {devices/lab_pin.sym} 770 -500 2 0 {name=l44 lab=vdd}
 T {Schmitt p stack, as M7.} 790 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 750 -300 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -300 0 0 {name=M9
 L=0.3
 W=1
 nf=1
@@ -187,7 +189,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 730 -300 0 0 {name=l45 lab=o1}
@@ -196,7 +198,7 @@ C {devices/lab_pin.sym} 770 -270 2 0 {name=l47 lab=sn}
 C {devices/lab_pin.sym} 770 -300 2 0 {name=l48 lab=vss}
 T {Schmitt n stack, amplifier unit.} 790 -320 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 750 -180 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -180 0 0 {name=M10
 L=0.3
 W=1
 nf=1
@@ -207,7 +209,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 730 -180 0 0 {name=l49 lab=o1}
@@ -216,9 +218,9 @@ C {devices/lab_pin.sym} 770 -150 2 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 770 -180 2 0 {name=l52 lab=vss}
 T {Schmitt n stack, as M9.} 790 -160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -560 0 0 {name=M11
-L=0.3
-W=0.8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -560 0 0 {name=M11
+L=0.35
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -227,20 +229,20 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1030 -560 0 0 {name=l53 lab=s}
 C {devices/lab_pin.sym} 1070 -590 2 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 1070 -530 2 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1070 -560 2 0 {name=l56 lab=vdd}
-T {Schmitt p feedback.
-0.8/0.3 puts the lower threshold
-140 to 180 mV under the centre.} 1090 -620 0 0 0.2 0.2 {}
+T {Schmitt p feedback, lvt.
+1.5/0.35 against the lvt stack puts the
+lower threshold 135 to 195 mV under the centre.} 1090 -620 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -240 0 0 {name=M12
-L=0.9
-W=0.42
+L=0.3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,9 +258,10 @@ C {devices/lab_pin.sym} 1030 -240 0 0 {name=l57 lab=s}
 C {devices/lab_pin.sym} 1070 -270 2 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1070 -210 2 0 {name=l59 lab=sn}
 C {devices/lab_pin.sym} 1070 -240 2 0 {name=l60 lab=vss}
-T {Schmitt n feedback.
-0.42/0.9 puts the upper threshold
-135 mV (ss) to 235 mV (ff) above.} 1090 -220 0 0 0.2 0.2 {}
+T {Schmitt n feedback, standard Vt.
+1/0.3 puts the upper threshold
+105 mV (ff, 125 C) to 220 mV (ss, -40 C) above.
+An lvt one left 55 mV or less at ff, 125 C.} 1090 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -500 0 0 {name=M13
 L=0.15

@@ -13,6 +13,7 @@ module tb_sanity;
   logic ref_clk = 1'b0, presc_clk = 1'b0;
   logic win_hi, win_lo, acc_hi, acc_lo;
   logic false_2t = 1'b0, slip = 1'b0, on_fb = 1'b1;
+  logic duty_lo = 1'b0, duty_hi = 1'b0;
   logic reg_req = 1'b0, reg_we = 1'b0;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'h00;

@@ -15,7 +15,7 @@ ref_in -> RX -> ref_p/n -> D0 -tap0- S1 -tap1- ... - S8 -tap8- D9      line, ban
                             +-------> PD/CP <---------+    arm, preset, slip
                                         | vctl (3.3 pF)
                            BIAS + WIN <-+-> vbn, vbp, icp      win_hi, win_lo -> logic
-taps 0..7 -> COMB -> clk_line -> CLKSW -> OBUF -> clk_out
+taps 0..7 -> COMB -> clk_line -> CLKSW -> OBUF -> clk_out -> DUTY -> duty_lo, duty_hi
               +- false_2t    +-> PRESC /8 -> logic monitor
 RING 25 MHz -> logic clock and CLKSW fallback
 ```
@@ -44,7 +44,7 @@ bandwidth of at most 8.9% of the reference (run C).
 
 | cell | ports | design |
 |---|---|---|
-| kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled inverter self-biased at its own trip point through a poly resistor, with capacitive feedback for a gain near 1.9, Schmitt stage of 70 to 120 mV at the input, buffer, splitter and edge aligner |
+| kaomul_rx | ref_in ref_p ref_n vdd vss | AC-coupled lvt inverter self-biased at its own trip point through a poly resistor, with capacitive feedback for a gain near 1.8, lvt Schmitt stage of 70 to 130 mV at the input, buffer, splitter and edge aligner |
 | kaomul_vcdl | in_p in_n tap_p[0:8] tap_n[0:8] pd_ref pd_first pd_fb pd_end band[0:2] band_en vbn vbp vdd vss | D0, S1 to S8, D9. Starved pseudodifferential stages with weak keepers, a 1C/2C/4C MIM bank per starved node, band latches open while band_en is high, the same tap buffer on every stage, every tap led out to the line's edge on the same riser |
 | kaomul_pdcp | pd_ref pd_fb pd_end pd_first arm preset on_fb slip_clr band[0:2] vctl icp_n icp_p slip vdd vss | Kit-flop detector with delayed reset and arming flop, time-out that blanks both legs and sets a sticky slip, source-switched pump with a replica servo, legs that fall from 21 to 7 units as the band rises, 3.3 pF loop capacitor, preset gated by on_fb that also holds the UP source at vdd, so preset reaches vdd |
 | kaomul_bias | vctl vbn vbp icp_n icp_p win_hi win_lo acc_hi acc_lo vdd vss | Degenerated follower with a floor resistor, mirrors for the line and the pump with poles at 60 MHz or more, four comparators against a poly divider of vdd (control window 1/3 to 2/3 vdd, acceptance window 0.38 to 0.58 vdd), pump slew boost while vctl is above the window |
@@ -53,6 +53,7 @@ bandwidth of at most 8.9% of the reference (run C).
 | kaomul_clksw | clk_line clk_fb sel_fb lost slip rst_n clk_sw on_fb vdd vss | Rising-edge synchroniser into the kit's dlclkp on the line side, falling-edge synchroniser on the fallback side, static-line release, slip closes the line gate directly |
 | kaomul_obuf | in out vdd vss | Two inverters into 100 fF of serializer load |
 | kaomul_ring | clk_ring vdd vss | Five-stage starved ring with a poly-resistor bias, divided by two in a kit flop |
+| kaomul_duty | clk_out duty_lo duty_hi vdd vss | Sensing inverter on clk_out with equal delays at ss, two-pole low-pass of poly resistors and MIM, two comparators with about 18 mV of hysteresis against a poly divider of vdd at 45 and 55% duty, 1.8 uA bias from a poly resistor |
 
 The specification names a replica-biased receiver. With 20 mismatch samples at ss and ff the
 replica's mismatch against the first stage held that stage's output at a rail once the
@@ -252,8 +253,8 @@ spans two stages, so most of it cancels in the periods. The same bench in run D 
 13.5 and 70.1 ps at tt and 33.9 and 126.6 ps at ff, at 200 and 100 MHz. At tt and ff the
 starved p edge is faster against the n edge than at ss, and the halves drift apart again,
 392 ps by tap 8 at tt and 787 ps at ff at 100 MHz. No row holds these, since the
-specification reads the period deviation at ss, and they stand in `signoff/pending` as
-`line_spread_tt_ff` (Design failures, Systematic spread at tt and ff).
+specification reads the period deviation at ss. The datasheet and `doc/crossings.rst` give
+them with the crossings' (Design failures, Systematic spread at tt and ff).
 
 The comb bench runs the extracted line with the bias generator, detector and pump,
 combiner, prescaler, clock switch and output buffer (1321 transistors, kit cells from their
@@ -287,7 +288,7 @@ The loop bench runs the whole transistor deck (1412 transistors with the extract
 cells from their extracted layout) at 200 MHz from preset. The band is the one the logic
 accepts in a cold start of the model fitted at that corner. Preset is held until the detector
 is armed at 15 ns, slip and false_2t are cleared at 250 ns, sel_fb falls at 270 ns, the
-reference steps by 120 ps at the peak after 330 ns and the run stops at 560 ns, 660 ns at ss
+reference steps by 120 ps at the peak after 330 ns and the run stops at 560 ns, 760 ns at ss
 where the error settles more slowly after the step. The bench
 prints the error's least-squares drift over the last 16 cycles and quotes the static error
 only where that drift is under 0.1 ps a cycle, so it is never read on the step's tail. It uses trap
@@ -484,6 +485,9 @@ machine half as fast. `make sweep` runs the 100 MHz loop at tt and ss, the corne
 out, and `make cases` the loop cases at ss and ff. Their results are given under Results.
 `make flow` and `make flow-gl` run the logic's flow and its routed reset test, and
 `make jitter-check` and `make jitter-png` the jitter bench's direct check and its plot.
+`make crossings` runs each block's shortest bench at the crossings CI leaves out, recorded in
+`doc/crossings.rst`. `make datasheet-png` and `make datasheet-table` draw the datasheet's plots
+and write its electrical table from the build tree of a `make test`.
 The logic bench fits the model afresh at tt from the netlists, as the model bench does.
 
 ## Layout of the repository
@@ -499,6 +503,6 @@ The logic bench fits the model afresh at tt from the netlists, as the model benc
 | tb/ | the logic's reset test, its cocotb cases and runner, the monitor's replay bench |
 | model/ | the loop model, its parameters, the fit and the step comparison |
 | flow/ | the logic's flow script, its SDC and its hooks |
-| doc/ | design review, failure notes, the logic's description, the layout and phase noise pictures |
-| tools/ | the CPU-time wrapper that `make test` runs under, the layout and phase noise pictures' generators |
+| doc/ | datasheet and its generated table, design review, failure notes, crossings, the logic's description, the plots |
+| tools/ | the CPU-time wrapper that `make test` runs under, the generators of the plots and of the datasheet's table |
 | tests/ | short tests, cases/ and fixtures/ |
