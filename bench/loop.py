@@ -65,7 +65,9 @@ PRESET_STEP_NS = 330
 NEAR_ERROR_PS = 200
 NEAR_TIMES_NS = (30, 80, 100, 180)
 
-STOP_NS = {200: 560, 100: 490}
+# At 100 MHz the step comes at cycle 18, so a 490 ns run's last 32 cycles held its response.
+# 640 ns leaves 32 cycles that start 14 after the step.
+STOP_NS = {200: 560, 100: 640}
 # At ss the 200 MHz run comes within 50 ps only 50 cycles after arming, and its error's tail
 # after the step falls about 5% a cycle, so its slope is well under 0.1 ps a cycle only by
 # 760 ns (0.100 at 660 ns with the lvt receiver).

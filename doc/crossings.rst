@@ -9,7 +9,8 @@ the specification's ranges that CI's corners miss. CI runs tt (1.80 V, 27 C), ss
 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and
 capacitance). The run below was made on commit 5b44d3b with the working tree's uncommitted
 changes, among them the four bench mends listed at the end and the duty-cycle monitor with
-its bench.
+its bench. The rx, rx_stop, switch and duty benches ran again at every crossing on the
+circuits of commit 1db6190, after the receiver's repair and the monitor's final sizes.
 
 ``bench/crossings.toml`` includes ``signoff/kaomul.toml`` and adds four corners. Every bench,
 cell and row is that of the models configuration, so the line bench simulates the drawn line

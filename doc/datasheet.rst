@@ -218,23 +218,33 @@ Unmet rows
      - limit
      - attempts
    * - period_deviation, ss, 3 sigma of 20 samples
-     - 366.8 ps (run H)
+     - 366.8 ps (run I)
      - 100 ps
      - line repaired for equal taps (kept), four times wider pump replica (not kept),
        analysis of the pump's offset (Design failures, Static error under mismatch)
    * - acquire_from_preset at ss
-     - 50 cycles against 47 (run H)
+     - 50 cycles against 47 (run I)
      - within 50 ps before the logic's clear
      - more line current, a pump leg for band 0, the same leg with wider switches, a faster
        line at ss (Design failures, Slow acquisition at the top of band 0)
    * - range_high of the drawn line
-     - 836.0 MHz at ss, met on the extracted line (run H)
+     - 836.0 MHz at ss, met on the extracted line (run I)
      - 800 MHz
      - open until the bias generator and the combiner are drawn
+   * - static_phase_error_100mhz at ff
+     - no figure in run I, the bench read the error's slope across the reference step.
+       6.17 ps with the run lengthened (run W)
+     - 50 ps
+     - the run lengthened to 640 ns (Design failures, 100 MHz static error read across the
+       step)
    * - shortest clk_out phase with mismatch at 800 MHz
      - 0.496 ns (run H)
      - 0.55 ns
      - from the same static error as the period deviation
+
+The 100 MHz loop at ss, run outside CI by ``make sweep`` from near lock in band 3, does
+not lock (run W, Design failures, 100 MHz loop at ss misses lock in the sweep). CI holds the
+100 MHz loop at ff, where the loop gain is highest, and there it locks.
 
 Two departures hold no row. The line's systematic spread of the four locked periods is 18.5
 and 78.8 ps at tt and 38.9 and 113.5 ps at ff, at 200 and 100 MHz, against 8.41 and 3.60 ps

@@ -1043,3 +1043,12 @@ Loop deck's operating point overflowed in the duty monitor
    band 3 with 18.98 ps. Cause not found. A start with the line longer than the period lets
    the detector pair tap 8 with the reference edge after the next, which reads as a short
    line and drives vctl down, and that fits what the run shows. Not repaired.
+
+100 MHz static error read across the step
+   In the fresh-clone CI of the duty monitor the 100 MHz loop at ff locked with a limit
+   cycle of about 3 ps around -5 ps, but its static error was not quoted: the slope over the
+   last 32 cycles read 0.144 ps a cycle and over 16 cycles -0.214. Cause: a 490 ns run holds
+   48 cycles with the step at cycle 18, so the last 32 began before the step and held its
+   -140 ps response, and 16 cycles of the limit cycle give a slope with about 0.13 ps a cycle
+   of scatter. Fix: the 100 MHz run stops at 640 ns, so the last 32 cycles start 14 after the
+   step.

@@ -761,7 +761,7 @@ def test_run_gets_signoff_settings(tmp_path):
 def test_stop_longer_only_at_ss_200():
     assert loop.stop_at(200, "ss") == 760
     assert loop.stop_at(200, "tt") == loop.stop_at(200, "ff") == 560
-    assert loop.stop_at(100, "ss") == 490
+    assert loop.stop_at(100, "ss") == 640
 
 
 def test_stop_at_ss_fits_the_sequence():

@@ -130,7 +130,7 @@ def table_rows(config, build, root=ROOT):
             if not met(spec, numbers):
                 misses.append(corner)
         if not found:
-            status = "not run"
+            status = "no figure"
         elif misses:
             status = ("missed at " + ", ".join(misses)) + (" (stretch)" if spec.get("stretch") else "")
         else:

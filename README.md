@@ -115,8 +115,15 @@ These runs give the figures, each named where it is quoted.
 
 | run | what |
 |---|---|
-| H | the fresh-clone `.ci/run` of this revision, on the extracted line, with the jitter and flow benches |
-| E | the fresh-clone `.ci/run` of the plate ties, the revision before |
+| I | the fresh-clone `.ci/run` of this revision, with the duty monitor and the receiver on lvt units |
+| L | `signoff run --release` on both configurations in a fresh clone of this revision, on the same machine as run I and beside it |
+| X | `make crossings` of this revision, with rx, rx_stop, switch and duty run again after their repairs (`doc/crossings.rst`) |
+| T | `signoff sim` of the tuning bench of `bench/datasheet.toml` at tt, ss and ff, for the tuning curves |
+| U | `signoff sim` of the duty bench at tt, ss and ff, with a 12-seed mismatch check at ss outside signoff |
+| V | `signoff sim` of the switch bench with the duty monitor on its output at tt, ss and ff |
+| W | `signoff sim` of the loop benches outside CI (before run I the 100 MHz loop at tt, ss and ff and the 200 MHz loop at ss stopped at 660 and 760 ns, after it the 100 MHz loop at ff stopped at 640 ns) |
+| H | the fresh-clone `.ci/run` of the revision before, with the jitter and flow benches |
+| E | the fresh-clone `.ci/run` of the plate ties |
 | D | the fresh-clone `.ci/run` of the repaired line before the plate ties |
 | M | `signoff sim` of the comb bench at ss with nominal devices, outside CI, on this revision's circuits |
 | B | `signoff sim` of this revision's line bench on the line drawn before this revision, at ss |
@@ -128,75 +135,99 @@ Source says what was simulated. "extracted" is the line from its layout with eve
 block from its schematic, "schematic" is blocks that no layout touches, and "model" is the
 loop model fitted at the corner by its bench, through the extracted line where the bench
 lists it. Where a row has several values at a corner (both references, both window ends,
-every switch case) the table gives the worst, all from run H. The last column is run D's
-figure for the same row, to show how far each row moved with the plate ties. The jitter and
-flow rows are new in run H.
+every switch case) the table gives the worst, all from run I. The last column is run H's
+figure for the same row, to show how far each row moved with the duty monitor and the lvt
+receiver. The duty rows are new in run I.
 
-| row | bench | limit | tt | ss | ff | run D, tt / ss / ff | source |
+| row | bench | limit | tt | ss | ff | run H, tt / ss / ff | source |
 |---|---|---|---|---|---|---|---|
-| range_low | line | at most 400 MHz | 201.7 | 179.6 | 259.2 | 204.6 / 179.3 / 263.3 | extracted |
-| range_high | line | at least 800 MHz | 1067 | 836 | 1361 | 1121 / 879.8 / 1433 | extracted |
-| band_overlap | line | at least 10 % | 78.01 | 62.35 | 83.82 | 74.47 / 55.48 / 80.56 | extracted |
-| lock_typical | loop | at least 1 | 1 |  |  | 1 / - / - | extracted |
+| range_low | line | at most 400 MHz | 201.71 | 179.63 | 259.19 | 201.7 / 179.6 / 259.2 | extracted |
+| range_high | line | at least 800 MHz | 1067.4 | 836.03 | 1361.2 | 1067 / 836 / 1361 | extracted |
+| band_overlap | line | at least 10 % | 78.01 | 62.35 | 83.82 | 78.01 / 62.35 / 83.82 | extracted |
+| lock_typical | loop | at least 1 | 1 | | | 1 / - / - | extracted |
 | lock_corners | loop | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | extracted |
-| static_phase_error | loop | at most 50 ps | 15.72 | 1.2 | 28.04 | 14.03 / 6.82 / 27.25 | extracted |
+| static_phase_error | loop | at most 50 ps | 15.65 | 3.35 | 23.63 | 15.72 / 1.2 / 28.04 | extracted |
 | monitor_count | loop | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | extracted |
-| power | loop | at most 6 mW | 3.122 |  |  | 3.035 / - / - | extracted |
-| model_agreement | loop | at most 20 % | 8.6 | 2.3 | 18.4 | 7.7 / 3.6 / 15.7 | extracted |
-| lock_time | model | at most 20 us | 4.84 | 5.17 | 5.44 | 4.84 / 5.17 / 6.43 | model |
-| ref_loss_flag | model | at most 1 us | 0.262 | 0.278 | 0.22 | 0.262 / 0.28 / 0.22 | model |
-| period_deviation | comb | at most 100 ps, 3 sigma |  | **366.8, missed** |  | - / 304.8 / - | extracted, 20 samples |
-| period_deviation_stretch | comb | at most 60 ps, 3 sigma, stretch |  | 366.8, missed |  | - / 304.8 / - | extracted, 20 samples |
-| random_jitter | jitter | at most 10 ps | 2.17 | 1.226 | 2.762 | - / - / - | estimate from device noise and sensitivities, extracted |
-| switchover_pulse | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5901 | 0.585 / 0.5515 / 0.5901 | schematic |
-| logic_failures | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
-| logic_false_lock | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
-| logic_cal_fail | logic | at least 1 | 1 |  |  | 1 / - / - | RTL |
-| logic_reset | logic | at most 0 | 0 |  |  | 0 / - / - | RTL |
-| flow_setup_slack | flow | at least 0 ns | 0.5649 |  |  | - / - / - | flow, worst of slow and fast |
-| flow_hold_slack | flow | at least 0 ns | 0.0944 |  |  | - / - / - | flow, worst of slow and fast |
-| flow_route_violations | flow | at most 0 | 0 |  |  | - / - / - | flow |
-| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / **0, missed** / 1 | extracted |
-| line_period_spread | line | at most 15 ps |  | 8.41 |  | - / 9.14 / - | extracted |
-| lock_100mhz | loop100 | at least 1 |  |  | 1 | - / - / 0, 1 re-read | extracted |
-| static_phase_error_100mhz | loop100 | at most 50 ps |  |  | 4.17 | - / - / 9985, 14.41 re-read | extracted |
+| power | loop | at most 6 mW | 3.481 | | | 3.122 / - / - | extracted |
+| model_agreement | loop | at most 20 % | 7.2 | 2 | 19.3 | 8.6 / 2.3 / 18.4 | extracted |
+| lock_time | model | at most 20 us | 4.84 | 5.17 | 5.44 | 4.84 / 5.17 / 5.44 | model |
+| ref_loss_flag | model | at most 1 us | 0.261 | 0.277 | 0.219 | 0.262 / 0.278 / 0.22 | model |
+| period_deviation | comb | at most 100 ps, 3 sigma | | **366.79, missed** | | - / 366.8, missed / - | extracted, 20 samples |
+| period_deviation_stretch | comb | at most 60 ps, 3 sigma, stretch | | **366.79, missed** | | - / 366.8, missed / - | extracted, 20 samples |
+| random_jitter | jitter | at most 10 ps | 2.147 | 1.2012 | 2.7488 | 2.17 / 1.226 / 2.762 | estimate from device noise and sensitivities, extracted |
+| switchover_pulse | switch | at least 0.55 ns | 0.5844 | 0.5514 | 0.5902 | 0.585 / 0.5515 / 0.5901 | schematic |
+| logic_failures | logic | at most 0 | 0 | | | 0 / - / - | RTL |
+| logic_false_lock | logic | at least 1 | 1 | | | 1 / - / - | RTL |
+| logic_cal_fail | logic | at least 1 | 1 | | | 1 / - / - | RTL |
+| logic_reset | logic | at most 0 | 0 | | | 0 / - / - | RTL |
+| flow_setup_slack | flow | at least 0 ns | 0.5648 | | | 0.5649 / - / - | flow, worst of slow and fast |
+| flow_hold_slack | flow | at least 0 ns | 0.1142 | | | 0.0944 / - / - | flow, worst of slow and fast |
+| flow_route_violations | flow | at most 0 | 0 | | | 0 / - / - | flow |
+| acquire_from_preset | loop | at least 1 | 1 | **0, missed** | 1 | 1 / 0, missed / 1 | extracted |
+| line_period_spread | line | at most 15 ps | | 8.41 | | - / 8.41 / - | extracted |
+| lock_100mhz | loop100 | at least 1 | | | 1 | - / - / 1 | extracted |
+| static_phase_error_100mhz | loop100 | at most 50 ps | | | **not quoted, failed** | - / - / 4.17 | extracted |
 | pump_slip_on_missing_edge | pdcp | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
-| loop_case_phase | cases_edge | at least 0.55 ns | 0.6065 |  |  | 0.6067 / - / - | extracted |
-| loop_case_fallback | cases_edge | at least 1 | 1 |  |  | 1 / - / - | extracted |
-| reset_while_locked | cases_reset | at least 0.55 ns | 0.597 |  |  | 0.591 / - / - | extracted |
-| reset_while_locked_fallback | cases_reset | at least 1 | 1 |  |  | 1 / - / - | extracted |
-| slip_near_line_rise | switch | at least 0.55 ns | 0.585 | 0.5515 | 0.5915 | 0.585 / 0.5515 / 0.5915 | schematic |
+| loop_case_phase | cases_edge | at least 0.55 ns | 0.5942 | | | 0.6065 / - / - | extracted |
+| loop_case_fallback | cases_edge | at least 1 | 1 | | | 1 / - / - | extracted |
+| reset_while_locked | cases_reset | at least 0.55 ns | 0.5935 | | | 0.597 / - / - | extracted |
+| reset_while_locked_fallback | cases_reset | at least 1 | 1 | | | 1 / - / - | extracted |
+| slip_near_line_rise | switch | at least 0.55 ns | 0.5845 | 0.5545 | 0.5908 | 0.585 / 0.5515 / 0.5915 | schematic |
 | pump_slip_clears | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | pump_quiet_at_zero_skew | pdcp | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | preset_level | pdcp | at least 0.95 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
-| rx_stopped_high | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
-| rx_stopped_low | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
-| rx_stopped_mid | rx_stop | at most 0 |  | 0 | 0 | - / 0 / 0 | schematic |
-| rx_stopped_high_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
-| rx_stopped_low_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
-| rx_stopped_mid_tt | rx_stop | at most 0 | 0 |  |  | 0 / - / - | schematic |
+| rx_stopped_high | rx_stop | at most 0 | | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_low | rx_stop | at most 0 | | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_mid | rx_stop | at most 0 | | 0 | 0 | - / 0 / 0 | schematic |
+| rx_stopped_high_tt | rx_stop | at most 0 | 0 | | | 0 / - / - | schematic |
+| rx_stopped_low_tt | rx_stop | at most 0 | 0 | | | 0 / - / - | schematic |
+| rx_stopped_mid_tt | rx_stop | at most 0 | 0 | | | 0 / - / - | schematic |
 | rx_every_cycle_0p4vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_every_cycle_0p4vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_every_cycle_0p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_every_cycle_0p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_every_cycle_1p8vpp_100mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | rx_every_cycle_1p8vpp_200mhz | rx | at most 0 edges | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
-| rx_skew | rx | at most 20 ps | 7.38 | 8.18 | 7.05 | 7.38 / 8.18 / 7.05 | schematic |
-| comb_high_phase_800 | combiner | at least 596 ps | 611.3 | 623.6 | 611.4 | 611.3 / 623.6 / 611.4 | schematic |
-| comb_low_phase_800 | combiner | at least 596 ps | 631.2 | 615.5 | 632.8 | 631.2 / 615.5 / 632.8 | schematic |
+| rx_skew | rx | at most 20 ps | 8.25 | 8.19 | 5.47 | 7.38 / 8.18 / 7.05 | schematic |
+| comb_high_phase_800 | combiner | at least 596 ps | 611.3 | 623.58 | 611.41 | 611.3 / 623.6 / 611.4 | schematic |
+| comb_low_phase_800 | combiner | at least 596 ps | 631.25 | 615.47 | 632.77 | 631.2 / 615.5 / 632.8 | schematic |
 | presc_divide_800 | combiner | at least 9900 and at most 10100 ps | 10000 | 10000 | 10000 | 10000 / 10000 / 10000 | schematic |
 | presc_divide_400 | combiner | at least 19800 and at most 20200 ps | 20000 | 20000 | 20000 | 20000 / 20000 / 20000 | schematic |
 | two_period_flagged | comb2t | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | schematic |
 | one_period_clear | comb2t | at most 0 | 0 | 0 | 0 | 0 / 0 / 0 | schematic |
 | one_period_count | comb2t | at least 15 and at most 17 counts | 16 | 16 | 16 | 16 / 16 / 16 | schematic |
-| ring_frequency_low | ring | at least 17 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
-| ring_frequency_high | ring | at most 35 MHz | 25.15 | 22.56 | 29.34 | 25.15 / 22.56 / 29.34 | schematic |
-| bias_pole_vbp | bias | at most 2.3 ns | 1.848 | 2.21 | 1.504 | 1.844 / 2.204 / 1.5 | extracted |
-| bias_pole_vbn | bias | at most 2.3 ns | 0.8765 | 1.082 | 0.6905 | 0.8762 / 1.081 / 0.6907 | extracted |
-| loop_bandwidth | model | at most 10 % | 3.967 | 3.77 | 8.36 | 4.374 / 5.646 / 8.301 | model |
-| acceptance_overlap | model | at least 10 % | 60.8 | 32.23 | 68.79 | 53.5 / 20.85 / 64.94 | model |
+| ring_frequency_low | ring | at least 17 MHz | 25.154 | 22.563 | 29.343 | 25.15 / 22.56 / 29.34 | schematic |
+| ring_frequency_high | ring | at most 35 MHz | 25.154 | 22.563 | 29.343 | 25.15 / 22.56 / 29.34 | schematic |
+| duty_clear_at_50 | duty | at most 0 | 0 | 0 | 0 | - / - / - | schematic |
+| duty_clear_near_window | duty | at most 0 | 0 | 0 | 0 | - / - / - | schematic |
+| duty_low_flagged | duty | at least 1 | 1 | 1 | 1 | - / - / - | schematic |
+| duty_high_flagged | duty | at least 1 | 1 | 1 | 1 | - / - / - | schematic |
+| duty_other_flag_clear | duty | at most 0 | 0 | 0 | 0 | - / - / - | schematic |
+| bias_pole_vbp | bias | at most 2.3 ns | 1.8484 | 2.2097 | 1.5041 | 1.848 / 2.21 / 1.504 | extracted |
+| bias_pole_vbn | bias | at most 2.3 ns | 0.87645 | 1.0816 | 0.69048 | 0.8765 / 1.082 / 0.6905 | extracted |
+| loop_bandwidth | model | at most 10 % | 3.9667 | 3.7697 | 8.3604 | 3.967 / 3.77 / 8.36 | model |
+| acceptance_overlap | model | at least 10 % | 60.8 | 32.23 | 68.79 | 60.8 / 32.23 / 68.79 | model |
 | lock_in_tightest_overlap | model | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | model |
-| range_high (kaomul_vcdl) | line | at least 800 MHz | 1067 | 836 | 1361 | 1121 / 879.8 / 1433 | extracted, open until bias and combiner are drawn |
+| range_high (kaomul_vcdl) | line | at least 800 MHz | 1067.4 | 836 | 1361.4 | 1067 / 836 / 1361 | extracted, open until bias and combiner are drawn |
+
+Run I ended in `SIGNOFF OPEN` on kaomul_vcdl and `SIGNOFF FAIL` on kaomul, with every
+planted fault caught, `.ci/run` exiting 2. The 100 MHz loop at ff locked, with a 3 ps limit
+cycle around -5 ps, but its static error was not quoted, since its last 32 cycles began
+before the reference step and held the step's response (Design failures, 100 MHz static
+error read across the step). The run now stops at 640 ns, and `signoff sim` of that bench at
+ff alone gives a static error of 6.17 ps at a drift of -0.057 ps a cycle, 777 CPU s (run W).
+No fresh-clone CI has run on that revision. The receiver
+on lvt units raised the loop's power at tt from 3.122 to 3.481 mW, and the 200 MHz loop at ss
+now ends at 760 ns with 3.35 ps of static error. The duty rows hold at every corner.
+`make test` printed 332.7 core-minutes and 79.5 minutes of wall time, with run L beside it on
+the same machine for all but its first few minutes.
+
+Run L, `signoff run --release` on both configurations of the same revision as run I, ended
+in `SIGNOFF FAIL kaomul_vcdl (not signed off): 6 passed; failed: spec` and `SIGNOFF FAIL
+kaomul (not signed off): 2 passed; failed: spec`, with the same figures as run I and 4 of 4
+faults caught. A release bars every open item, and the open ones are range_high of the
+drawn line, period_deviation, acquire_from_preset and the 100 MHz static error above. The
+IP is not signed off.
 
 Run E, with the plate ties drawn, ended in `SIGNOFF OPEN` on both configurations with every
 planted fault caught. Against run D, range_high at ss fell from 879.8 to 836.0 MHz, and the
@@ -324,7 +355,7 @@ fallback clock in the lock window).
 
 The loop100 bench runs the same deck at 100 MHz from near lock, at ff in CI, where the loop
 gain is highest. It starts in the band of the model's cold start at 100 MHz, with vctl where
-the fitted line is 200 ps longer than the period, and stops at 490 ns. In run D the model's cold start took band 6 and the run, read with
+the fitted line is 200 ps longer than the period, and stops at 640 ns. In run D the model's cold start took band 6 and the run, read with
 the mended pairing, locked with 14.4 ps of static error. `make sweep`
 runs tt and ss, and `make cases` the loop cases at ss and ff. In runs G the sweep's benches
 locked at tt in band 3 with 1.82 ps and at ss in band 3 with 18.98 ps, their drift 0.018 and
