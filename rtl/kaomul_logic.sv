@@ -17,7 +17,7 @@ module kaomul_logic #(
   parameter int COUNT_MIN  = 15,
   parameter int COUNT_MAX  = 17,
   parameter int WINDOW     = 32,       // monitor window, reference cycles
-  parameter int DUTY_CYC   = 16,       // lock to duty events, filter settling
+  parameter int DUTY_CYC   = 16,       // lock to valid duty flags
   parameter int DUTY_HOLD  = 8         // duty flag held, event
 ) (
   input  logic clk_ring, rst_n,            // logic clock, async reset, sync release

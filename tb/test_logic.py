@@ -445,6 +445,13 @@ async def reset_and_band_write(dut):
     save(checks.name, checks.result())
 
 
+async def duty_state(host, checks):
+    """The duty events in EVENTS and the DUTY register, read in that order."""
+    events = await read(host, checks, EVENTS)
+    duty = await read(host, checks, DUTY)
+    return None if events is None else events & (EV_DUTY_LO | EV_DUTY_HI), duty
+
+
 # Duty flags: no event before the filter settles on the line clock, none from a flag as
 # short as a reference pause raises, then sticky events, the flags and their validity in DUTY,
 # and lock held throughout
@@ -466,11 +473,9 @@ async def duty_flags(dut):
         checks.expect(early is not None and early & EV_DUTY_LO == 0,
                       "duty event before the filter settled")
         await harness.delay(2000.0)
-        events = await read(host, checks, EVENTS)
-        duty = await read(host, checks, DUTY)
+        events, duty = await duty_state(host, checks)
         checks.figures.update(events_low=events, duty_low=duty)
-        checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == EV_DUTY_LO,
-                      "duty-low event not set alone")
+        checks.expect(events == EV_DUTY_LO, "duty-low event not set alone")
         checks.expect(duty == DUTY_VALID | 0x01, "DUTY does not read duty_lo and valid")
         dut.duty_lo.value = 0
         await harness.delay(500.0)
@@ -484,13 +489,10 @@ async def duty_flags(dut):
         checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == 0,
                       "duty event from a flag as short as a reference pause")
         dut.duty_hi.value = 1
-        await harness.delay(500.0)
-        await harness.delay(1000.0)
-        events = await read(host, checks, EVENTS)
-        duty = await read(host, checks, DUTY)
+        await harness.delay(1500.0)
+        events, duty = await duty_state(host, checks)
         checks.figures.update(events_high=events, duty_high=duty)
-        checks.expect(events is not None and events & (EV_DUTY_LO | EV_DUTY_HI) == EV_DUTY_HI,
-                      "duty-low event not cleared or duty-high event not set")
+        checks.expect(events == EV_DUTY_HI, "duty-low event not cleared or duty-high event not set")
         checks.expect(duty == DUTY_VALID | 0x02, "DUTY does not read duty_hi and valid")
         checks.expect(harness.trace.first("locked", 0, after=harness.trace.first("locked", 1)) is None,
                       "lock dropped on a duty flag")
